@@ -1,0 +1,68 @@
+notrsw whole circuit with its sequencer, transmit to receive and back
+
+.include ../spice/notrsw.spice
+.include ../spice/trsw_rf.spice
+.include ../spice/trsw_core.spice
+.include ../build/spice/trsw_seq.spice
+
+.param freq=2.45e9 pcarrier=0
+.param acarrier={sqrt(8*100*1e-3*pwr(10,pcarrier/10))/2}
+.csparam freq=2.45e9
+.csparam vddbench={vdd}
+
+vdd vdd 0 {vdd}
+xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
+
+* pins through kit inverters from their own supply, so idle current and edges stay real;
+* the stimuli are inverted, edges just after a rising clock edge (clock rises at 5 ns steps)
+vpins vpins 0 {vdd}
+vclks clks 0 pulse({vdd} 0 0 50p 50p 2.45n 5n)
+vrsts rsts 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0)
+vtxs txs 0 pwl(0 0 80.25n 0 80.35n {vdd} 160.25n {vdd} 160.35n 0)
+vrxs rxs 0 pwl(0 {vdd} 80.25n {vdd} 80.35n 0 160.25n 0 160.35n {vdd})
+vsleeps sleeps 0 {vdd}
+xiclk clks 0 0 vpins vpins clk sky130_fd_sc_hd__inv_2
+xirst rsts 0 0 vpins vpins rst_n sky130_fd_sc_hd__inv_2
+xitx txs 0 0 vpins vpins tx sky130_fd_sc_hd__inv_2
+xirx rxs 0 0 vpins vpins rx sky130_fd_sc_hd__inv_2
+xisleep sleeps 0 0 vpins vpins sleep sky130_fd_sc_hd__inv_2
+
+* 0 dBm carrier at ANT from 100 ohm differential, 50 ohm terminations through dc blocks
+vap sap 0 dc 0 sin(0 {acarrier} {freq})
+van san 0 dc 0 sin(0 {-acarrier} {freq})
+rap sap ap1 50
+ran san an1 50
+cap ap1 antp 1n
+can an1 antn 1n
+ctp txp tp1 1n
+ctn txn tn1 1n
+rtp tp1 0 50
+rtn tn1 0 50
+crp rxp rp1 1n
+crn rxn rn1 1n
+rrp rp1 0 50
+rrn rn1 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+op
+let vcm_op = v(xdut.xrf.xcore.vcm)
+print vcm_op
+echo "vdd = $&vddbench" > modes.info
+echo "vcm_op = $&vcm_op" >> modes.info
+echo "carrier_hz = $&freq" >> modes.info
+
+save clk tx rx sleep rst_n xdut.xrf.gtx xdut.xrf.grx txp txn rxp rxn xdut.xrf.xcore.vcm
+tran 10p 240n 0 10p
+linearize
+let gtx = v(xdut.xrf.gtx)
+let grx = v(xdut.xrf.grx)
+let vcm = v(xdut.xrf.xcore.vcm)
+wrdata modes.dat clk tx rx sleep rst_n gtx grx txp txn rxp rxn vcm
+.endc
+
+.end

@@ -1,0 +1,44 @@
+notrsw six-port s-parameters, transmit and receive modes
+
+.include ../spice/trsw_rf.spice
+.include ../spice/trsw_core.spice
+
+.param txmode=1
+
+* supply and driver inputs at the rails
+vdd vdd 0 {vdd}
+vtxon txon 0 {txmode*vdd}
+vrxon rxon 0 {(1-txmode)*vdd}
+
+xdut antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
+
+* 50 ohm ports through fixture dc blocks
+c1 p1 antp 1n
+c2 p2 antn 1n
+c3 p3 txp 1n
+c4 p4 txn 1n
+c5 p5 rxp 1n
+c6 p6 rxn 1n
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+v2 p2 0 dc 0 ac 1 portnum 2 z0 50
+v3 p3 0 dc 0 ac 1 portnum 3 z0 50
+v4 p4 0 dc 0 ac 1 portnum 4 z0 50
+v5 p5 0 dc 0 ac 1 portnum 5 z0 50
+v6 p6 0 dc 0 ac 1 portnum 6 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+sp lin 36 2.4e9 5.9e9 0
+wrdata sp_tx.dat s_1_1 s_1_2 s_1_3 s_1_4 s_1_5 s_1_6 s_2_1 s_2_2 s_2_3 s_2_4 s_2_5 s_2_6 s_3_1 s_3_2 s_3_3 s_3_4 s_3_5 s_3_6 s_4_1 s_4_2 s_4_3 s_4_4 s_4_5 s_4_6 s_5_1 s_5_2 s_5_3 s_5_4 s_5_5 s_5_6 s_6_1 s_6_2 s_6_3 s_6_4 s_6_5 s_6_6
+
+alterparam txmode=0
+reset
+sp lin 36 2.4e9 5.9e9 0
+wrdata sp_rx.dat s_1_1 s_1_2 s_1_3 s_1_4 s_1_5 s_1_6 s_2_1 s_2_2 s_2_3 s_2_4 s_2_5 s_2_6 s_3_1 s_3_2 s_3_3 s_3_4 s_3_5 s_3_6 s_4_1 s_4_2 s_4_3 s_4_4 s_4_5 s_4_6 s_5_1 s_5_2 s_5_3 s_5_4 s_5_5 s_5_6 s_6_1 s_6_2 s_6_3 s_6_4 s_6_5 s_6_6
+.endc
+
+.end
