@@ -7,6 +7,7 @@ notrsw static supply current in each mode, clock stopped
 
 * pin levels of the mode under test, changed between runs
 .param txpin=1 rxpin=0 sleeppin=0
+.csparam vddbench={vdd}
 
 vdd vdd 0 {vdd}
 xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
@@ -48,7 +49,8 @@ tran 50p 120n
 meas tran idd_transmit avg i(vdd) from=100n to=120n
 meas tran gtx_transmit avg v(xdut.xrf.gtx) from=100n to=120n
 meas tran grx_transmit avg v(xdut.xrf.grx) from=100n to=120n
-echo "idd_transmit_a = $&idd_transmit" > idle.info
+echo "vdd = $&vddbench" > idle.info
+echo "idd_transmit_a = $&idd_transmit" >> idle.info
 echo "gtx_transmit_v = $&gtx_transmit" >> idle.info
 echo "grx_transmit_v = $&grx_transmit" >> idle.info
 
