@@ -1,0 +1,89 @@
+notrsw transmit leg opened under carrier power, +10 dBm and +17 dBm
+
+.include ../spice/trsw_rf.spice
+.include ../spice/trsw_core.spice
+
+* the transmit driver input falls at 4 ns with the carrier still on (sleep or a mode change),
+* the receive driver input rises 15 ns later as the sequencer's gap gives
+.param freq=2.45e9 pcold=10 phot=17
+.param acold={sqrt(8*100*1e-3*pwr(10,pcold/10))/2}
+.param ahot={sqrt(8*100*1e-3*pwr(10,phot/10))/2}
+
+vdd vdd 0 {vdd}
+vpins vpins 0 {vdd}
+vtxs txs 0 pwl(0 0 4n 0 4.1n {vdd})
+vrxs rxs 0 pwl(0 {vdd} 19n {vdd} 19.1n 0)
+xitx txs 0 0 vpins vpins txon sky130_fd_sc_hd__inv_2
+xirx rxs 0 0 vpins vpins rxon sky130_fd_sc_hd__inv_2
+
+* +10 dBm copy
+xcold antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
+vsp sp 0 dc 0 sin(0 {acold} {freq})
+vsn sn 0 dc 0 sin(0 {-acold} {freq})
+rsp sp sp1 50
+rsn sn sn1 50
+csp sp1 txp 1n
+csn sn1 txn 1n
+cap antp ap1 1n
+can antn an1 1n
+rap ap1 0 50
+ran an1 0 50
+crp rxp rp1 1n
+crn rxn rn1 1n
+rrp rp1 0 50
+rrn rn1 0 50
+
+* +17 dBm copy
+xhot antp_hot antn_hot txp_hot txn_hot rxp_hot rxn_hot txon rxon vdd 0 trsw_rf
+vhp sp_hot 0 dc 0 sin(0 {ahot} {freq})
+vhn sn_hot 0 dc 0 sin(0 {-ahot} {freq})
+rhsp sp_hot sp1_hot 50
+rhsn sn_hot sn1_hot 50
+chsp sp1_hot txp_hot 1n
+chsn sn1_hot txn_hot 1n
+chap antp_hot ap1_hot 1n
+chan antn_hot an1_hot 1n
+rhap ap1_hot 0 50
+rhan an1_hot 0 50
+chrp rxp_hot rp1_hot 1n
+chrn rxn_hot rn1_hot 1n
+rhrp rp1_hot 0 50
+rhrn rn1_hot 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save txon rxon xcold.antpc xcold.antnc xcold.txpc xcold.txnc xcold.rxpc xcold.rxnc xcold.xcore.xtxp.g xcold.xcore.xtxn.g xcold.xcore.xrxp.g xcold.xcore.xrxn.g xhot.antpc xhot.antnc xhot.txpc xhot.txnc xhot.rxpc xhot.rxnc xhot.xcore.xtxp.g xhot.xcore.xtxn.g xhot.xcore.xrxp.g xhot.xcore.xrxn.g
+
+tran 1p 30n 0 2p
+linearize
+let g_tp = v(xcold.xcore.xtxp.g)
+let d_tp = v(xcold.txpc)
+let s_tp = v(xcold.antpc)
+let g_tn = v(xcold.xcore.xtxn.g)
+let d_tn = v(xcold.txnc)
+let s_tn = v(xcold.antnc)
+let g_rp = v(xcold.xcore.xrxp.g)
+let d_rp = v(xcold.rxpc)
+let s_rp = v(xcold.antpc)
+let g_rn = v(xcold.xcore.xrxn.g)
+let d_rn = v(xcold.rxnc)
+let s_rn = v(xcold.antnc)
+let g_tp_hot = v(xhot.xcore.xtxp.g)
+let d_tp_hot = v(xhot.txpc)
+let s_tp_hot = v(xhot.antpc)
+let g_tn_hot = v(xhot.xcore.xtxn.g)
+let d_tn_hot = v(xhot.txnc)
+let s_tn_hot = v(xhot.antnc)
+let g_rp_hot = v(xhot.xcore.xrxp.g)
+let d_rp_hot = v(xhot.rxpc)
+let s_rp_hot = v(xhot.antpc)
+let g_rn_hot = v(xhot.xcore.xrxn.g)
+let d_rn_hot = v(xhot.rxnc)
+let s_rn_hot = v(xhot.antnc)
+wrdata cold.dat txon rxon g_tp d_tp s_tp g_tn d_tn s_tn g_rp d_rp s_rp g_rn d_rn s_rn g_tp_hot d_tp_hot s_tp_hot g_tn_hot d_tn_hot s_tn_hot g_rp_hot d_rp_hot s_rp_hot g_rn_hot d_rn_hot s_rn_hot
+.endc
+
+.end

@@ -1,0 +1,62 @@
+import importlib.util
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/post"))
+spec = importlib.util.spec_from_file_location("cold_post", ROOT / "benches/post/cold.py")
+cold = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cold)
+
+
+def write(folder, peaks, hot_peaks, switching=True, drop=None):
+    time = np.linspace(0, 30e-9, 301)
+    wave = {"time": time, "txon": np.where(time < 4e-9, 1.8, 0.0) if switching else np.full_like(time, 1.8),
+            "rxon": np.where(time < 19e-9, 0.0, 1.8)}
+    bump = np.sin(np.linspace(0, np.pi, time.size))
+    for suffix, table in (("", peaks), ("_hot", hot_peaks)):
+        for device in cold.DEVICES:
+            wave[f"s_{device}{suffix}"] = np.full_like(time, 0.5)
+            wave[f"d_{device}{suffix}"] = 0.5 - table[device] * bump
+            wave[f"g_{device}{suffix}"] = np.full_like(time, 0.5)
+    if drop:
+        del wave[drop]
+    rows = np.column_stack(list(wave.values()))
+    Path(folder, "cold.dat").write_text(" ".join(wave) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+
+
+FLAT = {"tp": 1.0, "tn": 1.0, "rp": 1.0, "rn": 1.0}
+
+
+class ColdTest(unittest.TestCase):
+    def figures(self, *args, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, *args, **options)
+            return cold.figures(folder)
+
+    def test_known_peaks(self):
+        found = self.figures(dict(FLAT, tn=1.4), dict(FLAT, rp=2.2))
+        self.assertAlmostEqual(found["vg_peak_v"], 1.4, places=6)
+        self.assertAlmostEqual(found["vg_peak_17dbm_v"], 2.2, places=6)
+
+    def test_worst_in_either_place(self):
+        self.assertAlmostEqual(self.figures(dict(FLAT, tp=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
+        self.assertAlmostEqual(self.figures(dict(FLAT, rn=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
+
+    def test_no_switching_fails(self):
+        with self.assertRaisesRegex(cold.LegError, "never switched"):
+            self.figures(FLAT, FLAT, switching=False)
+
+    def test_missing_column_and_file_fail(self):
+        with self.assertRaisesRegex(cold.LegError, "g_rn"):
+            self.figures(FLAT, FLAT, drop="g_rn")
+        with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(cold.LegError, "missing"):
+            cold.figures(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()
