@@ -7,7 +7,7 @@ notrsw whole circuit with its sequencer, transmit to receive and back
 
 .param freq=2.45e9 pcarrier=0
 .param acarrier={sqrt(8*100*1e-3*pwr(10,pcarrier/10))/2}
-.csparam freq=2.45e9
+.csparam freq=2.45e9 pcarrier=0
 .csparam vddbench={vdd}
 
 vdd vdd 0 {vdd}
@@ -55,6 +55,8 @@ print vcm_op
 echo "vdd = $&vddbench" > modes.info
 echo "vcm_op = $&vcm_op" >> modes.info
 echo "carrier_hz = $&freq" >> modes.info
+echo "carrier_dbm = $&pcarrier" >> modes.info
+echo "source_ohm = 100" >> modes.info
 
 save clk tx rx sleep rst_n xdut.xrf.gtx xdut.xrf.grx txp txn rxp rxn xdut.xrf.xcore.vcm
 tran 10p 240n 0 10p

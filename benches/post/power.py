@@ -1,0 +1,104 @@
+import math
+
+import numpy as np
+
+from rfdata import PostError, column, read_info, read_table, report, run, run_folder
+
+INFO = ("freq_hz", "large_dbm", "small_dbm", "load_ohm", "cycles", "measured_cycles")
+DEVICES = ("tp", "tn", "rp", "rn")
+STEP_TOLERANCE = 1e-3
+
+
+def check_info(info, path):
+    for name in ("freq_hz", "load_ohm", "cycles", "measured_cycles"):
+        if info[name] <= 0:
+            raise PostError(f"{path} gives {name} = {info[name]:g}, expected a positive value")
+    for name in ("cycles", "measured_cycles"):
+        if info[name] != round(info[name]):
+            raise PostError(f"{path} gives {name} = {info[name]:g}, expected a whole number")
+    if info["measured_cycles"] > info["cycles"]:
+        raise PostError(f"{path} measures {info['measured_cycles']:g} of only {info['cycles']:g} cycles")
+
+
+def check_time(time, info, path):
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise PostError(f"{path} time does not increase")
+    mean = (time[-1] - time[0]) / (len(time) - 1)
+    if np.max(np.abs(step - mean)) > STEP_TOLERANCE * mean:
+        raise PostError(f"{path} time step is not uniform (linearize the run first)")
+
+    period = 1 / info["freq_hz"]
+    if time[-1] < info["cycles"] * period - mean:
+        raise PostError(f"{path} ends at {time[-1]:.6g} s, before {info['cycles']:g} cycles ({info['cycles'] * period:.6g} s)")
+    if time[-1] - time[0] < info["measured_cycles"] * period * (1 - 1e-9):
+        raise PostError(f"{path} spans {(time[-1] - time[0]) / period:.3g} cycles, fewer than {info['measured_cycles']:g}")
+
+
+def window(time, signal, start):
+    # the window starts between two samples in general, so its first point is interpolated
+    inside = time > start
+    return (
+        np.concatenate(([start], time[inside])),
+        np.concatenate(([np.interp(start, time, signal)], signal[inside])),
+    )
+
+
+def fundamental(time, signal, frequency, start):
+    times, values = window(time, signal, start)
+    kernel = values * np.exp(-2j * np.pi * frequency * times)
+    area = np.sum((kernel[1:] + kernel[:-1]) / 2 * np.diff(times))
+    return 2 * area / (times[-1] - times[0])
+
+
+def dbm(watts):
+    if watts <= 0:
+        raise PostError("no power reaches the load")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def main(folder=None):
+    folder = run_folder(folder)
+    info_path = folder / "power.info"
+    data_path = folder / "power.dat"
+    info = read_info(info_path, INFO)
+    check_info(info, info_path)
+    names, values = read_table(data_path)
+
+    def get(name):
+        return column(names, values, name, data_path)
+
+    time = get("time")
+    if len(time) < 3:
+        raise PostError(f"{data_path} has fewer than 3 time points")
+    check_time(time, info, data_path)
+    frequency = info["freq_hz"]
+    start = time[-1] - info["measured_cycles"] / frequency
+
+    loss = {}
+    for copy, suffix in (("large", ""), ("small", "_ref")):
+        voltage = fundamental(time, get("antp" + suffix) - get("antn" + suffix), frequency, start)
+        delivered = abs(voltage) ** 2 / (2 * info["load_ohm"])
+        loss[copy] = info[f"{copy}_dbm"] - dbm(delivered)
+
+    stress = []
+    for device in DEVICES:
+        gate = get("g_" + device)
+        stress.append(np.abs(gate - get("s_" + device)))
+        stress.append(np.abs(gate - get("d_" + device)))
+    stress = np.max(stress, axis=0)
+    measured = time >= start - STEP_TOLERANCE * (time[1] - time[0])
+
+    result = {
+        "loss_large_db": loss["large"],
+        "loss_small_db": loss["small"],
+        "compression_db": loss["large"] - loss["small"],
+        "vg_peak_v": float(np.max(stress[measured])),
+        "vg_peak_all_v": float(np.max(stress)),
+    }
+    report(result)
+    return result
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,119 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class PostError(Exception):
+    pass
+
+
+def run_folder(folder=None):
+    if folder is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("no run folder: give it as an argument or set SIGNOFF_DIR")
+    path = Path(folder)
+    if not path.is_dir():
+        raise PostError(f"run folder {path} does not exist")
+    return path
+
+
+def vector_name(name):
+    # wrdata names a node voltage v(node) when the deck asks for it that way
+    match = re.fullmatch(r"v\((\w+)\)", name, re.IGNORECASE)
+    if match:
+        return match.group(1).lower()
+    return name.lower()
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise PostError(f"{path} is empty")
+
+    names = [vector_name(name) for name in lines[0].split()]
+    if is_number(names[0]):
+        raise PostError(f"{path} has no header line of vector names (set wr_vecnames)")
+    if len(lines) < 2:
+        raise PostError(f"{path} has a header but no data")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise PostError(f"{path} line {number} has {len(fields)} columns, the header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            bad = next(field for field in fields if not is_number(field))
+            raise PostError(f"{path} line {number} has a garbled number {bad!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            column = names[next(index for index, value in enumerate(row) if not math.isfinite(value))]
+            raise PostError(f"{path} line {number} has a value that is not finite in column {column}")
+        rows.append(row)
+    return names, np.array(rows)
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def column(names, values, name, path):
+    count = names.count(name)
+    if count != 1:
+        raise PostError(f"{path} has {count} columns named {name}, expected 1")
+    return values[:, names.index(name)]
+
+
+def read_info(path, required):
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    info = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise PostError(f"{path} line {number} is not of the form name = value")
+        try:
+            value = float(text)
+        except ValueError:
+            raise PostError(f"{path} line {number} has a garbled value {text.strip()!r} for {name}") from None
+        if not math.isfinite(value):
+            raise PostError(f"{path} line {number} has a value for {name} that is not finite")
+        info[name] = value
+    missing = [name for name in required if name not in info]
+    if missing:
+        raise PostError(f"{path} lacks {', '.join(missing)}")
+    return info
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise PostError(f"figure {name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    arguments = sys.argv[1:]
+    if len(arguments) > 1:
+        sys.exit(f"usage: {Path(sys.argv[0]).name} [run folder]")
+    try:
+        main(arguments[0] if arguments else None)
+    except PostError as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,290 @@
+import contextlib
+import io
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "post"
+sys.path.insert(0, str(POST))
+
+import power  # noqa: E402
+from rfdata import PostError  # noqa: E402
+
+FREQUENCY = 2.45e9
+PERIOD = 1 / FREQUENCY
+DEVICES = ("tp", "tn", "rp", "rn")
+TOLERANCE_DB = 0.01
+
+
+def amplitude(available_dbm, loss_db, load_ohm=100.0):
+    watts = 1e-3 * 10 ** ((available_dbm - loss_db) / 10)
+    return math.sqrt(2 * load_ohm * watts)
+
+
+class Bench:
+    def __init__(self, loss_large=1.3, loss_small=0.8, large_dbm=17.0, small_dbm=-10.0, load_ohm=100.0,
+                 cycles=30, measured=10, steps_per_period=200, start=0.0, stress=None, spike=0.0):
+        self.info = {
+            "freq_hz": FREQUENCY, "large_dbm": large_dbm, "small_dbm": small_dbm,
+            "load_ohm": load_ohm, "cycles": cycles, "measured_cycles": measured,
+        }
+        self.loss_large = loss_large
+        self.loss_small = loss_small
+        self.steps_per_period = steps_per_period
+        self.start = start
+        # peak gate-source and gate-drain swing of each device
+        self.stress = stress or {device: (1.0, 0.8) for device in DEVICES}
+        self.spike = spike
+
+    def time(self):
+        step = PERIOD / self.steps_per_period
+        end = self.info["cycles"] * PERIOD
+        count = int(math.floor((end - self.start) / step + 1e-9)) + 1
+        return end - step * np.arange(count)[::-1]
+
+    def columns(self):
+        time = self.time()
+        omega = 2 * math.pi * FREQUENCY
+        columns = {"time": time}
+        window_start = time[-1] - self.info["measured_cycles"] * PERIOD
+
+        for suffix, available, loss, phase in (
+            ("", self.info["large_dbm"], self.loss_large, 0.7),
+            ("_ref", self.info["small_dbm"], self.loss_small, -2.1),
+        ):
+            peak = amplitude(available, loss, self.info["load_ohm"])
+            differential = (
+                peak * np.cos(omega * time + phase)
+                + 0.1 * peak * np.cos(2 * omega * time + 1.0)
+                + 0.2 * peak * np.cos(3 * omega * time + 0.4)
+                + 0.05 * peak
+            )
+            # a startup burst before the window and a common-mode fundamental
+            # that only a wrong window or a summed pair would pick up
+            differential = differential + np.where(time < window_start - PERIOD, 0.3 * peak * np.sin(omega * time), 0)
+            common = 0.3 + 0.35 * peak * np.cos(omega * time + 0.3) + 0.2 * peak * np.cos(2 * omega * time)
+            columns["antp" + suffix] = common + differential / 2
+            columns["antn" + suffix] = common - differential / 2
+
+        # crests fall on samples because the period is a whole number of steps
+        crest = np.cos(omega * (time - time[0]))
+        for index, device in enumerate(DEVICES):
+            gate_source, gate_drain = self.stress[device]
+            source = 0.9 + 0.1 * index + 0.2 * np.sin(omega * time)
+            gate = source + gate_source * crest
+            drain = gate - gate_drain * np.cos(omega * (time - time[0]) + math.pi * (index % 2))
+            columns["g_" + device] = gate
+            columns["d_" + device] = drain
+            columns["s_" + device] = source
+        if self.spike:
+            early = len(time) // 10
+            columns["g_tp"][early] = columns["s_tp"][early] + self.spike
+            columns["d_tp"][early] = columns["g_tp"][early]
+        return columns
+
+    def write(self, folder, columns=None, names=None):
+        columns = columns or self.columns()
+        names = names or list(columns)
+        lines = [" " + "".join(f"{name:<16}" for name in names)]
+        for row in range(len(columns["time"])):
+            lines.append(" " + " ".join(f"{columns[name][row]: .8e}" for name in names))
+        Path(folder, "power.dat").write_text("\n".join(lines) + "\n")
+        info = "".join(f"{name} = {value:g}\n" for name, value in self.info.items())
+        Path(folder, "power.info").write_text(info)
+
+
+def run_bench(bench):
+    with tempfile.TemporaryDirectory() as folder:
+        bench.write(folder)
+        with contextlib.redirect_stdout(io.StringIO()):
+            return power.main(folder)
+
+
+class KnownAnswers(unittest.TestCase):
+    def test_loss_and_compression(self):
+        figures = run_bench(Bench())
+        self.assertAlmostEqual(figures["loss_large_db"], 1.3, delta=TOLERANCE_DB)
+        self.assertAlmostEqual(figures["loss_small_db"], 0.8, delta=TOLERANCE_DB)
+        self.assertAlmostEqual(figures["compression_db"], 0.5, delta=TOLERANCE_DB)
+
+    def test_odd_start(self):
+        figures = run_bench(Bench(start=1.37 * PERIOD + 0.41 * PERIOD / 200))
+        self.assertAlmostEqual(figures["loss_large_db"], 1.3, delta=TOLERANCE_DB)
+        self.assertAlmostEqual(figures["compression_db"], 0.5, delta=TOLERANCE_DB)
+
+    def test_step_not_dividing_period(self):
+        # the window then starts between samples, and a coarse step makes a
+        # dropped partial step show above the tighter tolerance used here
+        figures = run_bench(Bench(steps_per_period=37.3, start=0.29 * PERIOD))
+        self.assertAlmostEqual(figures["loss_large_db"], 1.3, delta=1e-3)
+        self.assertAlmostEqual(figures["loss_small_db"], 0.8, delta=1e-3)
+
+    def test_expansion_gives_negative_compression(self):
+        figures = run_bench(Bench(loss_large=0.6, loss_small=0.9, large_dbm=15.0, small_dbm=-20.0))
+        self.assertAlmostEqual(figures["loss_large_db"], 0.6, delta=TOLERANCE_DB)
+        self.assertAlmostEqual(figures["compression_db"], -0.3, delta=TOLERANCE_DB)
+
+    def test_load_resistance_is_used(self):
+        figures = run_bench(Bench(load_ohm=200.0))
+        self.assertAlmostEqual(figures["loss_large_db"], 1.3, delta=TOLERANCE_DB)
+
+    def test_gate_source_peak(self):
+        stress = {"tp": (1.7, 0.5), "tn": (1.2, 0.4), "rp": (0.9, 1.1), "rn": (0.3, 0.6)}
+        figures = run_bench(Bench(stress=stress))
+        self.assertAlmostEqual(figures["vg_peak_v"], 1.7, delta=1e-6)
+        self.assertAlmostEqual(figures["vg_peak_all_v"], 1.7, delta=1e-6)
+
+    def test_gate_drain_peak(self):
+        stress = {"tp": (0.4, 0.5), "tn": (1.2, 0.4), "rp": (0.9, 1.1), "rn": (0.3, 1.8)}
+        figures = run_bench(Bench(stress=stress))
+        self.assertAlmostEqual(figures["vg_peak_v"], 1.8, delta=1e-6)
+
+    def test_peak_before_window(self):
+        figures = run_bench(Bench(spike=2.5, start=0.37 * PERIOD / 200))
+        self.assertAlmostEqual(figures["vg_peak_v"], 1.0, delta=1e-6)
+        self.assertAlmostEqual(figures["vg_peak_all_v"], 2.5, delta=1e-6)
+
+    def test_printed_lines(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Bench().write(folder)
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                figures = power.main(folder)
+        lines = output.getvalue().splitlines()
+        self.assertEqual(
+            [line.split(" = ")[0] for line in lines],
+            ["loss_large_db", "loss_small_db", "compression_db", "vg_peak_v", "vg_peak_all_v"],
+        )
+        for line in lines:
+            name, value = line.split(" = ")
+            self.assertAlmostEqual(float(value), figures[name], delta=1e-4)
+
+    def test_voltage_names(self):
+        bench = Bench()
+        columns = bench.columns()
+        renamed = {("v(" + name + ")" if name.startswith("ant") else name): value for name, value in columns.items()}
+        with tempfile.TemporaryDirectory() as folder:
+            bench.write(folder, renamed)
+            with contextlib.redirect_stdout(io.StringIO()):
+                figures = power.main(folder)
+        self.assertAlmostEqual(figures["compression_db"], 0.5, delta=TOLERANCE_DB)
+
+
+class Faults(unittest.TestCase):
+    def setUp(self):
+        temporary = tempfile.TemporaryDirectory()
+        self.addCleanup(temporary.cleanup)
+        self.folder = Path(temporary.name)
+        self.bench = Bench(cycles=12, measured=4, steps_per_period=50)
+        self.bench.write(self.folder)
+
+    def assertFails(self, pattern):
+        with contextlib.redirect_stdout(io.StringIO()), self.assertRaisesRegex(PostError, pattern):
+            power.main(self.folder)
+
+    def edit(self, name, change):
+        path = self.folder / name
+        path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+
+    def replace_field(self, line, column, text):
+        def change(lines):
+            fields = lines[line].split()
+            fields[column] = text
+            return lines[:line] + [" ".join(fields)] + lines[line + 1:]
+
+        self.edit("power.dat", change)
+
+    def test_missing_data(self):
+        (self.folder / "power.dat").unlink()
+        self.assertFails("power.dat is missing")
+
+    def test_missing_info(self):
+        (self.folder / "power.info").unlink()
+        self.assertFails("power.info is missing")
+
+    def test_missing_info_name(self):
+        self.edit("power.info", lambda lines: [line for line in lines if not line.startswith("measured_cycles")])
+        self.assertFails("lacks measured_cycles")
+
+    def test_garbled_info(self):
+        self.edit("power.info", lambda lines: [line.replace("= 17", "= 17dBm") for line in lines])
+        self.assertFails("garbled value '17dBm' for large_dbm")
+
+    def test_missing_column(self):
+        columns = self.bench.columns()
+        del columns["s_rn"]
+        self.bench.write(self.folder, columns)
+        self.assertFails("0 columns named s_rn")
+
+    def test_garbled_number(self):
+        self.replace_field(20, 2, "0.1.2")
+        self.assertFails("garbled number '0.1.2'")
+
+    def test_not_a_number(self):
+        self.replace_field(30, 4, "NaN")
+        self.assertFails("not finite in column antn_ref")
+
+    def test_uneven_step(self):
+        def shift(lines):
+            fields = lines[40].split()
+            fields[0] = f"{float(fields[0]) * (1 + 1e-3):.8e}"
+            return lines[:40] + [" ".join(fields)] + lines[41:]
+
+        self.edit("power.dat", shift)
+        self.assertFails("not uniform")
+
+    def test_short_run(self):
+        self.edit("power.info", lambda lines: [line.replace("cycles = 12", "cycles = 20") for line in lines])
+        self.assertFails("before 20 cycles")
+
+    def test_too_few_measured_cycles_in_data(self):
+        bench = Bench(cycles=12, measured=4, steps_per_period=50, start=9 * PERIOD)
+        bench.write(self.folder)
+        self.assertFails("fewer than 4")
+
+    def test_measured_more_than_run(self):
+        self.edit("power.info", lambda lines: [line.replace("measured_cycles = 4", "measured_cycles = 14") for line in lines])
+        self.assertFails("measures 14 of only 12 cycles")
+
+    def test_fractional_cycles(self):
+        self.edit("power.info", lambda lines: [line.replace("measured_cycles = 4", "measured_cycles = 4.5") for line in lines])
+        self.assertFails("whole number")
+
+
+class CommandLine(unittest.TestCase):
+    def run_script(self, arguments, folder_variable):
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder_variable))
+        return subprocess.run(
+            [sys.executable, str(POST / "power.py"), *arguments],
+            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
+        )
+
+    def test_folder_from_environment(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Bench(cycles=12, measured=4, steps_per_period=50).write(folder)
+            result = self.run_script([], folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(len(lines), 5)
+        for line in lines:
+            self.assertRegex(line, r"^[a-z_]+ = -?[0-9.]+(e[+-]?[0-9]+)?$")
+
+    def test_argument_over_environment(self):
+        with tempfile.TemporaryDirectory() as folder, tempfile.TemporaryDirectory() as empty:
+            Bench(cycles=12, measured=4, steps_per_period=50).write(folder)
+            result = self.run_script([empty], folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertEqual(len(result.stderr.strip().splitlines()), 1)
+        self.assertRegex(result.stderr, r"^error: .*power\.info is missing")
+
+
+if __name__ == "__main__":
+    unittest.main()
