@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 netlists := build/xschem/sw_leg.spice build/spice/trsw_seq.spice
 
-.PHONY: all test sparam signoff leg clean
+.PHONY: all deps test sparam leg signoff clean
 
 all: $(netlists)
 
@@ -25,12 +25,28 @@ build/spice/trsw_seq.spice: build/synth/trsw_seq.json scripts/seq_spice.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/seq_spice.py $< $@
 
-test: all
+# python packages of the post scripts
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r $<
+	touch $@
+
+test: all deps
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # main job: the s-parameter bench at the typical corner
-sparam: all
+sparam: all deps
 	signoff sim $(CONFIG) sparam --corner $(TYPICAL) --samples 0
+
+# design-time runs of one leg: on-resistance and off capacitance at each corner,
+# then the off leg's margin against the vcm ratio at the fast hot corner
+leg: all deps
+	for corner in tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62; do \
+	  signoff sim $(CONFIG) leg_sparam --corner $$corner --samples 0 || exit 1; \
+	done
+	signoff sim $(CONFIG) leg_power --corner ff_85C_1v62 --samples 0
 
 signoff: all
 	signoff run $(CONFIG)

@@ -80,7 +80,7 @@ module trsw_seq (
     end
   end
 
-  // outputs close on the decode itself, one cycle ahead of the registers
+  // a path opens (gate low) on the decode itself, one cycle ahead of its register
   assign tx_on = tx_path_q & want_tx;
   assign rx_on = rx_path_q & want_rx;
 
