@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 netlists := build/xschem/sw_leg.spice build/spice/trsw_seq.spice
 
-.PHONY: all deps test sparam leg signoff clean
+.PHONY: all deps test sparam leg signoff plots clean
 
 all: $(netlists)
 
@@ -50,6 +50,10 @@ leg: all deps
 
 signoff: all
 	signoff run $(CONFIG)
+
+# datasheet curves from the last whole sign-off run
+plots: deps
+	$(PYTHON) scripts/plot_sparam.py build/signoff/notrsw/spec/sparam doc/sparam.png
 
 clean:
 	rm -rf build

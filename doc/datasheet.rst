@@ -67,6 +67,15 @@ VCM through the 20 kohm feeds. With 10 pF on each RF node this is estimated at
 about 3 us. The first transmission must wait for the bias. The time has not
 been measured yet.
 
+Typical curves
+--------------
+
+.. image:: sparam.png
+   :alt: differential insertion loss and isolation against frequency at four corners
+
+Differential insertion loss in both modes and isolation from TX to RX in
+transmit mode, from the schematic in sign-off run S1 (see the README).
+
 Static current
 --------------
 
