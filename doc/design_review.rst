@@ -143,6 +143,5 @@ Run time
 --------
 
 The plan estimated 6 to 10 minutes a corner for the modes transient. In
-run S1 (``signoff run signoff/notrsw.toml``, signoff 1.6c, 2026-12-22, see
-the README) the four modes runs took 6 to 9 minutes each in parallel, and
-every row at every corner took 518 s on 8 cores.
+run S1 (see the README) the four modes runs took 6.5 to 9.6 minutes each
+in parallel, and every row at every corner took 609 s on 8 cores.

@@ -32,8 +32,8 @@ carried from 0.13 um CMOS at 1.2 V to SKY130 at 1.8 V. The datasheet
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) in
-the sign-off run S1: `signoff run signoff/notrsw.toml` with signoff 1.6c on
-2026-12-22. The conversion row is the worst of 30 fixed-seed mismatch samples
+the sign-off run S1: the `signoff run signoff/notrsw.toml` of .ci/run on a
+fresh clone with signoff 1.6c, 2026-12-22. The conversion row is the worst of 30 fixed-seed mismatch samples
 at typical. Gate stress is the worse of 1.62 V and 1.98 V at each corner.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_85C_1v62 | ff_85C_1v62 | Netlist |
@@ -86,9 +86,10 @@ packages are numpy, scikit-rf and matplotlib at the versions in
 requirements.txt.
 
 CI (.ci/run) installs its packages, builds from source, runs `make test` and
-then `signoff run` on each configuration in signoff/. On 8 cores run S1 took
-about 9 minutes for the benches. The slowest bench is the modes transient at
-ss_85C_1v62, about 9 minutes on its own core.
+then `signoff run` on each configuration in signoff/. On 8 cores the whole
+CI run of S1 took 634 s, of which the sign-off run took 609 s. The slowest
+bench is the modes transient at ss_85C_1v62, about 9.6 minutes on its own
+core, with the other corners in parallel.
 
 ## Files
 
