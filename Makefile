@@ -48,7 +48,7 @@ leg: all deps
 	done
 	signoff sim $(CONFIG) leg_power --corner ff_85C_1v62 --samples 0
 
-signoff: all
+signoff: all deps
 	signoff run $(CONFIG)
 
 # datasheet curves from the last whole sign-off run

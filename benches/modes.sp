@@ -5,10 +5,12 @@ notrsw whole circuit with its sequencer, transmit to receive and back
 .include ../spice/trsw_core.spice
 .include ../build/spice/trsw_seq.spice
 
-.param freq=2.45e9 pcarrier=0
-.param acarrier={sqrt(8*100*1e-3*pwr(10,pcarrier/10))/2}
-.csparam freq=2.45e9 pcarrier=0
+.param freq=2.45e9 pcarrier=0 rsource=50
+.param acarrier={sqrt(8*2*rsource*1e-3*pwr(10,pcarrier/10))/2}
 .csparam vddbench={vdd}
+.csparam freqbench={freq}
+.csparam pcarrierbench={pcarrier}
+.csparam sourcebench={2*rsource}
 
 vdd vdd 0 {vdd}
 xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
@@ -30,8 +32,8 @@ xisleep sleeps 0 0 vpins vpins sleep sky130_fd_sc_hd__inv_2
 * 0 dBm carrier at ANT from 100 ohm differential, 50 ohm terminations through dc blocks
 vap sap 0 dc 0 sin(0 {acarrier} {freq})
 van san 0 dc 0 sin(0 {-acarrier} {freq})
-rap sap ap1 50
-ran san an1 50
+rap sap ap1 {rsource}
+ran san an1 {rsource}
 cap ap1 antp 1n
 can an1 antn 1n
 ctp txp tp1 1n
@@ -54,9 +56,9 @@ let vcm_op = v(xdut.xrf.xcore.vcm)
 print vcm_op
 echo "vdd = $&vddbench" > modes.info
 echo "vcm_op = $&vcm_op" >> modes.info
-echo "carrier_hz = $&freq" >> modes.info
-echo "carrier_dbm = $&pcarrier" >> modes.info
-echo "source_ohm = 100" >> modes.info
+echo "carrier_hz = $&freqbench" >> modes.info
+echo "carrier_dbm = $&pcarrierbench" >> modes.info
+echo "source_ohm = $&sourcebench" >> modes.info
 
 save clk tx rx sleep rst_n xdut.xrf.gtx xdut.xrf.grx txp txn rxp rxn xdut.xrf.xcore.vcm
 tran 10p 240n 0 10p

@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "modes.py"
+sys.path.insert(0, str(SCRIPT.parent))
 
 specification = importlib.util.spec_from_file_location("modes", SCRIPT)
 modes = importlib.util.module_from_spec(specification)
@@ -268,17 +269,17 @@ class Measure(unittest.TestCase):
         table, info = synthesize()
         table["tx"] = VDD * np.ones_like(table["time"])
         table["rx"] = np.zeros_like(table["time"])
-        with self.assertRaisesRegex(modes.InputError, "no mode change"):
+        with self.assertRaisesRegex(modes.PostError, "no mode change"):
             modes.measure(table, info)
 
     def test_interval_too_short(self):
-        with self.assertRaisesRegex(modes.InputError, "too short"):
+        with self.assertRaisesRegex(modes.PostError, "too short"):
             modes.measure(*synthesize(pin_second=299.6e-9))
 
     def test_uneven_step(self):
         table, info = synthesize()
         table = {name: np.delete(values, 5000) for name, values in table.items()}
-        with self.assertRaisesRegex(modes.InputError, "not uniform"):
+        with self.assertRaisesRegex(modes.PostError, "not uniform"):
             modes.measure(table, info)
 
 
@@ -354,7 +355,7 @@ class Files(unittest.TestCase):
         table, info = short_case()
         del info["vcm_op"]
         write(self.path, table, info)
-        self.assertFails("no vcm_op")
+        self.assertFails("lacks vcm_op")
 
     def test_garbled_number(self):
         write(self.path, *short_case())
@@ -367,14 +368,14 @@ class Files(unittest.TestCase):
         write(self.path, *short_case())
         with open(self.path / "modes.dat", "a") as handle:
             handle.write("Error: simulation interrupted\n")
-        self.assertFails("garbled")
+        self.assertFails("has 3 columns, the header has 13")
 
     def test_short_row(self):
         write(self.path, *short_case())
         lines = (self.path / "modes.dat").read_text().splitlines()
         lines[50] = lines[50].rsplit(" ", 1)[0]
         (self.path / "modes.dat").write_text("\n".join(lines) + "\n")
-        self.assertFails("garbled")
+        self.assertFails("line 51 has 12 columns, the header has 13")
 
     def test_garbled_info(self):
         write(self.path, *short_case())
@@ -386,7 +387,7 @@ class Files(unittest.TestCase):
         table, info = short_case()
         table["rxp"][700] = np.nan
         write(self.path, table, info)
-        self.assertFails("non-finite value in column rxp")
+        self.assertFails("not finite in column rxp")
 
     def test_nan_in_info(self):
         table, info = short_case()

@@ -1,7 +1,7 @@
-import os
-import sys
 
 import numpy as np
+
+from rfdata import PostError, column, read_info, read_table, report, run, run_folder
 
 COLUMNS = ("time", "clk", "tx", "rx", "sleep", "rst_n", "gtx", "grx",
            "txp", "txn", "rxp", "rxn", "vcm")
@@ -18,87 +18,19 @@ STEP_TOLERANCE = 0.01
 OFF, TRANSMIT, RECEIVE = "off", "transmit", "receive"
 
 
-class InputError(Exception):
-    pass
-
-
-def read_info(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-
-    info = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip().lower()
-        if not equals or not name or len(name.split()) != 1:
-            raise InputError(f"{path}: line {number} is not 'name = value'")
-        try:
-            info[name] = float(value)
-        except ValueError:
-            raise InputError(f"{path}: line {number}: '{value.strip()}' is not a number")
-        if not np.isfinite(info[name]):
-            raise InputError(f"{path}: line {number}: {name} is not finite")
-
-    for key in INFO_KEYS:
-        if key not in info:
-            raise InputError(f"{path}: no {key}")
+def read_modes_info(path):
+    info = read_info(path, INFO_KEYS)
     if info["vdd"] <= 0 or info["carrier_hz"] <= 0 or info["source_ohm"] <= 0:
-        raise InputError(f"{path}: vdd, carrier_hz and source_ohm must be positive")
+        raise PostError(f"{path}: vdd, carrier_hz and source_ohm must be positive")
     return info
 
 
-def column_name(label):
-    label = label.lower()
-    if label.startswith("v(") and label.endswith(")"):
-        label = label[2:-1]
-    return label
-
-
-def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise InputError(f"{path}: empty file")
-    labels = [column_name(label) for label in lines[0].split()]
-    try:
-        [float(label) for label in labels]
-    except ValueError:
-        pass
-    else:
-        raise InputError(f"{path}: no header line of column names")
-    if len(lines) < 3:
-        raise InputError(f"{path}: fewer than two rows of data")
-
-    try:
-        rows = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        reason = str(error).split(";")[0].rstrip(".")
-        raise InputError(f"{path}: garbled data: {reason} (counting data rows from 0)")
-    if rows.shape[1] != len(labels):
-        raise InputError(f"{path}: {rows.shape[1]} columns of data under {len(labels)} names")
-
-    bad = np.argwhere(~np.isfinite(rows))
-    if len(bad):
-        row, column = bad[0]
-        raise InputError(f"{path}: non-finite value in column {labels[column]} at data row {row + 1}")
-
-    table = {}
-    for index, label in enumerate(labels):
-        table.setdefault(label, rows[:, index])
+def read_modes_table(path):
+    names, values = read_table(path)
     for name in COLUMNS:
-        if name not in table:
-            raise InputError(f"{path}: no column {name}")
-    return table
+        if name not in names:
+            raise PostError(f"{path}: no column {name}")
+    return {name: column(names, values, name, path) for name in COLUMNS}
 
 
 def crossings(time, signal, level, direction):
@@ -196,17 +128,17 @@ def measure(table, info):
     steps = np.diff(time)
     step = (time[-1] - time[0]) / (len(time) - 1)
     if step <= 0:
-        raise InputError("time does not increase")
+        raise PostError("time does not increase")
     uneven = np.flatnonzero(np.abs(steps - step) > STEP_TOLERANCE * step)
     if len(uneven):
-        raise InputError(f"time step not uniform near {time[uneven[0]] * 1e9:.3f} ns")
+        raise PostError(f"time step not uniform near {time[uneven[0]] * 1e9:.3f} ns")
     if 1.0 / (info["carrier_hz"] * step) < 4:
-        raise InputError("time step too coarse for the carrier")
+        raise PostError("time step too coarse for the carrier")
 
     # clock and reset
     clock_edges = crossings(time, table["clk"], level, 1)
     if len(clock_edges) < 2:
-        raise InputError("fewer than two rising clock edges")
+        raise PostError("fewer than two rising clock edges")
     period = float(np.median(np.diff(clock_edges)))
 
     if table["rst_n"][0] > level:
@@ -214,12 +146,12 @@ def measure(table, info):
     else:
         rising = crossings(time, table["rst_n"], level, 1)
         if not len(rising):
-            raise InputError("reset never released")
+            raise PostError("reset never released")
         release = rising[0]
 
     changes = find_changes(time, table, level, release, period / 2)
     if not changes:
-        raise InputError("no mode change after reset")
+        raise PostError("no mode change after reset")
 
     # envelopes
     # differential peak that the source's available power gives in a matched load
@@ -242,7 +174,7 @@ def measure(table, info):
         for mode, values in pairs.items():
             finals[mode] = tail_mean(time, values, stop - TAIL * span, stop, 2 * length)
             if finals[mode] is None:
-                raise InputError(f"change {number} at {edge * 1e9:.3f} ns: interval too short for a final amplitude")
+                raise PostError(f"change {number} at {edge * 1e9:.3f} ns: interval too short for a final amplitude")
 
         # final path
         if new == OFF:
@@ -303,25 +235,14 @@ def measure(table, info):
     return results
 
 
-def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("modes: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
-        return 1
-    try:
-        info = read_info(os.path.join(folder, "modes.info"))
-        table = read_table(os.path.join(folder, "modes.dat"))
-        results = measure(table, info)
-    except InputError as error:
-        print(f"modes: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        if isinstance(value, (int, np.integer)):
-            print(f"{name} = {int(value)}")
-        else:
-            print(f"{name} = {value:.6g}")
-    return 0
+def main(folder=None):
+    folder = run_folder(folder)
+    info = read_modes_info(folder / "modes.info")
+    table = read_modes_table(folder / "modes.dat")
+    results = measure(table, info)
+    report(results)
+    return results
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    run(main)
