@@ -48,13 +48,13 @@ class ColdTest(unittest.TestCase):
         self.assertAlmostEqual(self.figures(dict(FLAT, rn=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
 
     def test_no_switching_fails(self):
-        with self.assertRaisesRegex(cold.LegError, "never switched"):
+        with self.assertRaisesRegex(cold.PostError, "never switched"):
             self.figures(FLAT, FLAT, switching=False)
 
     def test_missing_column_and_file_fail(self):
-        with self.assertRaisesRegex(cold.LegError, "g_rn"):
+        with self.assertRaisesRegex(cold.PostError, "g_rn"):
             self.figures(FLAT, FLAT, drop="g_rn")
-        with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(cold.LegError, "missing"):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(cold.PostError, "missing"):
             cold.figures(folder)
 
 

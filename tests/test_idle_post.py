@@ -1,9 +1,12 @@
 import importlib.util
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/post"))
 spec = importlib.util.spec_from_file_location("idle_post", ROOT / "benches/post/idle.py")
 idle = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(idle)
@@ -42,26 +45,30 @@ class IdleTest(unittest.TestCase):
 
     def test_mode_not_reached_fails(self):
         wrong = dict(GATES, receive=(1.8, 0.0))
-        with self.assertRaisesRegex(idle.IdleError, "receive"):
+        with self.assertRaisesRegex(idle.PostError, "receive"):
             self.run_on(info({"transmit": -9e-6, "receive": -9e-6, "off": -9e-6, "sleep": -9e-6}, wrong))
 
     def test_missing_file_fails(self):
-        with self.assertRaisesRegex(idle.IdleError, "missing"):
+        with self.assertRaisesRegex(idle.PostError, "missing"):
             self.run_on(None)
 
     def test_missing_mode_fails(self):
-        with self.assertRaisesRegex(idle.IdleError, "sleep"):
+        with self.assertRaisesRegex(idle.PostError, "sleep"):
             self.run_on(info({"transmit": -9e-6, "receive": -9e-6, "off": -9e-6}))
 
     def test_garbled_and_nan_fail(self):
         currents = {"transmit": -9e-6, "receive": -9e-6, "off": -9e-6, "sleep": -9e-6}
         for extra in ("idd_extra_a = 1.2.3\n", "idd_extra_a = nan\n", "no equals sign here\n"):
-            with self.subTest(extra=extra), self.assertRaises(idle.IdleError):
+            with self.subTest(extra=extra), self.assertRaises(idle.PostError):
                 self.run_on(info(currents, extra=extra))
 
-    def test_main_exit_codes(self):
+    def test_script_fails_on_an_empty_folder(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.assertEqual(idle.main(["idle", folder]), 1)
+            result = subprocess.run([sys.executable, str(ROOT / "benches/post/idle.py"), folder],
+                                    capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertRegex(result.stderr, r"^error: .*idle\.info is missing")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 import math
 import tempfile
 import unittest
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/post"))
 spec = importlib.util.spec_from_file_location("leg_post", ROOT / "benches/post/leg.py")
 leg = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(leg)
@@ -77,13 +79,13 @@ class LegSparamTest(unittest.TestCase):
     def test_missing_and_garbled_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             write_two_port(Path(folder, "leg_on.dat"), series(np.full(36, 10.0 + 0j)))
-            with self.assertRaisesRegex(leg.LegError, "missing"):
+            with self.assertRaisesRegex(leg.PostError, "missing"):
                 leg.sparam_figures(Path(folder))
             Path(folder, "leg_off.dat").write_text("frequency s_1_1\n1 2\n3 x\n")
-            with self.assertRaises(leg.LegError):
+            with self.assertRaises(leg.PostError):
                 leg.sparam_figures(Path(folder))
             Path(folder, "leg_off.dat").write_text(Path(folder, "leg_on.dat").read_text().replace("e+00", "e+00 nan", 1))
-            with self.assertRaises(leg.LegError):
+            with self.assertRaises(leg.PostError):
                 leg.sparam_figures(Path(folder))
 
 
@@ -115,13 +117,13 @@ class LegPowerTest(unittest.TestCase):
     def test_missing_thresholds_and_body_outside_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             write_power(folder, "0.30", drain=0.1, drain_ref=0.01)
-            with self.assertRaisesRegex(leg.LegError, "missing"):
+            with self.assertRaisesRegex(leg.PostError, "missing"):
                 leg.power_figures(Path(folder))
             Path(folder, "leg_vth.info").write_text("vth_0 = 0.57\nvth_0.2 = 0.53\n")
-            with self.assertRaisesRegex(leg.LegError, "outside"):
+            with self.assertRaisesRegex(leg.PostError, "outside"):
                 leg.power_figures(Path(folder))
             Path(folder, "leg_vth.info").write_text("vth_0 = garbled\n")
-            with self.assertRaises(leg.LegError):
+            with self.assertRaises(leg.PostError):
                 leg.power_figures(Path(folder))
 
 
