@@ -63,9 +63,9 @@ the off gate.
 
 Bias after power-up. VCM settles through the divider's 42 kohm and the 5 pF
 decap in about 0.2 us, and the outside coupling capacitors then charge from
-VCM through the 20 kohm feeds. With 10 pF on each RF node this is estimated at
-about 3 us. The first transmission must wait for the bias. The time has not
-been measured yet.
+VCM through the 20 kohm feeds. With 10 pF on each RF node a hand estimate
+gives about 3 us. The first transmission must wait for the bias. Neither time
+has been simulated yet.
 
 Typical curves
 --------------
@@ -79,8 +79,10 @@ transmit mode, from the schematic in sign-off run S1 (see the README).
 Static current
 --------------
 
-The divider draws 9 uA at 1.8 V. The gate drivers and the sequencer add
-leakage only while the clock is stopped.
+With the clock stopped the switch draws 9.0 uA at tt, 1.8 V and 27 C in its
+worst mode (idle bench, schematic, sign-off run S1). The divider's 1.8 V
+across 200 kohm accounts for 9.0 uA of it at nominal resistance, so the gate
+drivers and the sequencer add only leakage.
 
 Porting note
 ------------
@@ -92,8 +94,8 @@ Process             0.13 um triple-well CMOS SKY130 nfet_01v8 in deep    open PD
                                              n-well
 Control levels      2 V and 0 V              VDD and 0 V from on-chip    single 1.8 V supply
                                              drivers
-Signal bias         0.5 V from outside       0.30 VDD from an on-chip    no bias pin; the ratio keeps 0.1 V of margin
-                                             divider                     on the off device at ff, 85 C, 1.62 V
+Signal bias         0.5 V from outside       0.30 VDD from an on-chip    no bias pin; the ratio keeps 0.165 V of margin
+                                             divider                     on the off device at ff, 85 C, 1.62 V (run L1)
 P-well bias         0.5 V through 5 kohm     VSS through 10 kohm         body junctions stay reverse-biased at
                                                                          +17 dBm
 Deep n-well bias    2 V through 5 kohm       VDD through 10 kohm         highest voltage on chip

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation
 from the kit's model cards. A second reading of the plan added R10 and R11.
-Every finding below has been worked into the design. The one-leg runs named
+The figures in the failing-case column are hand estimates from those
+readings, except for R11, which names its run. Every finding below has been
+worked into the design. The one-leg runs named
 here are design-time benches (``leg_sparam`` and ``leg_power``), run by
 ``make leg`` through ``signoff sim``, and no row uses them. Their figures
 are from run L1 (``make leg``, signoff 1.6c, 2026-12-22) and the others from
@@ -35,7 +37,8 @@ Findings
        51.5 fF at tt, 55.3 fF at ss_m40C_1v62, 56.8 fF at ss_85C_1v62 and
        48.4 fF at ff_85C_1v62 (leg_sparam at each corner), well under the
        80 fF that 16.6 dB allows.
-     - sparam bench, isolation row at every corner; leg_sparam
+     - sparam bench, isolation row at every corner (run S1); leg_sparam
+       (run L1)
    * - R2
      - medium
      - Insertion loss budgeted at ss, -40 C. The kit's temperature terms
@@ -45,7 +48,8 @@ Findings
        9.12 ohm at tt, 12.01 ohm at ss_m40C_1v62, 14.78 ohm at ss_85C_1v62
        and 11.77 ohm at ff_85C_1v62 (leg_sparam), so Ron W is 2365 ohm um
        at the hot slow corner, as the slow end of the budget assumed.
-     - sparam bench, il_ant_tx and il_ant_rx at ss_85C_1v62
+     - sparam bench, il_ant_tx and il_ant_rx at every corner (run S1);
+       leg_sparam (run L1)
    * - R3
      - medium
      - Off-device margin at ff, 85 C, 1.62 V and +17 dBm. VCM of 0.33 VDD
@@ -57,8 +61,8 @@ Findings
        0.20, 0.25, 0.30 and 0.36 VDD. VCM = 0.30 VDD is the lowest ratio
        that keeps the planned 0.1 V margin, and it leaves the on devices
        more overdrive at ss than 0.36 VDD would.
-     - power bench, compression and gate_stress rows at every corner;
-       leg_power
+     - power bench, compression and gate_stress rows at every corner
+       (run S1); leg_power (run L1)
    * - R4
      - medium
      - Extracted simulation counts the well capacitance twice, once as
@@ -70,6 +74,7 @@ Findings
        as pending with the drawn core.
      - later: a test that no linear capacitor remains between the P-well,
        deep n-well and VSS nets, and the core's analog configuration
+       (not run yet)
    * - R5
      - medium
      - Switching time at ss, -40 C, 1.62 V with the pin edge just after a
@@ -79,7 +84,7 @@ Findings
        path opened on the second synchroniser edge and the new one closed
        two cycles later. The modes bench puts pin edges 0.25 ns after a
        rising clock edge.
-     - modes bench, switching_time row at every corner
+     - modes bench, switching_time row at every corner (run S1)
    * - R6
      - medium
      - A mode change with the transmitter still at +17 dBm. The opened TX
@@ -89,6 +94,7 @@ Findings
      - Cold switching is an operating condition of the datasheet, restated
        under R11. The cold bench opens the TX leg under +10 and +17 dBm.
      - cold bench, the project's cold_switch_stress row at 1.98 V
+       (run S1)
    * - R7
      - medium
      - Transmission 100 ns after power-up at ff, 85 C. VCM and the outside
@@ -97,7 +103,7 @@ Findings
      - The first transmission waits for the bias, an operating condition
        of the datasheet. The startup make target that measures the time is
        not built yet and is listed as pending.
-     - later: startup make target at ff_85C_1v62
+     - later: startup make target at ff_85C_1v62 (not run yet)
    * - R8
      - medium
      - Starting the whole-circuit transient with uic leaves every DC block
@@ -105,14 +111,14 @@ Findings
      - RST_N is held low from time zero and every bench starts from a
        normal operating point. No bench uses uic.
      - modes bench, which counts a VCM more than 50 mV from its operating
-       point at the start as a mode fault
+       point at the start as a mode fault (run S1, none counted)
    * - R9
      - stretch
      - Return loss at ANT at ss, 85 C, 5.9 GHz, estimated at -14.1 to
        -14.5 dB against -15 dB.
      - None needed, as the row is a stretch goal. The schematic meets it
        at every corner, worst at ss_85C_1v62.
-     - sparam bench, return_loss row at every corner
+     - sparam bench, return_loss row at every corner (run S1)
    * - R10
      - medium
      - Magic's normal extraction writes no wire or contact resistance. The
@@ -123,7 +129,7 @@ Findings
        trsw_rf. The drawn core must add the extracted resistance of the
        ANT, TX and RX paths to its sign-off netlist, with a test on a path
        of known geometry. Not built yet, and listed as pending.
-     - later: the core's analog configuration
+     - later: the core's analog configuration (not run yet)
    * - R11
      - high
      - The cold-switching rule followed only the TX pin. Raising SLEEP or
@@ -138,6 +144,7 @@ Findings
        +10 dBm the peak is 1.49 to 1.51 V at every corner with 1.98 V
        (run S1).
      - cold bench, cold_switch_stress row at every corner with 1.98 V
+       (run S1)
 
 Run time
 --------

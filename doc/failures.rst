@@ -41,3 +41,8 @@ Carrier amplitude twice too large in the mode measurement
    amplitude it expected was twice the real one. It now takes the carrier
    power and the source impedance from the bench's own info file, and a
    test with a known amplitude catches a factor of 2.
+
+CI stopped at the pending list
+   The first CI run of the switch stopped after 8 s because .ci/run prints
+   signoff/pending before the sign-off and the list had not been written.
+   The list now exists and holds every row and part not met or built yet.
