@@ -33,7 +33,9 @@ carried from 0.13 um CMOS at 1.2 V to SKY130 at 1.8 V. The datasheet
 
 Every figure below comes from the schematic (no layout is drawn yet) in
 the sign-off run S1: the `signoff run signoff/notrsw.toml` of .ci/run on a
-fresh clone with signoff 1.6c, 2026-12-22. The conversion row is the worst of 30 fixed-seed mismatch samples
+fresh clone with signoff 1.6c, 2026-12-22 (an earlier fresh-clone run
+that day, before the measurement scripts moved onto shared readers, gave
+the same figures to the last digit). The conversion row is the worst of 30 fixed-seed mismatch samples
 at typical. Gate stress is the worse of 1.62 V and 1.98 V at each corner.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_85C_1v62 | ff_85C_1v62 | Netlist |
@@ -87,7 +89,7 @@ requirements.txt.
 
 CI (.ci/run) installs its packages, builds from source, runs `make test` and
 then `signoff run` on each configuration in signoff/. On 8 cores the whole
-CI run of S1 took 634 s, of which the sign-off run took 609 s. The slowest
+CI run of S1 took 643 s, of which the sign-off run took 612 s. The slowest
 bench is the modes transient at ss_85C_1v62, about 9.6 minutes on its own
 core, with the other corners in parallel.
 
