@@ -150,5 +150,5 @@ Run time
 --------
 
 The plan estimated 6 to 10 minutes a corner for the modes transient. In
-run S1 (see the README) the four modes runs took 6.5 to 9.6 minutes each
+run S1 (see the README) the four modes runs took 6.9 to 9.6 minutes each
 in parallel, and every row at every corner took 612 s on 8 cores.
