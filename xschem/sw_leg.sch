@@ -5,21 +5,21 @@ K {}
 V {}
 S {}
 E {}
-T {switch: W 160 um as 16 fingers of 10 um, L 0.15 um (W from the one-leg runs at ss, see the design review)} 40 -560 0 0 0.3 0.3 {}
-T {drain and source diffusion 0.58 um inside (twice the kit width, so drain and source metal sit twice as far apart), 0.29 um at the two outer sources} 40 -530 0 0 0.2 0.2 {}
-T {ad = 8 x 10 x 0.58, as = 7 x 10 x 0.58 + 2 x 10 x 0.29, perimeters 2 (W/nf + diffusion) each} 40 -505 0 0 0.2 0.2 {}
+T {switch: W 160 um as 32 fingers of 5 um, L 0.15 um (W from the one-leg runs at ss, see the design review)} 40 -560 0 0 0.3 0.3 {}
+T {diffusion at the kit contacted width: 0.33 um between gates, 0.31 um at the two outer sources} 40 -530 0 0 0.2 0.2 {}
+T {5 um fingers keep the first-metal combs short, so drain and source metal face each other over 1 um of each finger} 40 -505 0 0 0.2 0.2 {}
 T {gate 5 kohm: gate RC near 1.5 ns, far above the carrier period, so the gate follows the channel} 40 -480 0 0 0.2 0.2 {}
 T {P-well and deep n-well 10 kohm each: both wells float at RF, DC holds the junctions reverse-biased} 40 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=M1
 L=0.15
 W=160
-nf=16
-ad=46.4
-as=46.4
-pd=169.28
-ps=189.28
-nrd="'0.29 / 160'"
-nrs="'0.29 / 160'"
+nf=32
+ad=26.4
+as=27.85
+pd=170.56
+ps=181.14
+nrd="'0.08 / 160'"
+nrs="'0.08 / 160'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
