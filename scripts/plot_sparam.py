@@ -1,5 +1,3 @@
-"""Draws doc/sparam.png, the datasheet's loss and isolation curves, from a sign-off run's sparam folders."""
-
 import sys
 from pathlib import Path
 

@@ -8,12 +8,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/post"))
-spec = importlib.util.spec_from_file_location("cold_post", ROOT / "benches/post/cold.py")
-cold = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cold)
+specification = importlib.util.spec_from_file_location("cold_post", ROOT / "benches/post/cold.py")
+cold = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(cold)
 
 
-def write(folder, peaks, hot_peaks, switching=True, drop=None):
+def write(folder, peaks, hot_peaks, switching=True, drop=None, swing=None):
     time = np.linspace(0, 30e-9, 301)
     wave = {"time": time, "txon": np.where(time < 4e-9, 1.8, 0.0) if switching else np.full_like(time, 1.8),
             "rxon": np.where(time < 19e-9, 0.0, 1.8)}
@@ -23,6 +23,13 @@ def write(folder, peaks, hot_peaks, switching=True, drop=None):
             wave[f"s_{device}{suffix}"] = np.full_like(time, 0.5)
             wave[f"d_{device}{suffix}"] = 0.5 - table[device] * bump
             wave[f"g_{device}{suffix}"] = np.full_like(time, 0.5)
+    if swing:
+        # asymmetric swing on one device
+        device, gate, bias = swing
+        crest = np.cos(2 * np.pi * time / 2e-9)
+        wave[f"g_{device}"] = np.full_like(time, gate)
+        wave[f"s_{device}"] = bias + 1.0 * crest
+        wave[f"d_{device}"] = bias - 1.0 * crest
     if drop:
         del wave[drop]
     rows = np.column_stack(list(wave.values()))
@@ -46,6 +53,16 @@ class ColdTest(unittest.TestCase):
     def test_worst_in_either_place(self):
         self.assertAlmostEqual(self.figures(dict(FLAT, tp=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
         self.assertAlmostEqual(self.figures(dict(FLAT, rn=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
+
+    def test_asymmetric_gate_swing(self):
+        # a bias 0.54 V from the gate gives 1.54 V on one side and 0.46 V on the other
+        low = {device: 0.3 for device in cold.DEVICES}
+        for device in ("tp", "rn"):
+            for gate, bias in ((0.0, 0.54), (1.8, 1.26)):
+                with self.subTest(device=device, gate=gate):
+                    found = self.figures(low, FLAT, swing=(device, gate, bias))
+                    self.assertAlmostEqual(found["vg_peak_v"], 1.54, places=6)
+                    self.assertAlmostEqual(found["vg_peak_17dbm_v"], 1.0, places=6)
 
     def test_no_switching_fails(self):
         with self.assertRaisesRegex(cold.PostError, "never switched"):

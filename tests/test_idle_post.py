@@ -7,9 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/post"))
-spec = importlib.util.spec_from_file_location("idle_post", ROOT / "benches/post/idle.py")
-idle = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(idle)
+specification = importlib.util.spec_from_file_location("idle_post", ROOT / "benches/post/idle.py")
+idle = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(idle)
 
 GATES = {"transmit": (1.8, 0.0), "receive": (0.0, 1.8), "off": (0.0, 0.0), "sleep": (0.0, 0.0)}
 

@@ -1,6 +1,6 @@
 import importlib.util
-import sys
 import math
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -9,15 +9,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/post"))
-spec = importlib.util.spec_from_file_location("leg_post", ROOT / "benches/post/leg.py")
-leg = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(leg)
+specification = importlib.util.spec_from_file_location("leg_post", ROOT / "benches/post/leg.py")
+leg = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(leg)
 
 FREQUENCY = np.linspace(2.4e9, 5.9e9, 36)
 
 
 def series(impedance):
-    """S of a series impedance between two 50 ohm ports."""
     s11 = impedance / (impedance + 100)
     s21 = 100 / (impedance + 100)
     return np.stack([np.stack([s11, s21], -1), np.stack([s21, s11], -1)], -2)
@@ -25,7 +24,7 @@ def series(impedance):
 
 def write_two_port(path, scattering):
     names = ["frequency"] + [name for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2") for _ in range(2)]
-    rows = [[f] + [part for value in s.reshape(-1) for part in (value.real, value.imag)] for f, s in zip(FREQUENCY, scattering)]
+    rows = [[frequency] + [part for value in s.reshape(-1) for part in (value.real, value.imag)] for frequency, s in zip(FREQUENCY, scattering)]
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
 
 
@@ -43,7 +42,7 @@ def write_power(folder, ratio, drain, drain_ref, gate_peak=0.3, body_peak=0.35, 
         "s_ref": 0.5 + 0.05 * carrier,
         "d_ref": 0.5 + drain_ref * carrier,
     }
-    # lower channel terminal is s at its trough, 0.5 - 1.58 = -1.08, so peaks over it are as given
+    # peaks are given over the source trough at -1.08 V, the lower channel terminal
     rows = np.column_stack(list(wave.values()))
     text = " ".join(wave) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n"
     Path(folder, f"leg_power_{ratio}").write_text(text)
@@ -101,7 +100,7 @@ class LegPowerTest(unittest.TestCase):
         self.assertAlmostEqual(found["vbody_peak_r30_v"], 0.35, places=6)
         self.assertAlmostEqual(found["vth_r30_v"], 0.53 - 0.75 * 0.05, places=6)
         self.assertAlmostEqual(found["margin_r30_v"], 0.53 - 0.75 * 0.05 - 0.3, places=6)
-        # large copy passes 0.1/1.58, reference twice that: 6.02 dB less at large signal
+        # the reference copy passes twice as much as the large one, which puts the leak 6.02 dB down
         self.assertAlmostEqual(found["leak_r30_db"], -20 * math.log10(2), delta=0.01)
 
     def test_each_ratio_reported(self):

@@ -61,11 +61,12 @@ def expected_settle(pin, gate, tau, target=ON, start=LEAK):
 
 def synthesize(tau_first=4e-9, tau_second=2e-9, pin_first=100.3e-9, pin_second=200.3e-9,
                skew=0.0, fall_delay=10.3e-9, gap=12.5e-9, overlap_second=None,
-               receive_level=ON, transmit_leak=LEAK, receive_dead=False, sleep_second=False,
-               sleep_leak=False, glitch=False, vcm_start=VCM, vcm_bump=0.0):
-    # A synthetic run selects transmit after reset, receive at pin_first and transmit again at
-    # pin_second. The new path's amplitude rises from LEAK with its time constant from the moment
-    # its gate driver crosses vdd/2, so its settling time is expected_settle(pin, gate, tau).
+               receive_level=ON, transmit_leak=LEAK, transmit_level=ON, receive_leak=LEAK,
+               receive_dead=False, sleep_second=False, sleep_leak=False, glitch=False,
+               vcm_start=VCM, vcm_bump=0.0):
+    # the run selects transmit after reset, receive at pin_first and transmit again at pin_second
+    # the new path rises from LEAK with its own time constant once its gate driver crosses vdd/2,
+    # so its settling time is expected_settle(pin, gate, tau)
     time = np.round(np.arange(0.0, STOP + STEP / 2, STEP), 15)
     clock = np.zeros_like(time)
     for rise in np.arange(0.0, STOP, PERIOD):
@@ -102,10 +103,10 @@ def synthesize(tau_first=4e-9, tau_second=2e-9, pin_first=100.3e-9, pin_second=2
     fast = 1e-9
     transmit_moves = [(gate_on, ON, fast), (fall_first, transmit_leak, fast)]
     if not sleep_second:
-        transmit_moves.append((rise_second, ON, tau_second))
+        transmit_moves.append((rise_second, transmit_level, tau_second))
     receive_moves = [] if receive_dead else [(rise_first, receive_level, tau_first)]
     if not sleep_leak:
-        receive_moves.append((fall_second, LEAK, fast))
+        receive_moves.append((fall_second, receive_leak, fast))
     carrier = np.sin(2 * np.pi * CARRIER * time + 0.7)
     for pair, moves in (("tx", transmit_moves), ("rx", receive_moves)):
         difference = path(time, moves) * carrier
@@ -202,6 +203,17 @@ class Measure(unittest.TestCase):
         self.assertAlmostEqual(results["gap2_ns"], -2.0, delta=0.01)
         self.assertEqual(results["mode_faults"], 2)
 
+    def test_both_gates_on_from_start(self):
+        for overlap, expected in ((None, 1), (2e-9, 2)):
+            with self.subTest(overlap=overlap):
+                table, info = synthesize(overlap_second=overlap)
+                early = VDD * (1 - ramp(table["time"], 10e-9, 0.5e-9))
+                for gate in ("gtx", "grx"):
+                    table[gate] = np.maximum(table[gate], early)
+                results = modes.measure(table, info)
+                self.assertEqual(results["faults_both_on"], expected)
+                self.assertEqual(results["mode_faults"], expected + (overlap is not None))
+
     def test_gate_glitch(self):
         results = modes.measure(*synthesize(glitch=True))
         self.assertEqual(results["faults_both_on"], 1)
@@ -234,6 +246,20 @@ class Measure(unittest.TestCase):
         self.assertEqual(results["faults_wrong_path"], 1)
         self.assertEqual(results["mode_faults"], 1)
         self.check_settle(results, 1, expected_settle(100.3e-9, 123.1e-9, 4e-9))
+
+    def test_isolation_against_selected_path(self):
+        # the leak is 16.5 dB under the source but only 12 dB under the lossy selected path
+        leak, level = 0.15 * SOURCE, 0.6 * SOURCE
+        self.assertLess(leak, 10 ** (-modes.ISOLATION_DB / 20) * SOURCE)
+        cases = ((1, dict(receive_level=level, transmit_leak=leak)),
+                 (2, dict(transmit_level=level, receive_leak=leak)))
+        for number, values in cases:
+            with self.subTest(change=number):
+                results = modes.measure(*synthesize(**values))
+                self.assertAlmostEqual(results[f"isolation{number}_db"], 20 * math.log10(level / leak), delta=0.05)
+                self.assertAlmostEqual(results[f"amplitude{number}_v"], level, delta=0.002 * level)
+                self.assertEqual(results["faults_wrong_path"], 1)
+                self.assertEqual(results["mode_faults"], 1)
 
     def test_isolation_just_within(self):
         results = modes.measure(*synthesize(transmit_leak=0.17 * ON))

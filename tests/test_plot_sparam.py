@@ -11,7 +11,7 @@ class PlotSparamTest(unittest.TestCase):
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             result = subprocess.run([sys.executable, str(SCRIPT), folder, str(Path(folder, "out.png"))],
-                                    capture_output=True, text=True)
+                                    capture_output=True, text=True, timeout=60)
             self.assertEqual(result.returncode, 1)
             self.assertIn("no run folder", result.stderr)
             self.assertFalse(Path(folder, "out.png").exists())

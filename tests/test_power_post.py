@@ -100,9 +100,9 @@ class Bench:
         Path(folder, "power.info").write_text(info)
 
 
-def run_bench(bench):
+def run_bench(bench, columns=None):
     with tempfile.TemporaryDirectory() as folder:
-        bench.write(folder)
+        bench.write(folder, columns)
         with contextlib.redirect_stdout(io.StringIO()):
             return power.main(folder)
 
@@ -145,6 +145,21 @@ class KnownAnswers(unittest.TestCase):
         stress = {"tp": (0.4, 0.5), "tn": (1.2, 0.4), "rp": (0.9, 1.1), "rn": (0.3, 1.8)}
         figures = run_bench(Bench(stress=stress))
         self.assertAlmostEqual(figures["vg_peak_v"], 1.8, delta=1e-6)
+
+    def test_asymmetric_gate_swing(self):
+        # a bias 0.54 V from the gate gives 1.54 V on one side and 0.46 V on the other
+        bench = Bench(stress={device: (0.3, 0.2) for device in DEVICES})
+        for device in ("tp", "rn"):
+            for gate, bias in ((0.0, 0.54), (1.8, 1.26)):
+                with self.subTest(device=device, gate=gate):
+                    columns = bench.columns()
+                    crest = np.cos(2 * math.pi * FREQUENCY * (columns["time"] - columns["time"][0]))
+                    columns["g_" + device] = np.full_like(crest, gate)
+                    columns["s_" + device] = bias + 1.0 * crest
+                    columns["d_" + device] = bias - 1.0 * crest
+                    figures = run_bench(bench, columns)
+                    self.assertAlmostEqual(figures["vg_peak_v"], 1.54, delta=1e-6)
+                    self.assertAlmostEqual(figures["vg_peak_all_v"], 1.54, delta=1e-6)
 
     def test_peak_before_window(self):
         figures = run_bench(Bench(spike=2.5, start=0.37 * PERIOD / 200))

@@ -22,6 +22,7 @@ ANTP, ANTN, TXP, TXN, RXP, RXN = range(6)
 Z0 = 50.0
 GRID = np.linspace(2.4e9, 5.9e9, 36)
 TOLERANCE_DB = 0.01
+LEG_OHMS = 2.0
 
 
 def db(value):
@@ -51,6 +52,7 @@ def solve(elements, frequency):
             if first >= 0 and second >= 0:
                 admittance[first, second] -= y
                 admittance[second, first] -= y
+        # fold internal nodes into the ports
         ports = admittance[:6, :6]
         if count > 6:
             ports = ports - admittance[:6, 6:] @ np.linalg.solve(admittance[6:, 6:], admittance[6:, :6])
@@ -152,16 +154,43 @@ def series_expected(ohms):
     }
 
 
+def reactive_leg(antenna, port, kind, value):
+    if kind == "shunt":
+        return [(antenna, -1, capacitor(value)), (antenna, port, resistor(LEG_OHMS))]
+    if kind == "series":
+        return [(antenna, port, capacitor(value))]
+    return [(antenna, port, resistor(value))]
+
+
+def reactive_case(tx, rx):
+    def legs(path, kind, value):
+        return reactive_leg(ANTP, path[0], kind, value) + reactive_leg(ANTN, path[1], kind, value)
+
+    return Case(solve(legs((TXP, TXN), *tx), GRID), solve(legs((RXP, RXN), *rx), GRID))
+
+
+def reactive_reflection(kind, value, frequency):
+    # half circuit with the far port matched
+    omega = 2 * math.pi * frequency
+    if kind == "shunt":
+        impedance = 1 / (1j * omega * value + 1 / (LEG_OHMS + Z0))
+    elif kind == "series":
+        impedance = Z0 + 1 / (1j * omega * value)
+    else:
+        impedance = Z0 + value
+    return abs((impedance - Z0) / (impedance + Z0))
+
+
 def directional_case(frequency=GRID, **values):
     # uncoupled legs with chosen non-reciprocal transmissions, so Sdd is the
     # mean and Scd half the difference of the two legs
-    v = dict(
+    chosen = dict(
         tx_forward=0.8, tx_reverse=0.8, tx_leak_forward=0.05, tx_leak_reverse=0.05,
         tx_skew_forward=0.01, tx_skew_reverse=0.01, tx_reflect=0.1, tx_reflect_across=0.0,
         rx_forward=0.8, rx_reverse=0.8, rx_skew_forward=0.01, rx_skew_reverse=0.01,
         rx_reflect=0.1, rx_reflect_across=0.0,
     )
-    v.update(values)
+    chosen.update(values)
 
     def mode(path, forward, reverse, skew_forward, skew_reverse, reflect, across, leak_forward, leak_reverse):
         p, n = path
@@ -175,10 +204,11 @@ def directional_case(frequency=GRID, **values):
         }
         return through(frequency, pairs)
 
-    tx = mode((TXP, TXN), v["tx_forward"], v["tx_reverse"], v["tx_skew_forward"], v["tx_skew_reverse"],
-              v["tx_reflect"], v["tx_reflect_across"], v["tx_leak_forward"], v["tx_leak_reverse"])
-    rx = mode((RXP, RXN), v["rx_forward"], v["rx_reverse"], v["rx_skew_forward"], v["rx_skew_reverse"],
-              v["rx_reflect"], v["rx_reflect_across"], 0.01, 0.01)
+    tx = mode((TXP, TXN), chosen["tx_forward"], chosen["tx_reverse"], chosen["tx_skew_forward"],
+              chosen["tx_skew_reverse"], chosen["tx_reflect"], chosen["tx_reflect_across"],
+              chosen["tx_leak_forward"], chosen["tx_leak_reverse"])
+    rx = mode((RXP, RXN), chosen["rx_forward"], chosen["rx_reverse"], chosen["rx_skew_forward"],
+              chosen["rx_skew_reverse"], chosen["rx_reflect"], chosen["rx_reflect_across"], 0.01, 0.01)
     return Case(tx, rx, frequency)
 
 
@@ -268,6 +298,22 @@ class WorstOf(unittest.TestCase):
         self.assertAlmostEqual(figures["rl_ant_db"], db(0.2), delta=TOLERANCE_DB)
         figures = run_case(directional_case(tx_reflect=0.1, rx_reflect=0.15, rx_reflect_across=-0.1))
         self.assertAlmostEqual(figures["rl_ant_db"], db(0.25), delta=TOLERANCE_DB)
+
+    def test_return_loss_worst_frequency(self):
+        # a shunt capacitor reflects most at 5.9 GHz and a series one at 2.4 GHz
+        shunt, series, flat = ("shunt", 0.4e-12), ("series", 1.2e-12), ("resistor", LEG_OHMS)
+        cases = [
+            (shunt, flat, reactive_reflection(*shunt, 5.9e9)),
+            (flat, shunt, reactive_reflection(*shunt, 5.9e9)),
+            (series, flat, reactive_reflection(*series, 2.4e9)),
+            (flat, series, reactive_reflection(*series, 2.4e9)),
+        ]
+        self.assertGreater(db(reactive_reflection(*shunt, 5.9e9)) - db(reactive_reflection(*shunt, 2.4e9)), 6)
+        self.assertGreater(db(reactive_reflection(*series, 2.4e9)) - db(reactive_reflection(*series, 5.9e9)), 6)
+        for tx, rx, expected in cases:
+            with self.subTest(tx=tx, rx=rx):
+                figures = run_case(reactive_case(tx, rx))
+                self.assertAlmostEqual(figures["rl_ant_db"], db(expected), delta=TOLERANCE_DB)
 
     def test_conversion_each_direction_and_mode(self):
         cases = [

@@ -1,5 +1,3 @@
-"""Gate stress while the transmit leg opens under carrier power."""
-
 from pathlib import Path
 
 from rfdata import PostError, read_table, report, run, run_folder
@@ -8,17 +6,15 @@ DEVICES = ("tp", "tn", "rp", "rn")
 
 
 def gate_peak(wave, suffix=""):
-    """Largest gate-source or gate-drain magnitude of the four switches, and which."""
-    worst, where = -1.0, ""
+    worst = -1.0
     for device in DEVICES:
         for terminal in ("s", "d"):
             try:
                 across = abs(wave[f"g_{device}{suffix}"] - wave[f"{terminal}_{device}{suffix}"]).max()
             except KeyError as error:
                 raise PostError(f"cold.dat lacks the column {error.args[0]}") from None
-            if across > worst:
-                worst, where = across, f"{device}{terminal}"
-    return float(worst), where
+            worst = max(worst, across)
+    return float(worst)
 
 
 def figures(folder):
@@ -27,9 +23,7 @@ def figures(folder):
     for pin in ("txon", "rxon"):
         if pin not in wave or wave[pin].max() - wave[pin].min() < 0.5 * abs(wave[pin]).max():
             raise PostError(f"the driver input {pin} never switched, so the leg never opened under power")
-    cold, _ = gate_peak(wave)
-    hot, _ = gate_peak(wave, "_hot")
-    return {"vg_peak_v": cold, "vg_peak_17dbm_v": hot}
+    return {"vg_peak_v": gate_peak(wave), "vg_peak_17dbm_v": gate_peak(wave, "_hot")}
 
 
 def main(folder=None):

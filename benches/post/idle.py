@@ -1,5 +1,3 @@
-"""Static supply current of the idle bench: the worst mode, in uA."""
-
 from pathlib import Path
 
 from rfdata import PostError, read_info, report, run, run_folder
@@ -14,12 +12,12 @@ def figures(folder):
     vdd = values["vdd"]
     result = {}
     for mode in MODES:
-        # the figure is only this mode's if the gates show that the sequencer reached it
+        # gates confirm the mode
         for gate, high in zip(("gtx", "grx"), GATES[mode]):
             level = values[f"{gate}_{mode}_v"]
             if abs(level - high * vdd) > 0.1 * vdd:
                 raise PostError(f"{mode}: {gate} is {level:.3f} V, so the sequencer never reached the mode")
-        # the source's current is negative while it supplies the circuit
+        # the sign is turned because a source that supplies the circuit reads a negative current
         result[f"idd_{mode}_ua"] = -values[f"idd_{mode}_a"] * 1e6
     result["idd_ua"] = max(result.values())
     return result

@@ -1,9 +1,3 @@
-"""Figures of one switch leg for the design review.
-
-sparam: on-resistance and off capacitance from the series branch of the two-port.
-power: the off leg at +17 dBm for each common-mode ratio of the sweep.
-"""
-
 import math
 import sys
 
@@ -24,7 +18,7 @@ def two_port(path):
 
 
 def series_branch(scattering):
-    """The series impedance of the pi equivalent, -1/Y21, with Y from S at 50 ohm."""
+    # series branch of the pi equivalent
     unit = np.eye(2)
     admittance = np.array([np.linalg.solve((unit + s).T, (unit - s).T).T / Z0 for s in scattering])
     return -1 / admittance[:, 1, 0]
@@ -46,21 +40,20 @@ def sparam_figures(folder):
 
 
 def fundamental(time, wave, frequency, cycles):
-    """Complex amplitude at the frequency over the last whole cycles of a uniformly sampled wave."""
     step = np.diff(time)
     if np.ptp(step) > 1e-6 * step.mean():
-        raise PostError("the time step is not uniform; linearize the waveform")
+        raise PostError("the time step is not uniform (linearize the waveform first)")
     period = 1 / frequency
     count = int(round(cycles * period / step.mean()))
     if count > len(time) or abs(count * step.mean() - cycles * period) > 0.5 * step.mean():
         raise PostError(f"the run is shorter than {cycles} cycles, or the step does not divide the period")
     window, part = time[-count:], wave[-count:]
-    # the mean goes first, so a dc level leaks nothing into the bin when the window misses a whole period by a step
+    # the mean is taken out first so that a dc level leaks nothing into the bin
+    # when the window misses a whole number of periods by one step
     return 2 * np.mean((part - part.mean()) * np.exp(-2j * math.pi * frequency * window))
 
 
 def threshold(body_volts, table):
-    """Threshold at a forward body bias, interpolated in the measured points."""
     points = sorted((float(name.removeprefix("vth_")), value) for name, value in table.items() if name.startswith("vth_"))
     if len(points) < 2:
         raise PostError("leg_vth.info needs at least two threshold points")
@@ -85,18 +78,22 @@ def power_figures(folder, frequency=2.45e9, cycles=10):
             raise PostError(f"{run}: columns are {' '.join(names)}, not {' '.join(wanted)}")
         wave = dict(zip(names, rows.T))
         time = wave["time"]
+
+        # peaks over the lower channel terminal
         count = int(round(cycles / frequency / np.mean(np.diff(time))))
         lower = np.minimum(wave["s"], wave["d"])[-count:]
         gate = float(np.max(wave["g"][-count:] - lower))
         body = float(np.max(wave["body"][-count:] - lower))
 
-        def transfer(out, into):
-            return abs(fundamental(time, wave[out], frequency, cycles) / fundamental(time, wave[into], frequency, cycles))
-
         found[f"vgs_peak_{label}_v"] = gate
         found[f"vbody_peak_{label}_v"] = body
         found[f"vth_{label}_v"] = threshold(max(body, 0.0), table)
         found[f"margin_{label}_v"] = found[f"vth_{label}_v"] - gate
+
+        # leakage against the small-signal copy
+        def transfer(out, into):
+            return abs(fundamental(time, wave[out], frequency, cycles) / fundamental(time, wave[into], frequency, cycles))
+
         found[f"leak_{label}_db"] = 20 * math.log10(transfer("d", "s") / transfer("d_ref", "s_ref"))
     return found
 

@@ -1,4 +1,3 @@
-
 import numpy as np
 
 from rfdata import PostError, column, read_info, read_table, report, run, run_folder
@@ -49,9 +48,9 @@ def first_after(times, start, stop):
 
 
 def envelope(time, signal, frequency, step):
-    # quadrature detection with a triangular window of two carrier periods,
-    # which cancels the carrier-phase ripple that a one-period window leaves
-    # on a rising amplitude; the value belongs to the window's centre
+    # a triangular window of two carrier periods is used because a one-period
+    # window leaves carrier-phase ripple on a rising amplitude
+    # every value belongs to the centre of its window, not to its end
     length = int(round(1.0 / (frequency * step)))
     kernel = np.convolve(np.ones(length), np.ones(length)) / length**2
     baseband = signal * np.exp(-2j * np.pi * frequency * (time - time[0]))
@@ -154,7 +153,7 @@ def measure(table, info):
         raise PostError("no mode change after reset")
 
     # envelopes
-    # differential peak that the source's available power gives in a matched load
+    # source peak in a matched load
     source = np.sqrt(2 * info["source_ohm"] * 1e-3 * 10 ** (info["carrier_dbm"] / 10))
     pairs = {}
     for mode, plus, minus in ((TRANSMIT, "txp", "txn"), (RECEIVE, "rxp", "rxn")):

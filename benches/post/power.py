@@ -36,7 +36,7 @@ def check_time(time, info, path):
 
 
 def window(time, signal, start):
-    # the window starts between two samples in general, so its first point is interpolated
+    # first point interpolated between samples
     inside = time > start
     return (
         np.concatenate(([start], time[inside])),
@@ -75,12 +75,14 @@ def main(folder=None):
     frequency = info["freq_hz"]
     start = time[-1] - info["measured_cycles"] / frequency
 
+    # loss of the large and small copies
     loss = {}
     for copy, suffix in (("large", ""), ("small", "_ref")):
         voltage = fundamental(time, get("antp" + suffix) - get("antn" + suffix), frequency, start)
         delivered = abs(voltage) ** 2 / (2 * info["load_ohm"])
         loss[copy] = info[f"{copy}_dbm"] - dbm(delivered)
 
+    # gate stress
     stress = []
     for device in DEVICES:
         gate = get("g_" + device)

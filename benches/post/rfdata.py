@@ -38,12 +38,14 @@ def read_table(path):
     if not lines:
         raise PostError(f"{path} is empty")
 
+    # vector names
     names = [vector_name(name) for name in lines[0].split()]
     if is_number(names[0]):
         raise PostError(f"{path} has no header line of vector names (set wr_vecnames)")
     if len(lines) < 2:
         raise PostError(f"{path} has a header but no data")
 
+    # numeric rows
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

@@ -35,12 +35,12 @@ def read_sparameters(path):
     count = len(PORTS)
     s = np.empty((len(frequency), count, count), dtype=complex)
     for row in range(count):
-        for col in range(count):
-            name = f"s_{row + 1}_{col + 1}"
+        for column in range(count):
+            name = f"s_{row + 1}_{column + 1}"
             indices = [index for index, other in enumerate(names) if other == name]
             if len(indices) != 2:
                 raise PostError(f"{path} has {len(indices)} columns named {name}, expected 2 (real, imaginary)")
-            s[:, row, col] = values[:, indices[0]] + 1j * values[:, indices[1]]
+            s[:, row, column] = values[:, indices[0]] + 1j * values[:, indices[1]]
     return frequency, s
 
 
@@ -79,12 +79,14 @@ def figures(tx_frequency, tx_mode, rx_frequency, rx_mode):
     tx_band = tx_mode[in_band(tx_frequency)]
     rx_band = rx_mode[in_band(rx_frequency)]
 
+    # worse direction of each pair
     def weaker(band, first, second):
         return np.minimum(np.abs(band[:, first, second]), np.abs(band[:, second, first]))
 
     def stronger(band, first, second):
         return np.maximum(np.abs(band[:, first, second]), np.abs(band[:, second, first]))
 
+    # mode conversion at the spot frequency
     tx_spot = tx_mode[np.argmin(np.abs(tx_frequency - CONVERSION_HZ))]
     rx_spot = rx_mode[np.argmin(np.abs(rx_frequency - CONVERSION_HZ))]
     conversion = [
