@@ -2,6 +2,7 @@ notrsw transmit leg opened under carrier power, +10 dBm and +17 dBm
 
 .include ../spice/trsw_rf.spice
 .include ../spice/trsw_core.spice
+.include ../build/layout/trsw_paths.spice
 
 * the transmit driver input falls at 4 ns with the carrier still on (sleep or a mode change),
 * the receive driver input rises 15 ns later as the sequencer's gap gives
@@ -55,32 +56,32 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save txon rxon xcold.antpc xcold.antnc xcold.txpc xcold.txnc xcold.rxpc xcold.rxnc xcold.xcore.xtxp.g xcold.xcore.xtxn.g xcold.xcore.xrxp.g xcold.xcore.xrxn.g xhot.antpc xhot.antnc xhot.txpc xhot.txnc xhot.rxpc xhot.rxnc xhot.xcore.xtxp.g xhot.xcore.xtxn.g xhot.xcore.xrxp.g xhot.xcore.xrxn.g
+save txon rxon xcold.antpc xcold.antnc xcold.txpc xcold.txnc xcold.rxpc xcold.rxnc xcold.xcore.xtxp_g xcold.xcore.xtxn_g xcold.xcore.xrxp_g xcold.xcore.xrxn_g xhot.antpc xhot.antnc xhot.txpc xhot.txnc xhot.rxpc xhot.rxnc xhot.xcore.xtxp_g xhot.xcore.xtxn_g xhot.xcore.xrxp_g xhot.xcore.xrxn_g
 
 tran 1p 30n 0 2p
 linearize
-let g_tp = v(xcold.xcore.xtxp.g)
+let g_tp = v(xcold.xcore.xtxp_g)
 let d_tp = v(xcold.txpc)
 let s_tp = v(xcold.antpc)
-let g_tn = v(xcold.xcore.xtxn.g)
+let g_tn = v(xcold.xcore.xtxn_g)
 let d_tn = v(xcold.txnc)
 let s_tn = v(xcold.antnc)
-let g_rp = v(xcold.xcore.xrxp.g)
+let g_rp = v(xcold.xcore.xrxp_g)
 let d_rp = v(xcold.rxpc)
 let s_rp = v(xcold.antpc)
-let g_rn = v(xcold.xcore.xrxn.g)
+let g_rn = v(xcold.xcore.xrxn_g)
 let d_rn = v(xcold.rxnc)
 let s_rn = v(xcold.antnc)
-let g_tp_hot = v(xhot.xcore.xtxp.g)
+let g_tp_hot = v(xhot.xcore.xtxp_g)
 let d_tp_hot = v(xhot.txpc)
 let s_tp_hot = v(xhot.antpc)
-let g_tn_hot = v(xhot.xcore.xtxn.g)
+let g_tn_hot = v(xhot.xcore.xtxn_g)
 let d_tn_hot = v(xhot.txnc)
 let s_tn_hot = v(xhot.antnc)
-let g_rp_hot = v(xhot.xcore.xrxp.g)
+let g_rp_hot = v(xhot.xcore.xrxp_g)
 let d_rp_hot = v(xhot.rxpc)
 let s_rp_hot = v(xhot.antpc)
-let g_rn_hot = v(xhot.xcore.xrxn.g)
+let g_rn_hot = v(xhot.xcore.xrxn_g)
 let d_rn_hot = v(xhot.rxnc)
 let s_rn_hot = v(xhot.antnc)
 wrdata cold.dat txon rxon g_tp d_tp s_tp g_tn d_tn s_tn g_rp d_rp s_rp g_rn d_rn s_rn g_tp_hot d_tp_hot s_tp_hot g_tn_hot d_tn_hot s_tn_hot g_rp_hot d_rp_hot s_rp_hot g_rn_hot d_rn_hot s_rn_hot

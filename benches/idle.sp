@@ -3,6 +3,7 @@ notrsw static supply current in each mode, clock stopped
 .include ../spice/notrsw.spice
 .include ../spice/trsw_rf.spice
 .include ../spice/trsw_core.spice
+.include ../build/layout/trsw_paths.spice
 .include ../build/spice/trsw_seq.spice
 
 * pin levels of the mode under test, changed between runs

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vctl ctl 0 {gate*vdd}
 xleg d s ctl pw dnw vdd 0 sw_leg
 * the spare well pairs sit reverse-biased at the rails
-xwells pw dnw 0 vdd 0 vdd 0 vdd 0 sw_wells
+xwells pw dnw 0 vdd 0 vdd 0 vdd 0 sw_wells linear_pw=0 linear_dnw=0
 xbias s sa d da sb db vcm vdd 0 cm_bias
 
 * 50 ohm ports through fixture dc blocks

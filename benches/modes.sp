@@ -3,6 +3,7 @@ notrsw whole circuit with its sequencer, transmit to receive and back
 .include ../spice/notrsw.spice
 .include ../spice/trsw_rf.spice
 .include ../spice/trsw_core.spice
+.include ../build/layout/trsw_paths.spice
 .include ../build/spice/trsw_seq.spice
 
 .param freq=2.45e9 pcarrier=0 rsource=50

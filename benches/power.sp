@@ -2,6 +2,7 @@ notrsw large-signal loss and gate stress, transmit mode, 2.45 GHz
 
 .include ../spice/trsw_rf.spice
 .include ../spice/trsw_core.spice
+.include ../build/layout/trsw_paths.spice
 
 * available power of each 100 ohm differential source; open-circuit peak per side = sqrt(8 x 100 x p) / 2
 .param freq=2.45e9 plarge=17 psmall=-10
@@ -50,22 +51,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save antp antn antp_ref antn_ref txp txn rxp rxn xbig.antpc xbig.antnc xbig.txpc xbig.txnc xbig.rxpc xbig.rxnc xbig.xcore.xtxp.g xbig.xcore.xtxn.g xbig.xcore.xrxp.g xbig.xcore.xrxn.g
+save antp antn antp_ref antn_ref txp txn rxp rxn xbig.antpc xbig.antnc xbig.txpc xbig.txnc xbig.rxpc xbig.rxnc xbig.xcore.xtxp_g xbig.xcore.xtxn_g xbig.xcore.xrxp_g xbig.xcore.xrxn_g
 
 let period = 1/freq
 let stop = 30*period
 tran 1p $&stop 0 2p
 linearize
-let g_tp = v(xbig.xcore.xtxp.g)
+let g_tp = v(xbig.xcore.xtxp_g)
 let d_tp = v(xbig.txpc)
 let s_tp = v(xbig.antpc)
-let g_tn = v(xbig.xcore.xtxn.g)
+let g_tn = v(xbig.xcore.xtxn_g)
 let d_tn = v(xbig.txnc)
 let s_tn = v(xbig.antnc)
-let g_rp = v(xbig.xcore.xrxp.g)
+let g_rp = v(xbig.xcore.xrxp_g)
 let d_rp = v(xbig.rxpc)
 let s_rp = v(xbig.antpc)
-let g_rn = v(xbig.xcore.xrxn.g)
+let g_rn = v(xbig.xcore.xrxn_g)
 let d_rn = v(xbig.rxnc)
 let s_rn = v(xbig.antnc)
 wrdata power.dat antp antn antp_ref antn_ref g_tp d_tp s_tp g_tn d_tn s_tn g_rp d_rp s_rp g_rn d_rn s_rn

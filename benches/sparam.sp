@@ -2,6 +2,7 @@ notrsw six-port s-parameters, transmit and receive modes
 
 .include ../spice/trsw_rf.spice
 .include ../spice/trsw_core.spice
+.include ../build/layout/trsw_paths.spice
 
 .param txmode=1
 

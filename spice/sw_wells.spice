@@ -1,20 +1,33 @@
-* junction diodes of the four switch pockets, which the core's extraction leaves out
-* areas and perimeters are floorplan estimates until the core is drawn:
-* p-well 14.7 x 13.0 um (device 11.68 x 10 um plus a 1.5 um tap ring margin each side)
-* deep n-well 17.7 x 16.0 um (p-well plus a 1.5 um n-well ring each side)
+* junction diodes of the four switch pockets, which magic's extraction leaves out.
+* magic writes a linear capacitance over each well (linear_pw, linear_dnw per pocket, from the
+* extraction of the drawn core), so each diode is scaled to carry only the remainder of the full
+* kit diode at the operating reverse bias vdd, at the corner's own junction parameters.
+* a schematic leg without magic's capacitances takes linear_pw=0 linear_dnw=0.
 
-.subckt sw_wells PW1 DNW1 PW2 DNW2 PW3 DNW3 PW4 DNW4 VSS
+.subckt sw_wells PW1 DNW1 PW2 DNW2 PW3 DNW3 PW4 DNW4 VSS linear_pw=20.683f linear_dnw=33.57f
+
+* drawn pocket: p-well 19.05 x 8.2 um inside the n-well ring, n-well ring outer edge 22.25 x 11.4 um
+.param area_pw=156.21 perim_pw=54.5 area_dnw=253.65 perim_dnw=67.3
+
+* full diodes from the kit's model cards at their 30 C reference. ngspice sets subcircuit parameters
+* before the temperature is known, so the junctions' temperature terms cannot enter the scale.
+.param full_pw={sw_pw_dnw_cj*1e-12*area_pw/pwr(1 + vdd/0.58758, 0.33982)
++ + 3.743e-16*sw_func_pw_dnw_cj*perim_pw/pwr(1 + vdd/0.5348, 0.23357)}
+.param full_dnw={sw_dnw_sub_cj*1e-12*area_dnw/pwr(1 + vdd/0.5348, 0.49)
++ + 8.1664e-16*sw_func_dnw_sub_cj*perim_dnw/pwr(1 + vdd/0.5348, 0.20024)}
+.param scale_pw={max(0, 1 - linear_pw/full_pw)}
+.param scale_dnw={max(0, 1 - linear_dnw/full_dnw)}
 
 * p-well to deep n-well
-xpw1 PW1 DNW1 sky130_fd_pr__model__parasitic__diode_pw2dn area=191 perim=55.4
-xpw2 PW2 DNW2 sky130_fd_pr__model__parasitic__diode_pw2dn area=191 perim=55.4
-xpw3 PW3 DNW3 sky130_fd_pr__model__parasitic__diode_pw2dn area=191 perim=55.4
-xpw4 PW4 DNW4 sky130_fd_pr__model__parasitic__diode_pw2dn area=191 perim=55.4
+xpw1 PW1 DNW1 sky130_fd_pr__model__parasitic__diode_pw2dn area={scale_pw*area_pw} perim={scale_pw*perim_pw}
+xpw2 PW2 DNW2 sky130_fd_pr__model__parasitic__diode_pw2dn area={scale_pw*area_pw} perim={scale_pw*perim_pw}
+xpw3 PW3 DNW3 sky130_fd_pr__model__parasitic__diode_pw2dn area={scale_pw*area_pw} perim={scale_pw*perim_pw}
+xpw4 PW4 DNW4 sky130_fd_pr__model__parasitic__diode_pw2dn area={scale_pw*area_pw} perim={scale_pw*perim_pw}
 
 * substrate to deep n-well
-xdnw1 VSS DNW1 sky130_fd_pr__model__parasitic__diode_ps2dn area=283 perim=67.4
-xdnw2 VSS DNW2 sky130_fd_pr__model__parasitic__diode_ps2dn area=283 perim=67.4
-xdnw3 VSS DNW3 sky130_fd_pr__model__parasitic__diode_ps2dn area=283 perim=67.4
-xdnw4 VSS DNW4 sky130_fd_pr__model__parasitic__diode_ps2dn area=283 perim=67.4
+xdnw1 VSS DNW1 sky130_fd_pr__model__parasitic__diode_ps2dn area={scale_dnw*area_dnw} perim={scale_dnw*perim_dnw}
+xdnw2 VSS DNW2 sky130_fd_pr__model__parasitic__diode_ps2dn area={scale_dnw*area_dnw} perim={scale_dnw*perim_dnw}
+xdnw3 VSS DNW3 sky130_fd_pr__model__parasitic__diode_ps2dn area={scale_dnw*area_dnw} perim={scale_dnw*perim_dnw}
+xdnw4 VSS DNW4 sky130_fd_pr__model__parasitic__diode_ps2dn area={scale_dnw*area_dnw} perim={scale_dnw*perim_dnw}
 
 .ends sw_wells
