@@ -1,14 +1,28 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/notrsw.toml
+CROSSINGS := benches/crossings.toml
 TYPICAL := tt_27C_1v80
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 netlists := build/xschem/sw_leg.spice build/spice/trsw_seq.spice
+layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg signoff plots clean
+.PHONY: all deps test sparam leg signoff plots crossings startup clean
 
-all: $(netlists)
+all: $(netlists) $(layouts)
+
+# magic draws each layout in its own folder, from the kit's start-up file
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
+	cp build/layout/$*/$*.gds $@
+
+# series resistance of the drawn rf paths, from the gds and the kit's sheet and contact resistances
+build/layout/trsw_paths.spice: build/layout/trsw_core.gds scripts/path_res.py
+	$(PYTHON) scripts/path_res.py --gds $< --paths build/layout/trsw_core/trsw_core.paths \
+	  --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --out $@
 
 # xschem leaf to spice; xschem needs its own folder under HOME
 build/xschem/sw_leg.spice: xschem/sw_leg.sch xschem/sw_leg.sym xschem/xschemrc
@@ -42,11 +56,11 @@ sparam: all deps
 
 # design-time runs of one leg: on-resistance and off capacitance at each corner,
 # then the off leg's margin against the vcm ratio at the fast hot corner
-leg: all deps
+leg: $(netlists) deps
 	for corner in tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62; do \
-	  signoff sim $(CONFIG) leg_sparam --corner $$corner --samples 0 || exit 1; \
+	  signoff sim $(CROSSINGS) leg_sparam --corner $$corner --samples 0 --out build/leg/sparam_$$corner || exit 1; \
 	done
-	signoff sim $(CONFIG) leg_power --corner ff_85C_1v62 --samples 0
+	signoff sim $(CROSSINGS) leg_power --corner ff_85C_1v62 --samples 0 --out build/leg/power
 
 signoff: all deps
 	signoff run $(CONFIG)
@@ -54,6 +68,20 @@ signoff: all deps
 # datasheet curves from the last whole sign-off run
 plots: deps
 	$(PYTHON) scripts/plot_sparam.py build/signoff/notrsw/spec/sparam doc/sparam.png
+
+# each block's shortest bench at the crossings of the operating ranges, three runs at a time
+crossing_benches := leg_sparam cm_bias gate_drv seq
+crossing_corners = $(shell $(PYTHON) -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
+
+crossings: $(netlists) deps
+	test -n "$(crossing_corners)"
+	for bench in $(crossing_benches); do \
+	  for corner in $(crossing_corners); do echo $$bench $$corner; done; \
+	done | xargs -P 3 -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0_$$1'
+
+# bias after power-up with 10 pF of outside coupling, for the datasheet
+startup: all deps
+	signoff sim $(CONFIG) startup --corner ff_85C_1v62 --samples 0 -j 1 --out build/startup/ff_85C_1v62
 
 clean:
 	rm -rf build

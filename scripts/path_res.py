@@ -38,16 +38,21 @@ def read_tech(path):
             break
         if not inside:
             continue
+        if words[0] in ("resist", "contact"):
+            try:
+                value = float(words[2]) / 1000
+            except (IndexError, ValueError):
+                raise PathError(f"{path}: unreadable line {line.strip()!r}") from None
         if words[0] == "resist":
             match = re.fullmatch(r"\(?([^)/]*)\)?/(\w+)", words[1])
             if not match:
                 raise PathError(f"{path}: unreadable resist line {line.strip()!r}")
             types, plane = match.groups()
             key = "ndiff" if "*ndiff" in types.split(",") else plane
-            sheets.setdefault(key, float(words[2]) / 1000)
+            sheets.setdefault(key, value)
         elif words[0] == "contact":
             for name in words[1].split(","):
-                contacts.setdefault(name, float(words[2]) / 1000)
+                contacts.setdefault(name, value)
     for needed in ("locali", "metal1", "metal2", "metal3", "ndiff"):
         if needed not in sheets:
             raise PathError(f"{path}: no sheet resistance for {needed}")
