@@ -13,10 +13,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: $(netlists) $(layouts)
 
-# magic draws each layout in its own folder, from the kit's start-up file
+# magic draws each layout in a fresh folder of its own, from the kit's start-up file,
+# because a cell left there from an earlier run would be loaded and drawn over
 build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
+	test -s build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
 
 # series resistance of the drawn rf paths, from the gds and the kit's sheet and contact resistances

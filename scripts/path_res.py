@@ -134,7 +134,10 @@ def port_resistances(paths, gds, tech):
     if not Path(gds).is_file():
         raise PathError(f"{gds} is missing")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PathError(f"{gds} is not a readable layout: {error}") from None
     cell = layout.top_cell()
     path = Path(paths)
     if not path.is_file():

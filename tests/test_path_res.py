@@ -134,6 +134,15 @@ class BadInput(unittest.TestCase):
             with self.assertRaises(path_res.PathError):
                 path_res.port_resistances(paths, Path(folder) / "none.gds", TECH)
 
+    def test_garbled_gds(self):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = Path(folder) / "known.paths"
+            paths.write_text(table(["line metal1 10 1 1"]))
+            gds = Path(folder) / "garbled.gds"
+            gds.write_text("not a layout")
+            with self.assertRaises(path_res.PathError):
+                path_res.port_resistances(paths, gds, TECH)
+
     def test_command_fails(self):
         with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit) as caught:
             path_res.main(["--gds", "none.gds", "--paths", "none.paths", "--tech", str(TECH), "--out", "none.spice"])
