@@ -27,7 +27,7 @@ build/layout/trsw_paths.spice: build/layout/trsw_core.gds scripts/path_res.py
 	$(PYTHON) scripts/path_res.py --gds $< --paths build/layout/trsw_core/trsw_core.paths \
 	  --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --out $@
 
-# xschem leaf to spice; xschem needs its own folder under HOME
+# xschem leaf to spice, with a folder of its own under HOME
 build/xschem/sw_leg.spice: xschem/sw_leg.sch xschem/sw_leg.sym xschem/xschemrc
 	mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
@@ -68,9 +68,10 @@ leg: $(netlists) deps
 signoff: all deps
 	signoff run $(CONFIG)
 
-# datasheet curves from the last whole sign-off run
-plots: deps
+# datasheet curves from the last whole sign-off run, and the drawn core
+plots: deps build/layout/trsw_core.gds
 	$(PYTHON) scripts/plot_sparam.py build/signoff/notrsw/spec/sparam doc/sparam.png
+	$(PYTHON) scripts/plot_layout.py build/layout/trsw_core.gds doc/layout.png
 
 # each block's shortest bench at the crossings of the operating ranges, three runs at a time
 crossing_benches := leg_sparam cm_bias gate_drv seq

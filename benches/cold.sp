@@ -19,37 +19,37 @@ xirx rxs 0 0 vpins vpins rxon sky130_fd_sc_hd__inv_2
 
 * +10 dBm copy
 xcold antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
-vsp sp 0 dc 0 sin(0 {acold} {freq})
-vsn sn 0 dc 0 sin(0 {-acold} {freq})
-rsp sp sp1 50
-rsn sn sn1 50
-csp sp1 txp 1n
-csn sn1 txn 1n
-cap antp ap1 1n
-can antn an1 1n
-rap ap1 0 50
-ran an1 0 50
-crp rxp rp1 1n
-crn rxn rn1 1n
-rrp rp1 0 50
-rrn rn1 0 50
+vsource_txp sp 0 dc 0 sin(0 {acold} {freq})
+vsource_txn sn 0 dc 0 sin(0 {-acold} {freq})
+rsource_txp sp sp1 50
+rsource_txn sn sn1 50
+cblock_txp sp1 txp 1n
+cblock_txn sn1 txn 1n
+cblock_antp antp ap1 1n
+cblock_antn antn an1 1n
+rload_antp ap1 0 50
+rload_antn an1 0 50
+cblock_rxp rxp rp1 1n
+cblock_rxn rxn rn1 1n
+rload_rxp rp1 0 50
+rload_rxn rn1 0 50
 
 * +17 dBm copy
 xhot antp_hot antn_hot txp_hot txn_hot rxp_hot rxn_hot txon rxon vdd 0 trsw_rf
-vhp sp_hot 0 dc 0 sin(0 {ahot} {freq})
-vhn sn_hot 0 dc 0 sin(0 {-ahot} {freq})
-rhsp sp_hot sp1_hot 50
-rhsn sn_hot sn1_hot 50
-chsp sp1_hot txp_hot 1n
-chsn sn1_hot txn_hot 1n
-chap antp_hot ap1_hot 1n
-chan antn_hot an1_hot 1n
-rhap ap1_hot 0 50
-rhan an1_hot 0 50
-chrp rxp_hot rp1_hot 1n
-chrn rxn_hot rn1_hot 1n
-rhrp rp1_hot 0 50
-rhrn rn1_hot 0 50
+vsource_txp_hot sp_hot 0 dc 0 sin(0 {ahot} {freq})
+vsource_txn_hot sn_hot 0 dc 0 sin(0 {-ahot} {freq})
+rsource_txp_hot sp_hot sp1_hot 50
+rsource_txn_hot sn_hot sn1_hot 50
+cblock_txp_hot sp1_hot txp_hot 1n
+cblock_txn_hot sn1_hot txn_hot 1n
+cblock_antp_hot antp_hot ap1_hot 1n
+cblock_antn_hot antn_hot an1_hot 1n
+rload_antp_hot ap1_hot 0 50
+rload_antn_hot an1_hot 0 50
+cblock_rxp_hot rxp_hot rp1_hot 1n
+cblock_rxn_hot rxn_hot rn1_hot 1n
+rload_rxp_hot rp1_hot 0 50
+rload_rxn_hot rn1_hot 0 50
 
 .control
 set num_threads=1

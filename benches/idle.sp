@@ -13,7 +13,7 @@ notrsw static supply current in each mode, clock stopped
 vdd vdd 0 {vdd}
 xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
 
-* pins through kit inverters from their own supply, which the figure leaves out;
+* pins through kit inverters from their own supply, which the figure leaves out
 * sixteen clock cycles bring the mode in, then the clock stops low
 vpins vpins 0 {vdd}
 vclks clks 0 pulse({vdd} 0 0 50p 50p 2.45n 5n 16)

@@ -2,7 +2,7 @@ notrsw one off leg at +17 dBm, swept common-mode bias
 
 .include ../spice/sw_wells.spice
 
-* the antenna side of an off leg in transmit mode swings 1.58 V peak at +17 dBm into 100 ohm;
+* the antenna side of an off leg in transmit mode swings 1.58 V peak at +17 dBm into 100 ohm,
 * a 25 ohm source (50 ohm source and 50 ohm load in parallel) stands in for the on path
 .param freq=2.45e9 ratio=0.30 alarge=1.58 asmall=0.05
 .csparam freq=2.45e9 alarge=1.58 asmall=0.05

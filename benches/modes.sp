@@ -16,7 +16,7 @@ notrsw whole circuit with its sequencer, transmit to receive and back
 vdd vdd 0 {vdd}
 xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
 
-* pins through kit inverters from their own supply, so idle current and edges stay real;
+* pins through kit inverters from their own supply, so idle current and edges stay real
 * the stimuli are inverted, edges just after a rising clock edge (clock rises at 5 ns steps)
 vpins vpins 0 {vdd}
 vclks clks 0 pulse({vdd} 0 0 50p 50p 2.45n 5n)

@@ -4,7 +4,7 @@ notrsw large-signal loss and gate stress, transmit mode, 2.45 GHz
 .include ../spice/trsw_core.spice
 .include ../build/layout/trsw_paths.spice
 
-* available power of each 100 ohm differential source; open-circuit peak per side = sqrt(8 x 100 x p) / 2
+* available power of each 100 ohm differential source, open-circuit peak per side sqrt(8 x 100 x p) / 2
 .param freq=2.45e9 plarge=17 psmall=-10
 .param alarge={sqrt(8*100*1e-3*pwr(10,plarge/10))/2}
 .param asmall={sqrt(8*100*1e-3*pwr(10,psmall/10))/2}
@@ -14,37 +14,37 @@ vdd vdd 0 {vdd}
 
 * large-signal copy
 xbig antp antn txp txn rxp rxn vdd 0 vdd 0 trsw_rf
-vsp sp 0 dc 0 sin(0 {alarge} {freq})
-vsn sn 0 dc 0 sin(0 {-alarge} {freq})
-rsp sp sp1 50
-rsn sn sn1 50
-csp sp1 txp 1n
-csn sn1 txn 1n
-cap antp ap1 1n
-can antn an1 1n
-rap ap1 0 50
-ran an1 0 50
-crp rxp rp1 1n
-crn rxn rn1 1n
-rrp rp1 0 50
-rrn rn1 0 50
+vsource_txp sp 0 dc 0 sin(0 {alarge} {freq})
+vsource_txn sn 0 dc 0 sin(0 {-alarge} {freq})
+rsource_txp sp sp1 50
+rsource_txn sn sn1 50
+cblock_txp sp1 txp 1n
+cblock_txn sn1 txn 1n
+cblock_antp antp ap1 1n
+cblock_antn antn an1 1n
+rload_antp ap1 0 50
+rload_antn an1 0 50
+cblock_rxp rxp rp1 1n
+cblock_rxn rxn rn1 1n
+rload_rxp rp1 0 50
+rload_rxn rn1 0 50
 
 * small-signal reference copy
 xref antp_ref antn_ref txp_ref txn_ref rxp_ref rxn_ref vdd 0 vdd 0 trsw_rf
-vrp sp_ref 0 dc 0 sin(0 {asmall} {freq})
-vrn sn_ref 0 dc 0 sin(0 {-asmall} {freq})
-rrsp sp_ref sp1_ref 50
-rrsn sn_ref sn1_ref 50
-crsp sp1_ref txp_ref 1n
-crsn sn1_ref txn_ref 1n
-crap antp_ref ap1_ref 1n
-cran antn_ref an1_ref 1n
-rrap ap1_ref 0 50
-rran an1_ref 0 50
-crrp rxp_ref rp1_ref 1n
-crrn rxn_ref rn1_ref 1n
-rrrp rp1_ref 0 50
-rrrn rn1_ref 0 50
+vsource_txp_ref sp_ref 0 dc 0 sin(0 {asmall} {freq})
+vsource_txn_ref sn_ref 0 dc 0 sin(0 {-asmall} {freq})
+rsource_txp_ref sp_ref sp1_ref 50
+rsource_txn_ref sn_ref sn1_ref 50
+cblock_txp_ref sp1_ref txp_ref 1n
+cblock_txn_ref sn1_ref txn_ref 1n
+cblock_antp_ref antp_ref ap1_ref 1n
+cblock_antn_ref antn_ref an1_ref 1n
+rload_antp_ref ap1_ref 0 50
+rload_antn_ref an1_ref 0 50
+cblock_rxp_ref rxp_ref rp1_ref 1n
+cblock_rxn_ref rxn_ref rn1_ref 1n
+rload_rxp_ref rp1_ref 0 50
+rload_rxn_ref rn1_ref 0 50
 
 .control
 set num_threads=1

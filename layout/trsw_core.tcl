@@ -33,7 +33,7 @@ proc pin {name layer x y} {
 }
 
 # kit resistor flattened in place, poly lower left corner at x y, so the gds carries its
-# implant markers in this cell; returns the x of its centre and the y of its two heads
+# implant markers in this cell. returns the x of its centre and the y of its two heads
 proc resistor {name l x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l guard 0
@@ -140,7 +140,7 @@ load trsw_core -silent
 set xleg 46.65
 set yleg 6.5
 
-# leg point to core point: side -1 is P, +1 is N; row +1 is transmit, -1 is receive
+# leg point to core point, side -1 for P and +1 for N, row +1 for transmit and -1 for receive
 proc at {side row lx ly} {
     global xleg yleg
     return [list [expr {$side * ($xleg - $lx)}] [expr {$row * ($yleg + $ly)}]]

@@ -58,9 +58,8 @@ module trsw_seq (
   assign want_rx = (target == receive);
 
   // mode and gap
-  // A path register is set only after the decode has matched the mode on two
-  // edges in a row, so a runt pulse on an output needs a second pin change
-  // within four cycles of the first. The other output stays low during it.
+  // a path register is set only after the decode has matched the mode on two edges in a row,
+  // so a runt pulse on an output needs a second pin change within four cycles of the first
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode_q    <= off;
@@ -80,7 +79,7 @@ module trsw_seq (
     end
   end
 
-  // a path opens (gate low) on the decode itself, one cycle ahead of its register
+  // a path turns off (gate low) on the decode itself, one cycle ahead of its register
   assign tx_on = tx_path_q & want_tx;
   assign rx_on = rx_path_q & want_rx;
 

@@ -1,4 +1,4 @@
-* non-inverting two-stage chain; diffusion areas follow the kit's 0.29 um contacted strips
+* non-inverting two-stage chain with diffusion areas of the kit's 0.29 um contacted strips
 
 .subckt gate_drv IN OUT VDD VSS
 
