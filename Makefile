@@ -66,6 +66,7 @@ leg: $(netlists) deps
 	signoff sim $(CROSSINGS) leg_power --corner ff_85C_1v62 --samples 0 --out build/leg/power
 
 signoff: all deps
+	signoff run signoff/trsw_core.toml
 	signoff run $(CONFIG)
 
 # datasheet curves from the last whole sign-off run, and the drawn core
@@ -74,7 +75,7 @@ plots: deps build/layout/trsw_core.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/trsw_core.gds doc/layout.png
 
 # each block's shortest bench at the crossings of the operating ranges, three runs at a time
-crossing_benches := leg_sparam cm_bias gate_drv seq
+crossing_benches := leg_sparam cm_bias gate_drv seq startup
 crossing_corners = $(shell $(PYTHON) -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
 
 crossings: $(netlists) deps

@@ -1,16 +1,34 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation
-from the kit's model cards. A second reading of the plan added R10 and R11.
-The figures in the failing-case column are hand estimates from those
-readings, except for R11, which names its run. Every finding below has been
-worked into the design. The one-leg runs named
-here are design-time benches (``leg_sparam`` and ``leg_power``), run by
-``make leg`` through ``signoff sim``, and no row uses them. Their figures
-are from run L1 (``make leg``, signoff 1.6c, 2026-12-22) and the others from
-the sign-off run S1 named in the README. Every figure is from the
-schematic.
+notrsw connects a differential antenna pair to a transmit or a receive pair
+through four series nfet_01v8 legs (W 160 um in 32 fingers of 5 um, L
+0.15 um), each in its own deep n-well pocket with its P-well, deep n-well
+and gate floating on res_high_po resistors. A resistor divider holds every
+RF node at 0.30 VDD, two inverter chains drive the gates, and a sequencer
+keeps both paths off for two clock cycles at every mode change. The core
+(four legs, bias and decap) is drawn by layout/trsw_core.tcl and signed off
+on its Magic extraction, with the series resistance of its drawn RF paths
+added by scripts/path_res.py.
+
+The plan was reviewed twice before design work, by reading and hand
+calculation from the kit's model cards: once before the circuit (R1 to
+R11), and once before the core was drawn, with one kit-generated device
+extracted as a probe (R12 to R17). The failing cases below are those
+readings' estimates unless a run is named. Every finding has been worked
+into the design.
+
+Runs named here:
+
+===== ==================================================================================
+Run   Command and source
+===== ==================================================================================
+L2    ``make leg`` (signoff 1.6c, 2026-12-22), one schematic leg
+S2    ``signoff run`` on signoff/notrsw.toml and signoff/trsw_core.toml (signoff 1.6c,
+      2026-12-22, commit a40fa7e), the drawn core from its extraction
+X3    ``make crossings`` and ``make startup`` (signoff 1.6c, 2026-12-22), see the
+      crossings document
+===== ==================================================================================
 
 Findings
 --------
@@ -27,128 +45,229 @@ Findings
    * - R1
      - high
      - Isolation at ss, 5.9 GHz. With the P-well floating, the drain and
-       source junctions sit in series across the off device and were left
-       out of the off-capacitance budget. W of 200 to 250 um with widened
-       diffusion gives 95 to 105 fF and about 14.2 to 15.1 dB against 15 dB.
-     - Off capacitance budgeted at ss as the overlap term plus the two
-       junctions in series with the well. Diffusion kept at twice the kit's
-       contacted width (0.58 um inside, 0.29 um outside) and W set from one
-       leg. The leg has W 160 um in 16 fingers: one leg's off capacitance is
-       51.5 fF at tt, 55.3 fF at ss_m40C_1v62, 56.8 fF at ss_85C_1v62 and
-       48.4 fF at ff_85C_1v62 (leg_sparam at each corner), well under the
-       80 fF that 16.6 dB allows.
-     - sparam bench, isolation row at every corner (run S1); leg_sparam
-       (run L1)
+       source junctions sit in series across the off device, which the
+       first budget left out. W of 200 to 250 um with widened diffusion
+       gives about 14.2 to 15.1 dB against 15 dB.
+     - Off capacitance budgeted as the overlap term plus the junctions in
+       series with the well. W 160 um, set from one leg, with the
+       diffusion at the kit's contacted width (R12). One leg's off
+       capacitance is in the table below.
+     - isolation row at every corner (S2), leg_sparam (L2)
    * - R2
      - medium
-     - Insertion loss budgeted at ss, -40 C. The kit's temperature terms
-       make Ron W 1.2 to 1.4 times higher at ss, 85 C, 1.62 V, which then
-       sets the least W.
-     - Loss budgeted at ss_85C_1v62. One leg's on-resistance at W 160 um is
-       9.12 ohm at tt, 12.01 ohm at ss_m40C_1v62, 14.78 ohm at ss_85C_1v62
-       and 11.77 ohm at ff_85C_1v62 (leg_sparam), so Ron W is 2365 ohm um
-       at the hot slow corner, as the slow end of the budget assumed.
-     - sparam bench, il_ant_tx and il_ant_rx at every corner (run S1);
-       leg_sparam (run L1)
+     - Insertion loss budgeted at ss, -40 C, while the kit's temperature
+       terms make ss, 85 C, 1.62 V the corner that sets the least W.
+     - Loss budgeted at ss_85C_1v62, where one schematic leg has 13.9 ohm
+       (L2).
+     - il_ant_tx and il_ant_rx at every corner (S2)
    * - R3
      - medium
      - Off-device margin at ff, 85 C, 1.62 V and +17 dBm. VCM of 0.33 VDD
-       lets the gate rise about 0.32 V above the antenna-side terminal with
-       the body forward-biased, so the off leg conducts at the crests.
-     - VCM set from one leg's +17 dBm run at ff_85C_1v62 with the kit well
-       diodes (leg_power). The margin of the off leg's gate below its
-       threshold at the crest is 0.013, 0.083, 0.165 and 0.273 V for VCM of
-       0.20, 0.25, 0.30 and 0.36 VDD. VCM = 0.30 VDD is the lowest ratio
-       that keeps the planned 0.1 V margin, and it leaves the on devices
-       more overdrive at ss than 0.36 VDD would.
-     - power bench, compression and gate_stress rows at every corner
-       (run S1); leg_power (run L1)
+       lets the off gate rise about 0.32 V above the antenna-side terminal
+       with the body forward-biased.
+     - VCM = 0.30 VDD from one leg's +17 dBm run at ff_85C_1v62, the
+       lowest ratio that keeps 0.1 V of margin (table below).
+     - compression and gate_stress at every corner (S2), leg_power (L2)
    * - R4
      - medium
-     - Extracted simulation counts the well capacitance twice, once as
-       Magic's linear area capacitances and once as the kit diodes in
-       sw_wells, so the P-well shunt rises from about 55 to 90 fF and the
-       bootstrap weakens.
-     - The drawn core will be signed off on the project's own extracted
-       netlist, Magic's less those capacitances. Not built yet, and listed
-       as pending with the drawn core.
-     - later: a test that no linear capacitor remains between the P-well,
-       deep n-well and VSS nets, and the core's analog configuration
-       (not run yet)
+     - Magic's linear well capacitances and the sw_wells diodes count the
+       same junctions twice.
+     - Replaced by R13.
+     - see R13
    * - R5
      - medium
-     - Switching time at ss, -40 C, 1.62 V with the pin edge just after a
-       clock edge. A 10 kohm gate resistor and a 5 ns driver edge give 36
-       to 43 ns against 40 ns.
-     - 5 kohm gate resistor, gate drivers with an edge under 1 ns, the old
-       path opened on the second synchroniser edge and the new one closed
-       two cycles later. The modes bench puts pin edges 0.25 ns after a
-       rising clock edge.
-     - modes bench, switching_time row at every corner (run S1)
+     - Switching time at ss, -40 C, 1.62 V: a 10 kohm gate resistor and a
+       5 ns driver edge give 36 to 43 ns against 40 ns.
+     - 5 kohm gate resistor, driver edge under 1 ns (0.26 to 0.57 ns at
+       every crossing, X3), pin edges 0.25 ns after a rising clock edge in
+       the bench.
+     - switching_time at every corner (S2)
    * - R6
      - medium
-     - A mode change with the transmitter still at +17 dBm. The opened TX
-       node swings towards its open-circuit peak and puts 2.0 to 2.15 V
-       across the off gate, which the steady transmit-mode power bench
-       never sees.
-     - Cold switching is an operating condition of the datasheet, restated
-       under R11. The cold bench opens the TX leg under +10 and +17 dBm.
-     - cold bench, the project's cold_switch_stress row at 1.98 V
-       (run S1)
+     - A mode change with +17 dBm still at TX puts 2.0 to 2.15 V across
+       the off gate.
+     - Cold switching is an operating condition of the datasheet, widened
+       by R11.
+     - cold_switch_stress (S2)
    * - R7
      - medium
-     - Transmission 100 ns after power-up at ff, 85 C. VCM and the outside
-       coupling capacitors take microseconds to charge, so the off leg
-       conducts at the crests.
-     - The first transmission waits for the bias, an operating condition
-       of the datasheet. The startup make target that measures the time is
-       not built yet and is listed as pending.
-     - later: startup make target at ff_85C_1v62 (not run yet)
+     - Transmission 100 ns after power-up at ff, 85 C, before VCM and the
+       outside coupling capacitors have charged.
+     - The first transmission waits for the bias. With 10 pF on every RF
+       port the bias is ready 12.4 us after the supply starts to rise at
+       ff_85C_1v62 on the extracted core (X3), and the datasheet states it.
+     - ``make startup`` (X3)
    * - R8
      - medium
-     - Starting the whole-circuit transient with uic leaves every DC block
-       uncharged for microseconds, so the switches run at the wrong bias.
-     - RST_N is held low from time zero and every bench starts from a
-       normal operating point. No bench uses uic.
-     - modes bench, which counts a VCM more than 50 mV from its operating
-       point at the start as a mode fault (run S1, none counted)
+     - A transient started with uic leaves every DC block uncharged.
+     - RST_N low from time zero and a normal operating point. No bench
+       uses uic.
+     - modes bench counts a VCM away from its operating point as a fault
+       (S2, none counted)
    * - R9
      - stretch
-     - Return loss at ANT at ss, 85 C, 5.9 GHz, estimated at -14.1 to
-       -14.5 dB against -15 dB.
-     - None needed, as the row is a stretch goal. The schematic meets it
-       at every corner, worst at ss_85C_1v62.
-     - sparam bench, return_loss row at every corner (run S1)
+     - Return loss at ANT at ss, 85 C, estimated at -14.1 to -14.5 dB
+       against -15 dB.
+     - None needed, the row is a stretch goal. The extracted core meets it
+       at every corner, by 0.07 dB at ss_85C_1v62 (S2).
+     - return_loss at every corner (S2)
    * - R10
      - medium
-     - Magic's normal extraction writes no wire or contact resistance. The
-       first-metal fingers add about 0.6 ohm per device and the straps and
-       antenna bus about 2.5 ohm, some 0.075 dB an ohm at ss, 85 C, so an
-       extracted core could pass at 2.1 dB and really lose 2.3 dB.
-     - The schematic carries a 1 ohm series estimate on each RF node in
-       trsw_rf. The drawn core must add the extracted resistance of the
-       ANT, TX and RX paths to its sign-off netlist, with a test on a path
-       of known geometry. Not built yet, and listed as pending.
-     - later: the core's analog configuration (not run yet)
+     - Magic's capacitance-only extraction writes no wire or contact
+       resistance, so an extracted core could pass at 2.1 dB and lose
+       2.3 dB.
+     - The resistance of every drawn RF path is computed from the GDS and
+       the kit's sheet and contact resistances and enters trsw_rf as
+       series resistors (table below). The wire-load estimates are gone.
+     - tests/test_path_res.py (paths of known geometry to 1%), loss rows
+       (S2)
    * - R11
      - high
-     - The cold-switching rule followed only the TX pin. Raising SLEEP or
-       RX, or asserting reset, with TX still high leaves transmit mode and
-       opens the TX leg under full power. With +17 dBm at 1.98 V the
-       peak gate-source or gate-drain voltage of the four devices is 2.27,
-       2.31, 2.33 and 2.22 V at tt, ss_m40C_1v62, ss_85C_1v62 and
-       ff_85C_1v62 (cold bench, second copy of the circuit, run S1).
-     - The rule is stated for transmit mode: the carrier is below +10 dBm
-       before any change of TX, RX, SLEEP or RST_N that leaves transmit
-       mode, and until 40 ns after the pins and reset select it again. At
-       +10 dBm the peak is 1.49 to 1.51 V at every corner with 1.98 V
-       (run S1).
-     - cold bench, cold_switch_stress row at every corner with 1.98 V
-       (run S1)
+     - Leaving transmit mode through SLEEP, RX or reset with +17 dBm still
+       at TX puts 2.22 to 2.33 V across the off gate at 1.98 V.
+     - The cold-switching rule covers every change that leaves transmit
+       mode and 40 ns after re-entry. At +10 dBm the peak is 1.49 to
+       1.51 V on the extracted core (S2).
+     - cold_switch_stress at every corner (S2)
+   * - R12
+     - high
+     - Widened spacing made by widening the diffusion gives back more
+       junction capacitance through the floating P-well than the metal
+       saves (probe at tt: kit device 38.5 fF, diffusion at 0.58 um
+       40.2 fF).
+     - Diffusion at the kit's contacted width (0.33 um between gates).
+       The metal is spread instead: drain and source first-metal combs
+       reach in from opposite sides and each covers 3 of the 5 um of its
+       finger, so drain and source metal face each other over 1 um, and
+       no metal is stacked over the fingers. One leg was drawn and
+       extracted against the kit device before the other three. The
+       drawn leg carries 14.9 fF of wiring against the kit device's
+       27.3 fF (S2, tt).
+     - wiring_share row (S2), isolation at every corner (S2)
+   * - R13
+     - high
+     - Stripping Magic's well capacitances leaves too little of Magic's
+       total for an own netlist, and keeping them with the full diodes
+       raises the P-well shunt.
+     - Magic's netlist is signed off as it is. sw_wells carries only the
+       remainder: each diode is scaled so that it plus Magic's linear
+       capacitance equals the full kit diode at reverse bias VDD, from
+       the corner's own junction parameters. ngspice sets subcircuit
+       parameters before the temperature is known, so the temperature
+       terms stay at the model's 30 C reference.
+     - well_remainder row at every corner (S2, worst 1.67%),
+       tests/test_wells.py (drawn well areas and perimeters against the
+       GDS)
+   * - R14
+     - medium
+     - The reference device's body is the substrate, so its junctions go
+       to ground, while the drawn leg's sit in series through the floating
+       P-well, and the two can't be compared as measured.
+     - The offcap bench measures the schematic device, the kit-generated
+       device and the drawn leg in one fixture with the P-well at AC
+       ground, and the drawn leg again with its wells floating on their
+       resistors and the sw_wells diodes.
+     - offcap bench in signoff/trsw_core.toml (S2)
+   * - R15
+     - medium
+     - A single finger pair at the kit's spacing moves no row, and an
+       unbounded off-capacitance row can't fail, so no layout fault can be
+       caught.
+     - Row wiring_share: the drawn leg's wiring (extracted less schematic
+       device, P-well at AC ground) stays under a third of its
+       floating-well off capacitance, so metal coupling no longer dominates
+       it (the kit device's 27.3 fF would be 38% of the same figure, from
+       S2's numbers at tt). The planted
+       fault draws every finger pair over the whole strip at the kit's
+       0.14 um minimum metal spacing and reads 39.8% at tt.
+     - fault fingers_at_minimum_spacing (S2)
+   * - R16
+     - medium
+     - A model P1dB fitted to the one +17 dBm point lands past where the
+       transistors fail.
+     - The model bench interpolates a transistor power table. Not built
+       yet, and listed as pending with the model.
+     - later: the model bench (not run)
+   * - R17
+     - medium
+     - Magic's devices carry no nrd or nrs, so on-resistance reads low.
+     - The path resistance includes the diffusion between contact and
+       gate that the schematic's nrd and nrs give (0.06 ohm a side).
+     - tests/test_path_res.py, loss rows (S2)
+
+One leg
+-------
+
+Schematic leg, run L2. Ron is the on leg's series branch at 2.4 GHz and
+Coff the off leg's at 5.9 GHz with its full well diodes.
+
+============== ========= =========
+Corner         Ron (ohm) Coff (fF)
+============== ========= =========
+tt_27C_1v80    8.21      42.0
+ss_m40C_1v62   11.26     44.6
+ss_85C_1v62    13.89     45.5
+ff_85C_1v62    12.39     40.1
+============== ========= =========
+
+Margin of the off leg's gate below its threshold at the crest of +17 dBm at
+ff_85C_1v62 (leg_power, run L2):
+
+======== ============
+VCM/VDD  Margin (V)
+======== ============
+0.20     0.022
+0.25     0.095
+0.30     0.176
+0.36     0.278
+======== ============
+
+Off capacitance
+---------------
+
+The offcap bench at 5.8 GHz, run S2. The schematic device, the kit-generated
+device and the drawn leg sit in one fixture with the P-well at AC ground.
+Wiring is the extracted figure less the schematic device. The floating-well
+figure is the drawn leg with its wells on their resistors and the sw_wells
+diodes, and the wiring share is the wiring over it.
+
+============== =========== ========== ========== ========== ========== ============ ============
+Corner         Schematic   Kit device Kit wiring Drawn leg  Drawn      Drawn leg,   Wiring share
+               device (fF) (fF)       (fF)       (fF)       wiring     floating     (%)
+                                                            (fF)       wells (fF)
+============== =========== ========== ========== ========== ========== ============ ============
+tt_27C_1v80    11.39       38.66      27.27      26.33      14.93      59.38        25.1
+ss_m40C_1v62   10.78       37.95      27.17      25.64      14.86      61.95        24.0
+ss_85C_1v62    10.95       38.22      27.27      25.78      14.83      62.90        23.6
+ff_85C_1v62    11.96       39.42      27.46      26.94      14.98      57.42        26.1
+============== =========== ========== ========== ========== ========== ============ ============
+
+Path resistance
+---------------
+
+scripts/path_res.py reads the cut counts from the GDS and the sheet and
+contact resistances from the kit's Magic technology file. The largest part
+is the diffusion contacts (185 ohm each, 14 on every strip). The kit's
+transistor model may already hold part of this in its source and drain
+resistance, so the figure errs towards more loss.
+
+=========================================== =============== ================
+Element                                     TXP, TXN, RXP,  ANTP, ANTN (ohm)
+                                            RXN (ohm)
+=========================================== =============== ================
+Third-metal strap to the edge and its vias  none            0.19
+Spine or antenna bus                        0.08            0.00
+First-metal fingers beyond the diffusion    0.12            0.12
+Combs and local interconnect on the strips  0.55            0.54
+Metal contacts                              0.07            0.07
+Diffusion contacts                          0.83            0.80
+Diffusion to the gate edge                  0.06            0.06
+Total                                       1.71            1.78
+=========================================== =============== ================
 
 Run time
 --------
 
-The plan estimated 6 to 10 minutes a corner for the modes transient. In
-run S1 (see the README) the four modes runs took 6.9 to 9.6 minutes each
-in parallel, and every row at every corner took 612 s on 8 cores.
+The plan estimated 6 to 10 minutes a corner for the modes transient, with
+the corners in parallel. Run S2's spec check of signoff/notrsw.toml took
+218 s on 8 cores. The README gives the time of the whole CI run.

@@ -1,48 +1,42 @@
 Design failures
 ===============
 
-Each failure met while building the switch, with its cause and its fix.
+Each failure met while designing the switch, with its cause and its fix.
 
-Gate overstress when the transmit leg opens under power
-   The cold bench opened the transmit leg with +17 dBm still applied at
-   1.98 V. The opened leg's peak gate-drain or gate-source voltage reached
-   2.22 V at ff_85C_1v62 and 2.33 V at ss_85C_1v62 (sign-off run S1), above
-   the 1.98 V limit. The cause is the TX node swinging towards its open-
-   circuit peak once the leg no longer loads it. The first statement of the
-   cold-switching rule only followed the TX pin, so leaving transmit mode
-   through SLEEP, RX or reset was allowed. The rule now covers every way
-   out of and into transmit mode (design review R11), and the
+Gate overstress when the transmit leg turns off under power
+   The cold bench turned the transmit leg off with +17 dBm still applied at
+   1.98 V. The leg's peak gate-drain or gate-source voltage reached 2.22 V
+   at ff_85C_1v62 and 2.33 V at ss_85C_1v62 (sign-off run S1, schematic),
+   above the 1.98 V limit. The TX node swings towards the open-circuit peak
+   of its source once the leg no longer loads it, and the first statement of
+   the cold-switching rule only followed the TX pin. The rule now covers
+   every way out of and into transmit mode (design review R11), and the
    cold_switch_stress row holds the +10 dBm case at 1.98 V.
 
-S-parameter analysis with nothing saved
-   A ``save none`` line ahead of the ``sp`` analysis left ngspice with no
-   S-parameter vectors to write. The sparam bench carries no save line,
-   because the analysis keeps only its port vectors.
+Gate and well resistors extracted as generic poly
+   The first extraction of a drawn leg found res_generic_po where the
+   schematic has res_high_po, and LVS failed. The leg's GDS had been
+   written after Magic's DRC style was switched to its full rules, which
+   changes the output style, and the resistors lost their RPM implant. The
+   layout script now writes the GDS in the default style, and the kit
+   resistors are flattened into the leg, so the implant is generated in the
+   same cell as the resistor body.
 
-ngspice variable in a file name
-   In the one-leg power bench, ``wrdata leg_power_$r.dat`` was read as a
-   reference to a variable named ``r.dat``. The file name now ends at the
-   variable, and the post script reads the files under that name.
+Decap too close to the gate rails
+   The first floorplan ran the GTX and GRX rails on third metal 0.8 um from
+   the MIM decap. The kit requires 1.34 um between a MIM capacitor and
+   unrelated third metal (capm.11). The rails moved outwards and the two
+   rows of capacitors apart, so the VCM via stack between them also clears
+   the rule.
 
-DC leak in the one-leg DFT
-   The first carrier measurement of the one-leg power bench took a DFT
-   without removing the mean. The source and drain sit at VCM, so the DC
-   level leaked into the carrier bin whenever the window missed a whole
-   period by a step. The mean is now removed first.
+Via arrays overlapping across the hierarchy
+   The antenna bus's first-to-second-metal via array overlapped the via
+   arrays of the legs' source spines, which Magic refuses between cells.
+   The bus array now stops short of the spines, which keep their own.
 
-Threshold sweep with the current sign reversed
-   The threshold sweep of one finger took the drain current with the
-   wrong sign. It now reads the current as the negative of the drain
-   source's branch current, which is positive for an on device.
-
-Carrier amplitude twice too large in the mode measurement
-   The modes measurement took the carrier amplitude at the source's
-   open-circuit voltage rather than at the matched port, so the settled
-   amplitude it expected was twice the real one. It now takes the carrier
-   power and the source impedance from the bench's own info file, and a
-   test with a known amplitude catches a factor of 2.
-
-CI stopped at the pending list
-   The first CI run of the switch stopped after 8 s because .ci/run prints
-   signoff/pending before the sign-off and the list had not been written.
-   The list now exists and holds every row and part not met or built yet.
+Isolation fault no longer caught on the extracted core
+   The planted fault that took the RXN leg's gate from GTX patched the
+   core's schematic. Once the core was simulated from its extraction the
+   patch changed nothing, and sign-off reported the fault uncaught. The
+   fault now sits where a slip still reaches the simulated circuit: the
+   receive driver's input taken from TX_ON in trsw_rf.
