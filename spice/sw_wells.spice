@@ -1,10 +1,8 @@
-* junction diodes of the four switch pockets, which magic's extraction leaves out.
-* magic writes a linear capacitance over each well (linear_pw, linear_dnw per pocket, from the
-* extraction of the drawn core), so each diode is scaled to carry only the remainder of the full
-* kit diode at the operating reverse bias vdd, at the corner's own junction parameters.
-* a schematic leg without magic's capacitances takes linear_pw=0 linear_dnw=0.
-
 .subckt sw_wells PW1 DNW1 PW2 DNW2 PW3 DNW3 PW4 DNW4 VSS linear_pw=20.683f linear_dnw=33.57f
+
+* magic's extraction has no well diodes but writes a linear capacitance over each well
+* (linear_pw, linear_dnw, from the extraction of the drawn core). each diode is scaled to carry
+* only the rest of the full kit diode at reverse bias vdd. a schematic leg takes both as zero.
 
 * drawn pocket: p-well 19.05 x 8.2 um inside the n-well ring, n-well ring outer edge 22.25 x 11.4 um
 .param area_pw=156.21 perim_pw=54.5 area_dnw=253.65 perim_dnw=67.3

@@ -1,5 +1,3 @@
-* analog part of notrsw: the drawn core with its path resistance, its well diodes and the two gate drivers
-
 .subckt trsw_rf ANTP ANTN TXP TXN RXP RXN TX_ON RX_ON VDD VSS
 
 xcore antpc antnc txpc txnc rxpc rxnc GTX GRX pw1 dnw1 pw2 dnw2 pw3 dnw3 pw4 dnw4 VDD VSS trsw_core

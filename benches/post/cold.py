@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from rfdata import PostError, read_table, report, run, run_folder
+from rfdata import PostError, read_table, run_figures
 
 DEVICES = ("tp", "tn", "rp", "rn")
 
@@ -26,11 +26,5 @@ def figures(folder):
     return {"vg_peak_v": gate_peak(wave), "vg_peak_17dbm_v": gate_peak(wave, "_hot")}
 
 
-def main(folder=None):
-    result = figures(run_folder(folder))
-    report(result)
-    return result
-
-
 if __name__ == "__main__":
-    run(main)
+    run_figures(figures)

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from rfdata import PostError, read_info, report, run, run_folder
+from rfdata import PostError, read_info, run_figures
 
 MODES = ("transmit", "receive", "off", "sleep")
 GATES = {"transmit": (1, 0), "receive": (0, 1), "off": (0, 0), "sleep": (0, 0)}
@@ -23,11 +23,5 @@ def figures(folder):
     return result
 
 
-def main(folder=None):
-    result = figures(run_folder(folder))
-    report(result)
-    return result
-
-
 if __name__ == "__main__":
-    run(main)
+    run_figures(figures)

@@ -111,6 +111,15 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def run_figures(figures):
+    # entry point of a post script whose figures come from its run folder alone
+    def main(folder=None):
+        result = figures(run_folder(folder))
+        report(result)
+        return result
+    run(main)
+
+
 def run(main):
     arguments = sys.argv[1:]
     if len(arguments) > 1:

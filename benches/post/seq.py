@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from modes import RECEIVE, TRANSMIT, crossings, decode, find_changes
-from rfdata import PostError, column, read_info, read_table, report, run, run_folder
+from rfdata import PostError, column, read_info, read_table, run_figures
 
 COLUMNS = ("time", "clk", "rst_n", "tx", "rx", "sleep", "txon", "rxon")
 OUTPUTS = {"txon": TRANSMIT, "rxon": RECEIVE}
@@ -100,11 +100,5 @@ def figures(folder):
     return measure(*read_run(folder))
 
 
-def main(folder=None):
-    result = figures(run_folder(folder))
-    report(result)
-    return result
-
-
 if __name__ == "__main__":
-    run(main)
+    run_figures(figures)

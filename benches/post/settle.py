@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfdata import PostError, column, read_info, read_table, report, run, run_folder
+from rfdata import PostError, column, read_info, read_table, run_figures
 
 BAND = 0.01
 SETTLED_SHARE = 0.2
@@ -59,11 +59,5 @@ def figures(folder):
     return result
 
 
-def main(folder=None):
-    result = figures(run_folder(folder))
-    report(result)
-    return result
-
-
 if __name__ == "__main__":
-    run(main)
+    run_figures(figures)
