@@ -38,7 +38,7 @@ sw_wells. The gate drivers, the well diodes and the sequencer's kit cells
 are not drawn and stay schematic, so signoff's own table marks these rows
 "met on the schematic". Every figure below is from run S2: `signoff run
 --only spec` on signoff/notrsw.toml and signoff/trsw_core.toml on commit
-a40fa7e with signoff 1.6c, 2026-12-22, in the working tree. The conversion
+a40fa7e with signoff 1.6c, 2026-12-22, in the working tree, and repeated exactly by the CI run S3 below. The conversion
 row is the worst of 30 fixed-seed mismatch samples at typical, and gate
 stress is the worse of 1.62 V and 1.98 V at each corner.
 
@@ -107,10 +107,10 @@ packages are numpy, scikit-rf, matplotlib and klayout at the versions in
 requirements.txt.
 
 CI (.ci/run) installs its packages, builds from source, runs `make test` and
-then `signoff run` on each configuration in signoff/. On 8 cores the whole
-CI run of S1 took 643 s, of which the sign-off run took 612 s. The slowest
-bench is the modes transient at ss_85C_1v62, about 9.6 minutes on its own
-core, with the other corners in parallel.
+then `signoff run` on each configuration in signoff/. The fresh-clone CI
+run of commit 998d8fe with an empty HOME (run S3, 2026-12-22) took 284 s on
+8 cores, of which notrsw's spec check took 245 s, and gave the same figures
+as run S2 to the last digit. The slowest bench is the modes transient.
 
 ## Files
 
