@@ -139,7 +139,9 @@ Findings
        The metal is spread instead: drain and source first-metal combs
        reach in from opposite sides and each covers 3 of the 5 um of its
        finger, so drain and source metal face each other over 1 um, and
-       no metal is stacked over the fingers. One leg was drawn and
+       no metal is stacked over the fingers. The fingers are 5 um long
+       (32 of them, against the plan's 10 to 16), so the stretch that local
+       interconnect carries alone stays 2 um long. One leg was drawn and
        extracted against the kit device before the other three. The
        drawn leg carries 14.9 fF of wiring against the kit device's
        27.3 fF (S2, tt).
