@@ -103,6 +103,20 @@ def read_info(path, required):
     return info
 
 
+def read_run(folder, stem, names):
+    # the supply from STEM.info and the named columns of STEM.dat, whose time must increase
+    folder = Path(folder)
+    vdd = read_info(folder / f"{stem}.info", ("vdd",))["vdd"]
+    if vdd <= 0:
+        raise PostError(f"{folder / (stem + '.info')} gives vdd = {vdd:g}, expected a positive value")
+    path = folder / f"{stem}.dat"
+    header, rows = read_table(path)
+    table = {name: column(header, rows, name, path) for name in names}
+    if np.any(np.diff(table["time"]) <= 0):
+        raise PostError(f"{path} time does not increase")
+    return vdd, table
+
+
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -1,26 +1,11 @@
-from pathlib import Path
-
 import numpy as np
 
 from modes import RECEIVE, TRANSMIT, crossings, decode, find_changes
-from rfdata import PostError, column, read_info, read_table, run_figures
+from rfdata import PostError, read_run, run_figures
 
 COLUMNS = ("time", "clk", "rst_n", "tx", "rx", "sleep", "txon", "rxon")
 OUTPUTS = {"txon": TRANSMIT, "rxon": RECEIVE}
 GAP_CYCLES = 2.0
-
-
-def read_run(folder):
-    folder = Path(folder)
-    vdd = read_info(folder / "seq.info", ("vdd",))["vdd"]
-    if vdd <= 0:
-        raise PostError(f"{folder / 'seq.info'} gives vdd = {vdd:g}, expected a positive value")
-    path = folder / "seq.dat"
-    names, rows = read_table(path)
-    table = {name: column(names, rows, name, path) for name in COLUMNS}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise PostError(f"{path} time does not increase")
-    return vdd, table
 
 
 def measure(vdd, table):
@@ -97,7 +82,7 @@ def measure(vdd, table):
 
 
 def figures(folder):
-    return measure(*read_run(folder))
+    return measure(*read_run(folder, "seq", COLUMNS))
 
 
 if __name__ == "__main__":
