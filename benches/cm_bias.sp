@@ -8,18 +8,18 @@ vdd vdd 0 dc {vdd} pwl(0 0 10n 0 110n {vdd})
 xbias antp antn txp txn rxp rxn vcm vdd 0 cm_bias
 
 * rf nodes terminated through fixture dc blocks
-cap antp ap1 1n
-can antn an1 1n
-ctp txp tp1 1n
-ctn txn tn1 1n
-crp rxp rp1 1n
-crn rxn rn1 1n
-rap ap1 0 50
-ran an1 0 50
-rtp tp1 0 50
-rtn tn1 0 50
-rrp rp1 0 50
-rrn rn1 0 50
+cblock_antp antp ap1 1n
+cblock_antn antn an1 1n
+cblock_txp txp tp1 1n
+cblock_txn txn tn1 1n
+cblock_rxp rxp rp1 1n
+cblock_rxn rxn rn1 1n
+rload_antp ap1 0 50
+rload_antn an1 0 50
+rload_txp tp1 0 50
+rload_txn tn1 0 50
+rload_rxp rp1 0 50
+rload_rxn rn1 0 50
 
 .control
 set num_threads=1

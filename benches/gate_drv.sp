@@ -4,7 +4,7 @@ notrsw gate driver into the gates of one switch pair
 
 vdd vdd 0 {vdd}
 
-* driver input from a kit inverter on its own supply, which closes the pair at 5 ns and opens it at 30 ns
+* driver input from a kit inverter on its own supply, which turns the pair on at 5 ns and off at 30 ns
 vpins vpins 0 {vdd}
 vcmds cmds 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 30n 0 30.1n {vdd})
 xicmd cmds 0 0 vpins vpins cmd sky130_fd_sc_hd__inv_2
@@ -17,18 +17,18 @@ xwells pwp dnwp pwn dnwn 0 vdd 0 vdd 0 sw_wells linear_pw=0 linear_dnw=0
 
 * rf nodes at vcm, terminated through fixture dc blocks
 xbias antp antn txp txn rxp rxn vcm vdd 0 cm_bias
-cap antp ap1 1n
-can antn an1 1n
-ctp txp tp1 1n
-ctn txn tn1 1n
-crp rxp rp1 1n
-crn rxn rn1 1n
-rap ap1 0 50
-ran an1 0 50
-rtp tp1 0 50
-rtn tn1 0 50
-rrp rp1 0 50
-rrn rn1 0 50
+cblock_antp antp ap1 1n
+cblock_antn antn an1 1n
+cblock_txp txp tp1 1n
+cblock_txn txn tn1 1n
+cblock_rxp rxp rp1 1n
+cblock_rxn rxn rn1 1n
+rload_antp ap1 0 50
+rload_antn an1 0 50
+rload_txp tp1 0 50
+rload_txn tn1 0 50
+rload_rxp rp1 0 50
+rload_rxn rn1 0 50
 
 .control
 set num_threads=1

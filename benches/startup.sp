@@ -17,18 +17,18 @@ xirx vdd 0 0 vdd vdd rxon sky130_fd_sc_hd__inv_2
 xdut antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
 
 * every port's 50 ohm termination behind 10 pF of outside coupling
-cap antp ap1 10p
-can antn an1 10p
-ctp txp tp1 10p
-ctn txn tn1 10p
-crp rxp rp1 10p
-crn rxn rn1 10p
-rap ap1 0 50
-ran an1 0 50
-rtp tp1 0 50
-rtn tn1 0 50
-rrp rp1 0 50
-rrn rn1 0 50
+cblock_antp antp ap1 10p
+cblock_antn antn an1 10p
+cblock_txp txp tp1 10p
+cblock_txn txn tn1 10p
+cblock_rxp rxp rp1 10p
+cblock_rxn rxn rn1 10p
+rload_antp ap1 0 50
+rload_antn an1 0 50
+rload_txp tp1 0 50
+rload_txn tn1 0 50
+rload_rxp rp1 0 50
+rload_rxn rn1 0 50
 
 .control
 set num_threads=1

@@ -104,8 +104,8 @@ it with the gates of one pair of sw_leg, whose drains and sources sit at
 VCM from cm_bias behind fixture DC blocks. Rise and fall are the 10-90%
 edges at the driver output, on the gate-resistor side. The gate times run
 from the driver input's 50% crossing to the later of the two switch gates
-(inner node g of each leg) at 90% of VDD when the pair closes and at 10%
-when it opens.
+(inner node g of each leg) at 90% of VDD when the pair turns on and at 10%
+when it turns off.
 
 ===================== ========= ========= ================= ================= ===
 Crossing              Rise (ns) Fall (ns) Gate at 90% (ns)  Gate at 10% (ns)  Run
