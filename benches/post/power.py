@@ -57,8 +57,7 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def main(folder=None):
-    folder = run_folder(folder)
+def figures(folder):
     info_path = folder / "power.info"
     data_path = folder / "power.dat"
     info = read_info(info_path, INFO)
@@ -91,13 +90,17 @@ def main(folder=None):
     stress = np.max(stress, axis=0)
     measured = time >= start - STEP_TOLERANCE * (time[1] - time[0])
 
-    result = {
+    return {
         "loss_large_db": loss["large"],
         "loss_small_db": loss["small"],
         "compression_db": loss["large"] - loss["small"],
         "vg_peak_v": float(np.max(stress[measured])),
         "vg_peak_all_v": float(np.max(stress)),
     }
+
+
+def main(folder=None):
+    result = figures(run_folder(folder))
     report(result)
     return result
 

@@ -1,0 +1,131 @@
+`timescale 1ns / 1ps
+
+// The model bench's run of the model: loss and isolation at one frequency in
+// each mode, pin-to-path delays, and the power sweep for P1dB. Prints
+// "name = value" lines.
+
+module notrsw_sweep;
+
+  localparam real period = 5.0;
+  localparam real small_dbm = -30.0;
+  localparam real step_db = 0.01;
+  localparam int wait_cycles = 20;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic tx = 1'b0;
+  logic rx = 1'b0;
+  logic sleep = 1'b0;
+  real freq_hz;
+  real pin_dbm;
+  wire tx_on, rx_on, tx_path, rx_path;
+  real ant_tx_db, ant_rx_db, tx_rx_db;
+
+  real spot_hz, sweep_hz;
+  realtime pin_edge;
+  real settle_rx_ns, settle_tx_ns;
+  real il_tx_db, il_rx_db, iso_db;
+  real small_gain, gain, last_gain, last_dbm, p1db;
+  int bound;
+
+  notrsw_model dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .tx(tx),
+    .rx(rx),
+    .sleep(sleep),
+    .freq_hz(freq_hz),
+    .pin_dbm(pin_dbm),
+    .tx_on(tx_on),
+    .rx_on(rx_on),
+    .tx_path(tx_path),
+    .rx_path(rx_path),
+    .ant_tx_db(ant_tx_db),
+    .ant_rx_db(ant_rx_db),
+    .tx_rx_db(tx_rx_db)
+  );
+
+  always #(period / 2) clk = ~clk;
+
+  function automatic logic is_nan(input real value);
+    return value != value;
+  endfunction
+
+  // pin edge just after a rising clock edge, then the time until the path closes
+  task automatic change(input logic tx_value, input logic rx_value, input string path, output real delay_ns);
+    @(posedge clk);
+    #0.1;
+    pin_edge = $realtime;
+    tx = tx_value;
+    rx = rx_value;
+    for (int k = 0; k < wait_cycles * 100; k++) begin
+      #(period / 100);
+      if ((path == "tx" && tx_path === 1'b1) || (path == "rx" && rx_path === 1'b1)) begin
+        delay_ns = $realtime - pin_edge;
+        return;
+      end
+    end
+    $fatal(1, "notrsw_sweep: the %s path did not close within %0d cycles", path, wait_cycles);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("spot_hz=%g", spot_hz) || !$value$plusargs("sweep_hz=%g", sweep_hz))
+      $fatal(1, "notrsw_sweep: give +spot_hz=F and +sweep_hz=F");
+    freq_hz = spot_hz;
+    pin_dbm = small_dbm;
+
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+
+    // transmit, receive, then transmit again
+    change(1'b1, 1'b0, "tx", settle_tx_ns);
+    #1;
+    il_tx_db = -ant_tx_db;
+    iso_db = -tx_rx_db;
+    change(1'b0, 1'b1, "rx", settle_rx_ns);
+    #1;
+    il_rx_db = -ant_rx_db;
+    change(1'b1, 1'b0, "tx", settle_tx_ns);
+    if (is_nan(il_tx_db) || is_nan(il_rx_db) || is_nan(iso_db))
+      $fatal(1, "notrsw_sweep: %g Hz lies outside the model's band", spot_hz);
+
+    // power sweep in transmit mode up to the top of the table
+    freq_hz = sweep_hz;
+    pin_dbm = small_dbm;
+    #1;
+    small_gain = ant_tx_db;
+    if (is_nan(small_gain))
+      $fatal(1, "notrsw_sweep: %g Hz lies outside the model's band", sweep_hz);
+    last_gain = small_gain;
+    last_dbm = small_dbm;
+    bound = 1;
+    p1db = small_dbm;
+    for (real p = small_dbm + step_db; p < 40.0; p += step_db) begin
+      pin_dbm = p;
+      #1;
+      gain = ant_tx_db;
+      if (is_nan(gain))
+        break;
+      if (small_gain - gain >= 1.0) begin
+        p1db = last_dbm + (p - last_dbm) * (small_gain - 1.0 - last_gain) / (gain - last_gain);
+        bound = 0;
+        break;
+      end
+      last_gain = gain;
+      last_dbm = p;
+    end
+    if (bound)
+      p1db = last_dbm;
+
+    $display("il_tx_db = %.6f", il_tx_db);
+    $display("il_rx_db = %.6f", il_rx_db);
+    $display("iso_db = %.6f", iso_db);
+    $display("settle_tx_ns = %.4f", settle_tx_ns);
+    $display("settle_rx_ns = %.4f", settle_rx_ns);
+    $display("small_loss_db = %.6f", -small_gain);
+    $display("p1db_dbm = %.4f", p1db);
+    $display("p1db_above_table = %0d", bound);
+    $finish;
+  end
+
+endmodule
