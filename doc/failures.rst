@@ -40,3 +40,27 @@ Isolation fault no longer caught on the extracted core
    patch changed nothing, and sign-off reported the fault uncaught. The
    fault now sits where a slip still reaches the simulated circuit: the
    receive driver's input taken from TX_ON in trsw_rf.
+
+Zero-width gate command at a quick second pin change
+   The first logic testbench around the model counted 492 gate commands
+   that rose and fell in the same instant. When the pins changed about
+   three cycles after entering a mode, the path register set on the same
+   clock edge at which the decode left the mode, and the output AND of the
+   two gave a pulse one gate delay wide at gate level (the synthesised
+   netlist showed it at 38.5 ns of the failing case). The path register
+   now sets only while the first synchroniser stage still wants its mode,
+   which keeps the three-cycle gap and removes the pulse.
+
+Model path held closed after a zero-width command
+   The same testbench found the model's TX path closed while its command
+   was low. The model stamped each command change with its time, so two
+   changes in one instant both passed the check, and the close, which
+   finishes later than the open, won. Each change is now counted, and only
+   the last one moves the path.
+
+Power table stalled at +21 dBm
+   The first model bench run hung at +21 dBm at tt_27C_1v80: ngspice's
+   trapezoidal integration held the time step near 3.8 ns for more than
+   ten minutes. The model bench runs its power table with gear
+   integration, which gives the +17 dBm compression of the power bench
+   within 1% (0.0904 against 0.0910 dB at tt).

@@ -269,15 +269,15 @@ module notrsw_model (
 
   // switching delay: a path follows its gate command after close_ns or open_ns,
   // and a command that changes back before then is never seen
-  realtime tx_change, rx_change;
+  int tx_change = 0, rx_change = 0;
 
-  task automatic follow_tx(input realtime stamp, input logic value);
+  task automatic follow_tx(input int stamp, input logic value);
     #((value ? close_ns : open_ns) * 1ns);
     if (tx_change == stamp)
       tx_path = value;
   endtask
 
-  task automatic follow_rx(input realtime stamp, input logic value);
+  task automatic follow_rx(input int stamp, input logic value);
     #((value ? close_ns : open_ns) * 1ns);
     if (rx_change == stamp)
       rx_path = value;
@@ -289,14 +289,14 @@ module notrsw_model (
   end
 
   always @(tx_on) begin
-    tx_change = $realtime;
+    tx_change++;
     fork
       follow_tx(tx_change, tx_on);
     join_none
   end
 
   always @(rx_on) begin
-    rx_change = $realtime;
+    rx_change++;
     fork
       follow_rx(rx_change, rx_on);
     join_none

@@ -27,6 +27,7 @@ module notrsw_sweep;
   real il_tx_db, il_rx_db, iso_db;
   real small_gain, gain, last_gain, last_dbm, p1db;
   int bound;
+  int curve;
 
   notrsw_model dut (
     .clk(clk),
@@ -116,6 +117,20 @@ module notrsw_sweep;
     end
     if (bound)
       p1db = last_dbm;
+
+    // loss curve for the datasheet, up to the top of the table
+    curve = $fopen("sweep.dat", "w");
+    if (curve == 0)
+      $fatal(1, "notrsw_sweep: cannot write sweep.dat");
+    $fdisplay(curve, "pin_dbm loss_db");
+    for (int step = 0; step <= 700; step++) begin
+      pin_dbm = -10.0 + 0.05 * step;
+      #1;
+      if (is_nan(ant_tx_db))
+        break;
+      $fdisplay(curve, "%.3f %.6f", pin_dbm, -ant_tx_db);
+    end
+    $fclose(curve);
 
     $display("il_tx_db = %.6f", il_tx_db);
     $display("il_rx_db = %.6f", il_rx_db);

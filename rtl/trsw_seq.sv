@@ -22,6 +22,7 @@ module trsw_seq (
   logic gap_q;
   logic tx_path_q, rx_path_q;
   logic want_tx, want_rx;
+  logic next_tx, next_rx;
 
   // pin synchronisers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -57,9 +58,14 @@ module trsw_seq (
   assign want_tx = (target == transmit);
   assign want_rx = (target == receive);
 
+  // decode one stage ahead
+  assign next_tx = !sleep_s1 && tx_s1 && !rx_s1;
+  assign next_rx = !sleep_s1 && rx_s1 && !tx_s1;
+
   // mode and gap
-  // a path register is set only after the decode has matched the mode on two edges in a row,
-  // so a runt pulse on an output needs a second pin change within four cycles of the first
+  // a path register is set only while the first synchroniser stage still wants its mode,
+  // because a register set on the edge at which the decode leaves the mode gives a
+  // zero-width pulse on the output
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode_q    <= off;
@@ -74,8 +80,8 @@ module trsw_seq (
     end else if (gap_q) begin
       gap_q <= 1'b0;
     end else begin
-      tx_path_q <= (mode_q == transmit);
-      rx_path_q <= (mode_q == receive);
+      tx_path_q <= (mode_q == transmit) && next_tx;
+      rx_path_q <= (mode_q == receive) && next_rx;
     end
   end
 

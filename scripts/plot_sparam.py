@@ -41,7 +41,7 @@ def main(argv):
     upper.set_ylabel("insertion loss (dB)")
     lower.set_ylabel("isolation TX-RX (dB)")
     lower.set_xlabel("frequency (GHz)")
-    upper.set_title("differential, schematic, limits in black", fontsize=9)
+    upper.set_title("differential, extracted core, limits in black", fontsize=9)
     upper.set_ylim(0, 2.5)
     upper.legend(fontsize=6, ncol=2, loc="lower right")
     lower.legend(fontsize=6)

@@ -1,0 +1,121 @@
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/logic"
+BENCH = ROOT / "benches/logic.py"
+NETLIST = ROOT / "build/synth/trsw_seq.v"
+sys.path.insert(0, str(ROOT / "benches/post"))
+specification = importlib.util.spec_from_file_location("logic_bench", BENCH)
+logic = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(logic)
+
+
+def log(*lines):
+    return "".join(line + "\n" for line in lines)
+
+
+class LogicLog(unittest.TestCase):
+    def test_count_read_as_written(self):
+        text = log("FAIL 10.000 ns: tx_on high for 0.000 ns",
+                   "FAIL 12.000 ns: tx_path and rx_path both closed",
+                   "FAIL 20.000 ns: receive: rx_on=0 tx_on=0, expected 01",
+                   "checks = 120", "failures = 3", "notrsw_logic_tb.sv:380: $finish called at 20000 (1ps)")
+        self.assertEqual(logic.logic_failures(text), 3)
+
+    def test_clean_log(self):
+        self.assertEqual(logic.logic_failures(log("checks = 86277", "failures = 0")), 0)
+
+    def test_missing_summary(self):
+        # a run cut short prints its FAIL lines and nothing after
+        with self.assertRaisesRegex(logic.PostError, "no 'failures = N' line"):
+            logic.logic_failures(log("FAIL 10.000 ns: tx_on high for 0.000 ns"))
+
+    def test_repeated_line(self):
+        with self.assertRaisesRegex(logic.PostError, "2 lines of failures"):
+            logic.logic_failures(log("checks = 5", "failures = 0", "failures = 0"))
+
+    def test_garbled_lines(self):
+        for line in ("failures = three", "failures = -1", "failures = 3 ns", "failures: 3", "failures = 3.0"):
+            with self.subTest(line=line), self.assertRaisesRegex(logic.PostError, "garbled line"):
+                logic.logic_failures(log("checks = 5", line))
+
+    def test_fail_lines_must_match_count(self):
+        with self.assertRaisesRegex(logic.PostError, "failures = 0, but 1 FAIL lines"):
+            logic.logic_failures(log("FAIL 10.000 ns: tx_on high for 0.000 ns", "checks = 5", "failures = 0"))
+
+    def test_no_checks(self):
+        with self.assertRaisesRegex(logic.PostError, "no checks"):
+            logic.logic_failures(log("checks = 0", "failures = 0"))
+
+
+class ResetLog(unittest.TestCase):
+    def test_count_read_as_written(self):
+        text = log("UNKNOWN 83.750 ns: unit 0 tx_on = x", "samples = 4096", "reset_unknowns = 3")
+        self.assertEqual(logic.reset_unknowns(text), 3)
+
+    def test_missing_line(self):
+        with self.assertRaisesRegex(logic.PostError, "no 'reset_unknowns = N' line"):
+            logic.reset_unknowns(log("samples = 4096"))
+
+    def test_repeated_line(self):
+        with self.assertRaisesRegex(logic.PostError, "2 lines of reset_unknowns"):
+            logic.reset_unknowns(log("samples = 4096", "reset_unknowns = 0", "reset_unknowns = 1"))
+
+    def test_garbled_line(self):
+        with self.assertRaisesRegex(logic.PostError, "garbled line"):
+            logic.reset_unknowns(log("samples = 4096", "reset_unknowns = x"))
+
+    def test_no_samples(self):
+        with self.assertRaisesRegex(logic.PostError, "no samples"):
+            logic.reset_unknowns(log("samples = 0", "reset_unknowns = 0"))
+
+
+def run_bench(folder, *arguments):
+    return subprocess.run(
+        [sys.executable, str(BENCH), *map(str, arguments)],
+        cwd=ROOT, capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog not installed")
+class Bench(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+
+    def test_design_passes(self):
+        if not NETLIST.is_file():
+            raise AssertionError(f"{NETLIST} is missing: run make build/synth/trsw_seq.json first")
+        result = run_bench(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        failed = [line for line in (self.folder / "logic.log").read_text().splitlines() if line.startswith("FAIL")]
+        self.assertEqual(result.stdout.splitlines(), ["failures = 0", "reset_unknowns = 0"], "\n".join(failed[:10]))
+
+    def test_missing_netlist(self):
+        result = run_bench(self.folder, "--netlist", CASES / "absent.v")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertRegex(result.stderr, r"^error: gate-level netlist .*absent\.v is missing")
+
+    def test_netlist_that_does_not_compile(self):
+        result = run_bench(self.folder, "--netlist", CASES / "cut_netlist.v")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertRegex(result.stderr, r"^error: iverilog failed on reset_gates")
+
+    def test_no_run_folder(self):
+        result = run_bench(self.folder / "absent")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertRegex(result.stderr, r"^error: run folder .*absent does not exist")
+
+
+if __name__ == "__main__":
+    unittest.main()
