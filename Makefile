@@ -5,7 +5,7 @@ CROSSINGS := benches/crossings.toml
 TYPICAL := tt_27C_1v80
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-netlists := build/xschem/sw_leg.spice build/spice/trsw_seq.spice
+netlists := build/xschem/sw_leg.spice build/spice/trsw_seq.spice build/synth/trsw_seq.json
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -33,14 +33,27 @@ build/xschem/sw_leg.spice: xschem/sw_leg.sch xschem/sw_leg.sym xschem/xschemrc
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
 	grep -q '^\*\*\.subckt sw_leg ' $@
 
-# sequencer to kit cells, then spice with the kit's port order
+# sequencer to kit cells by yosys alone, for the gate-level tests
 build/synth/trsw_seq.json: rtl/trsw_seq.sv scripts/synth_seq.tcl
 	mkdir -p build/synth
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log -c scripts/synth_seq.tcl
 
-build/spice/trsw_seq.spice: build/synth/trsw_seq.json scripts/seq_spice.py
+# sequencer through the stock OpenROAD flow: routed layout, then slack at the slow and fast
+# corners and the violations left by routing
+flow_results := build/flow/results/sky130hd/trsw_seq/base
+
+build/flow/figures.txt: rtl/trsw_seq.sv flow/config.mk flow/constraint.sdc flow/sta.tcl flow/figures.py flow/run.sh
+	mkdir -p build/flow
+	sh flow/run.sh build/flow > $@.tmp
+	mv $@.tmp $@
+
+# the flow's final netlist to kit cells, then spice with the port order of the benches
+build/flow/trsw_seq.json: build/flow/figures.txt flow/netlist.tcl
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/flow/netlist.log -c flow/netlist.tcl -- $(flow_results)/6_final.v $@
+
+build/spice/trsw_seq.spice: build/flow/trsw_seq.json scripts/seq_spice.py
 	mkdir -p build/spice
-	$(PYTHON) scripts/seq_spice.py $< $@
+	$(PYTHON) scripts/seq_spice.py --ports "clk rst_n tx rx sleep tx_on rx_on" $< $@
 
 # python packages of the post scripts
 deps: build/deps.stamp

@@ -15,7 +15,7 @@ MODEL = ROOT / "model" / "notrsw_model.sv"
 RTL = ROOT / "rtl" / "trsw_seq.sv"
 LOGIC_BENCH = ROOT / "tests" / "logic" / "notrsw_logic_tb.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "notrsw_reset_tb.sv"
-NETLIST = ROOT / "build" / "synth" / "trsw_seq.v"
+NETLIST = ROOT / "build" / "flow" / "results" / "sky130hd" / "trsw_seq" / "base" / "6_final.v"
 
 # functional cell models with a unit delay in every flop, because with none a flop can load
 # the value that the flop ahead of it takes on the same clock edge
@@ -92,7 +92,7 @@ def run_bench(folder, name, binary, parse):
 def figures(folder, netlist=NETLIST):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
-        raise PostError(f"gate-level netlist {netlist} is missing: run make build/synth/trsw_seq.json")
+        raise PostError(f"gate-level netlist {netlist} is missing: run make build/flow/figures.txt")
 
     # every compile ahead of the first run
     logic = compile_bench(folder, "logic", (LOGIC_BENCH, MODEL, RTL))
@@ -109,7 +109,7 @@ def figures(folder, netlist=NETLIST):
 def main():
     parser = argparse.ArgumentParser(description="sequencer logic testbench and reset test under Icarus")
     parser.add_argument("--netlist", default=NETLIST,
-                        help="gate-level netlist of trsw_seq (default: build/synth/trsw_seq.v)")
+                        help="gate-level netlist of trsw_seq (default: the flow's final netlist)")
     arguments = parser.parse_args()
     if not os.environ.get("SIGNOFF_DIR"):
         sys.exit("error: SIGNOFF_DIR is not set")

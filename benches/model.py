@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,9 +25,11 @@ POWERS_DBM = tuple(range(14, 23))
 ELEMENTS = ("at", "ar", "tr", "a", "t", "r")
 SERIES = {"at": (0, 1), "ar": (0, 2), "tr": (1, 2)}
 SHUNT = {"a": 0, "t": 1, "r": 2}
-# trapezoidal integration stalled at +21 dBm at tt (time step stuck near 3.8 ns);
-# gear gives the +17 dBm compression of the power bench within 1%
-POWER_OPTIONS = ("method=gear",)
+# trapezoidal integration stalled at +21 dBm at tt and gear alone at +22 dBm at ff;
+# gear with a 1 tohm shunt at every node gives the power bench's +17 dBm compression within 1%
+POWER_OPTIONS = ("method=gear", "rshunt=1e12")
+# two power runs at a time, each on one thread
+POWER_WORKERS = 2
 MODE_FILES = (("tx", "sp_tx.dat"), ("rx", "sp_rx.dat"))
 GRID_TOLERANCE_HZ = 1e3
 MODEL_FIGURES = ("il_tx_db", "il_rx_db", "iso_db", "settle_tx_ns", "settle_rx_ns",
@@ -211,11 +214,17 @@ def main():
             loss[mode] = transistor_loss(frequency, mixed, sparam.TX if mode == "tx" else sparam.RX)
 
         # transistor power table of the transmit path
+        def power_run(dbm):
+            simulate(folder / f"power_{dbm}dbm", "power", prepare(ROOT / "benches/power.sp", header, netlist,
+                                                                  {"plarge": dbm}, options=POWER_OPTIONS))
+
+        with ThreadPoolExecutor(max_workers=POWER_WORKERS) as pool:
+            for done in [pool.submit(power_run, dbm) for dbm in POWERS_DBM]:
+                done.result()
+
         table, stress, sweep_hz = [], [], None
         for dbm in POWERS_DBM:
             run_folder = folder / f"power_{dbm}dbm"
-            simulate(run_folder, "power", prepare(ROOT / "benches/power.sp", header, netlist,
-                                                  {"plarge": dbm}, options=POWER_OPTIONS))
             info = read_info(run_folder / "power.info", power.INFO)
             if info["large_dbm"] != dbm:
                 raise PostError(f"{run_folder} ran at {info['large_dbm']:g} dBm, not {dbm} dBm")

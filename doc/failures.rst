@@ -61,6 +61,10 @@ Model path held closed after a zero-width command
 Power table stalled at +21 dBm
    The first model bench run hung at +21 dBm at tt_27C_1v80: ngspice's
    trapezoidal integration held the time step near 3.8 ns for more than
-   ten minutes. The model bench runs its power table with gear
-   integration, which gives the +17 dBm compression of the power bench
-   within 1% (0.0904 against 0.0910 dB at tt).
+   ten minutes, and gear integration alone stalled the same way at +22 dBm
+   at ff_85C_1v62. The model bench runs its power table with gear
+   integration and a 1 Tohm shunt at every node (rshunt), which finished
+   +22 dBm at ff_85C_1v62 in 150 s and gives the +17 dBm compression of
+   the power bench within 1% (0.1356 against 0.1344 dB at ff_85C_1v62).
+   A looser reltol of 3e-3 also finished but moved that compression by
+   14%, so it was not taken.

@@ -28,8 +28,8 @@ def read_text(path, what):
         raise SpiceError(f"{what} {path} is not text") from None
 
 
-def read_cells(path):
-    """Map each subcircuit name in a SPICE file to its pin list."""
+def parse_cells(path):
+    """Map each subcircuit name in a SPICE file to its pin list and its count of devices."""
     lines = []
     for line in read_text(path, "cell SPICE").splitlines():
         if line.startswith("+") and lines:
@@ -38,15 +38,29 @@ def read_cells(path):
             lines.append(line)
 
     cells = {}
+    devices = {}
+    current = None
     for line in lines:
         words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt":
+        if not words or words[0].startswith("*"):
             continue
-        pins = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-        cells[words[1]] = pins
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2:
+            current = words[1]
+            cells[current] = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            devices[current] = 0
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            devices[current] += 1
     if not cells:
         raise SpiceError(f"cell SPICE {path} has no .subckt lines")
-    return cells
+    return cells, devices
+
+
+def read_cells(path):
+    """Map each subcircuit name in a SPICE file to its pin list."""
+    return parse_cells(path)[0]
 
 
 def read_netlist(path, top):
@@ -67,7 +81,7 @@ def read_netlist(path, top):
     for key in ("ports", "cells", "netnames"):
         if not isinstance(module.get(key), dict):
             raise SpiceError(f"module {top} in {path} has no {key}")
-    return module
+    return module, modules
 
 
 def clean(name):
@@ -83,7 +97,7 @@ def bit_names(width, offset, upto):
     return [f"[{i}]" for i in indices]
 
 
-def name_nets(module, top):
+def name_nets(module, top, order=None):
     """Name every bit: ports first, then other public nets, then n<bit>."""
     names = {}
     used = set(SUPPLIES.values())
@@ -104,6 +118,13 @@ def name_nets(module, top):
             used.add(name)
             ports.append(name)
 
+    # the subcircuit's pins in the order its instances use, where the netlist has its own
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise SpiceError(
+                f"ports {' '.join(order)} are not those of {top}: {' '.join(ports)}")
+        ports = list(order)
+
     public = sorted(
         (name, entry) for name, entry in module["netnames"].items()
         if not entry.get("hide_name", 0))
@@ -119,11 +140,26 @@ def name_nets(module, top):
     return names, used, ports
 
 
-def instance_lines(module, cells, cells_path, names, used):
-    """One X line per cell, named after its public name or its output net."""
+def output_pins(modules, kind, entry):
+    """Output pins of a cell, from its instance and from the netlist's model of its type."""
+    outputs = {pin for pin, way in entry.get("port_directions", {}).items() if way == "output"}
+    model = modules.get(kind)
+    if isinstance(model, dict) and isinstance(model.get("ports"), dict):
+        outputs |= {pin for pin, port in model["ports"].items() if port.get("direction") == "output"}
+    return outputs
+
+
+def instance_lines(module, modules, cells, devices, cells_path, names, used):
+    """One X line per cell, named after its public name or its output net.
+
+    Cells whose kit subcircuit has supply pins only and no device (taps, fill) are left
+    out and counted: they carry no current and join no nets.
+    """
     lines = []
+    left_out = {}
     taken = set()
     unnamed = 0
+    unused = 0
 
     def net(bit, cell, pin):
         if isinstance(bit, str):
@@ -151,7 +187,11 @@ def instance_lines(module, cells, cells_path, names, used):
         kind = entry.get("type", "")
         if kind not in cells:
             raise SpiceError(f"cell type {kind} (instance {cell}) is not a subcircuit of {cells_path}")
+        if not devices.get(kind) and all(pin in SUPPLIES for pin in cells[kind]):
+            left_out[kind] = left_out.get(kind, 0) + 1
+            continue
         connections = entry.get("connections", {})
+        outputs = output_pins(modules, kind, entry)
 
         extra = sorted(set(connections) - set(cells[kind]))
         if extra:
@@ -161,12 +201,22 @@ def instance_lines(module, cells, cells_path, names, used):
         # than in the Liberty order that Yosys's own write_spice uses.
         pins = []
         for pin in cells[kind]:
+            bits = connections.get(pin, [])
             if pin in SUPPLIES:
                 pins.append(SUPPLIES[pin])
-            elif pin in connections and len(connections[pin]) == 1:
-                pins.append(net(connections[pin][0], cell, pin))
-            elif pin in connections:
-                raise SpiceError(f"pin {pin} of cell {cell} ({kind}) is {len(connections[pin])} bits wide")
+            elif len(bits) == 1:
+                pins.append(net(bits[0], cell, pin))
+            elif bits:
+                raise SpiceError(f"pin {pin} of cell {cell} ({kind}) is {len(bits)} bits wide")
+            elif pin in outputs:
+                # an output that drives nothing, such as a clock tree's dummy load or a tie
+                # cell's other level, gets a node of its own
+                name = f"nc{unused}"
+                while name in used:
+                    unused += 1
+                    name = f"nc{unused}"
+                used.add(name)
+                pins.append(name)
             else:
                 raise SpiceError(f"pin {pin} of cell {cell} ({kind}) is not connected")
 
@@ -183,21 +233,23 @@ def instance_lines(module, cells, cells_path, names, used):
         label = re.sub(r"\[(\d+)\]", r"_\1", label)
 
         lines.append(f"X{unique(label)} {' '.join(pins)} {kind}")
-    return lines
+    return lines, left_out
 
 
-def write_spice(netlist, spice, cells_path, top="trsw_seq"):
-    cells = read_cells(cells_path)
-    module = read_netlist(netlist, top)
+def write_spice(netlist, spice, cells_path, top="trsw_seq", ports=None):
+    cells, devices = parse_cells(cells_path)
+    module, modules = read_netlist(netlist, top)
     try:
-        names, used, ports = name_nets(module, top)
-        lines = instance_lines(module, cells, cells_path, names, used)
+        names, used, ports = name_nets(module, top, ports)
+        lines, left_out = instance_lines(module, modules, cells, devices, cells_path, names, used)
     except (AttributeError, KeyError, TypeError, ValueError) as error:
         raise SpiceError(f"module {top} in {netlist} is malformed ({type(error).__name__}: {error})") from None
 
-    text = [
-        f"* generated by scripts/seq_spice.py from {netlist}, do not edit",
-        "",
+    text = [f"* generated by scripts/seq_spice.py from {netlist}, do not edit", ""]
+    if left_out:
+        counts = ", ".join(f"{count} {kind}" for kind, count in sorted(left_out.items()))
+        text += [f"* left out, no devices in the kit: {counts}", ""]
+    text += [
         f".subckt {top} {' '.join(ports + ['VDD', 'VSS'])}",
         *lines,
         f".ends {top}",
@@ -220,10 +272,12 @@ def main(argv=None):
     parser.add_argument("spice", help="SPICE file to write")
     parser.add_argument("--cells", default=default_cells(), help="kit cell SPICE")
     parser.add_argument("--top", default="trsw_seq", help="module to write")
+    parser.add_argument("--ports", help="the subcircuit's pins in order, apart from the supplies")
     args = parser.parse_args(argv)
 
+    ports = args.ports.replace(",", " ").split() if args.ports is not None else None
     try:
-        count = write_spice(args.netlist, args.spice, args.cells, args.top)
+        count = write_spice(args.netlist, args.spice, args.cells, args.top, ports)
     except SpiceError as error:
         print(f"seq_spice: error: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/logic"
 BENCH = ROOT / "benches/logic.py"
-NETLIST = ROOT / "build/synth/trsw_seq.v"
+NETLIST = ROOT / "build/flow/results/sky130hd/trsw_seq/base/6_final.v"
 sys.path.insert(0, str(ROOT / "benches/post"))
 specification = importlib.util.spec_from_file_location("logic_bench", BENCH)
 logic = importlib.util.module_from_spec(specification)
@@ -92,7 +92,7 @@ class Bench(unittest.TestCase):
 
     def test_design_passes(self):
         if not NETLIST.is_file():
-            raise AssertionError(f"{NETLIST} is missing: run make build/synth/trsw_seq.json first")
+            raise AssertionError(f"{NETLIST} is missing: run make build/flow/figures.txt first")
         result = run_bench(self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         failed = [line for line in (self.folder / "logic.log").read_text().splitlines() if line.startswith("FAIL")]
