@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 import power  # noqa: E402
 import sparam  # noqa: E402
 import switch  # noqa: E402
-from rfdata import PostError, read_info, report  # noqa: E402
+from rfdata import PostError, read_info, read_table, report  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -28,8 +28,11 @@ SHUNT = {"a": 0, "t": 1, "r": 2}
 # trapezoidal integration stalled at +21 dBm at tt and gear alone at +22 dBm at ff;
 # gear with a 1 tohm shunt at every node gives the power bench's +17 dBm compression within 1%
 POWER_OPTIONS = ("method=gear", "rshunt=1e12")
-# two power runs at a time, each on one thread
+# two power runs at a time, each on one thread. A run gets at most three times the
+# time points of a plain one (about 7000), and the table ends below the first run that
+# does not finish within them, because above +20 dBm ngspice can crawl for tens of minutes
 POWER_WORKERS = 2
+POWER_STEPS = 20000
 MODE_FILES = (("tx", "sp_tx.dat"), ("rx", "sp_rx.dat"))
 GRID_TOLERANCE_HZ = 1e3
 MODEL_FIGURES = ("il_tx_db", "il_rx_db", "iso_db", "settle_tx_ns", "settle_rx_ns",
@@ -45,7 +48,7 @@ def subcircuits(path):
     return names
 
 
-def prepare(deck, header, netlist, params=None, extra=(), options=()):
+def prepare(deck, header, netlist, params=None, extra=(), options=(), step_budget=None):
     """A bench deck as signoff would run it: the corner's header and the listed
     cells first, the deck's own copies of those cells dropped, its relative
     includes made absolute and some parameters set."""
@@ -76,6 +79,12 @@ def prepare(deck, header, netlist, params=None, extra=(), options=()):
         if count == 0:
             raise PostError(f"{deck} sets no parameter {name}")
 
+    if step_budget is not None:
+        starts = [index for index, line in enumerate(body) if line.split()[:1] == ["tran"]]
+        if len(starts) != 1:
+            raise PostError(f"{deck} has {len(starts)} tran lines, expected one")
+        body.insert(starts[0], f"stop after {step_budget}")
+
     head = [lines[0], f".include {header}", f".include {netlist}", *(f".include {path}" for path in extra)]
     head += [f".option {option}" for option in options]
     return "\n".join(head + body) + "\n"
@@ -90,6 +99,16 @@ def simulate(folder, name, text):
         raise PostError(f"ngspice failed on {folder / name}.sp, see {name}.log")
     if re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
         raise PostError(f"ngspice reported an error on {folder / name}.sp, see {name}.log")
+
+
+def finished(folder):
+    # whether a power run reached its last cycle inside its step budget
+    info = read_info(folder / "power.info", power.INFO)
+    names, values = read_table(folder / "power.dat")
+    if "time" not in names:
+        raise PostError(f"{folder / 'power.dat'} has no time column")
+    end = values[-1, names.index("time")]
+    return end >= info["cycles"] / info["freq_hz"] * (1 - 1e-6)
 
 
 def admittance(dd):
@@ -215,15 +234,25 @@ def main():
 
         # transistor power table of the transmit path
         def power_run(dbm):
-            simulate(folder / f"power_{dbm}dbm", "power", prepare(ROOT / "benches/power.sp", header, netlist,
-                                                                  {"plarge": dbm}, options=POWER_OPTIONS))
+            simulate(folder / f"power_{dbm}dbm", "power",
+                     prepare(ROOT / "benches/power.sp", header, netlist, {"plarge": dbm},
+                             options=POWER_OPTIONS, step_budget=POWER_STEPS))
+            return finished(folder / f"power_{dbm}dbm")
 
+        done = []
         with ThreadPoolExecutor(max_workers=POWER_WORKERS) as pool:
-            for done in [pool.submit(power_run, dbm) for dbm in POWERS_DBM]:
-                done.result()
+            for start in range(0, len(POWERS_DBM), POWER_WORKERS):
+                batch = POWERS_DBM[start:start + POWER_WORKERS]
+                done += zip(batch, pool.map(power_run, batch))
+                if not all(ok for _, ok in done):
+                    break
+        unfinished = [dbm for dbm, ok in done if not ok]
+        reached = [dbm for dbm in POWERS_DBM if dbm < min(unfinished, default=math.inf)]
+        if not reached:
+            raise PostError(f"the power run at {POWERS_DBM[0]} dBm did not finish within {POWER_STEPS} time points")
 
         table, stress, sweep_hz = [], [], None
-        for dbm in POWERS_DBM:
+        for dbm in reached:
             run_folder = folder / f"power_{dbm}dbm"
             info = read_info(run_folder / "power.info", power.INFO)
             if info["large_dbm"] != dbm:
@@ -260,6 +289,7 @@ def main():
         "p1db_dbm": model["p1db_dbm"],
         "p1db_above_table": model["p1db_above_table"],
         "table_top_dbm": table[-1][0],
+        "power_runs_unfinished": len(unfinished),
         "compression_top_db": table[-1][1],
         "close_ns": delays["close_ns"],
         "open_ns": delays["open_ns"],

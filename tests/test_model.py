@@ -79,6 +79,28 @@ class Fit(unittest.TestCase):
             model.fit(frequency, mixed_of(KNOWN["tx"], frequency))
 
 
+class Finished(unittest.TestCase):
+    def write(self, folder, end):
+        (folder / "power.info").write_text("freq_hz = 1e9\nlarge_dbm = 17\nsmall_dbm = -10\nload_ohm = 100\n"
+                                           "cycles = 30\nmeasured_cycles = 10\n")
+        (folder / "power.dat").write_text(f"time antp\n0 0\n{end} 0\n")
+
+    def test_whole_run_and_cut_run(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            self.write(folder, 30e-9)
+            self.assertTrue(model.finished(folder))
+            self.write(folder, 15e-9)
+            self.assertFalse(model.finished(folder))
+
+    def test_missing_data_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), 30e-9)
+            (Path(name) / "power.dat").unlink()
+            with self.assertRaisesRegex(PostError, "missing"):
+                model.finished(Path(name))
+
+
 class Crossing(unittest.TestCase):
     def test_known_crossing(self):
         points = [(14, 1.0), (15, 1.5), (16, 2.5)]
@@ -141,6 +163,15 @@ class Prepare(unittest.TestCase):
     def test_options_follow_the_includes(self):
         text = model.prepare(self.deck, "/h.spice", self.folder / "cells.spice", options=["method=gear"])
         self.assertEqual(text.splitlines()[3], ".option method=gear")
+
+    def test_step_budget_before_the_tran_line(self):
+        self.deck.write_text(self.deck.read_text() + ".control\ntran 1p 10n\n.endc\n")
+        lines = model.prepare(self.deck, "/h.spice", self.folder / "cells.spice", step_budget=500).splitlines()
+        self.assertEqual(lines[lines.index("tran 1p 10n") - 1], "stop after 500")
+
+    def test_step_budget_without_tran_fails(self):
+        with self.assertRaisesRegex(PostError, "0 tran lines"):
+            model.prepare(self.deck, "/h.spice", self.folder / "cells.spice", step_budget=500)
 
     def test_unknown_parameter_fails(self):
         with self.assertRaisesRegex(PostError, "sets no parameter plarger"):
