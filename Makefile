@@ -9,7 +9,7 @@ netlists := build/xschem/sw_leg.spice build/spice/trsw_seq.spice build/synth/trs
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg signoff plots crossings startup clean
+.PHONY: all deps test sparam leg signoff plots crossings startup stress clean
 
 all: $(netlists) $(layouts)
 
@@ -85,6 +85,8 @@ signoff: all deps
 # datasheet curves from the last whole sign-off run, and the drawn core
 plots: deps build/layout/trsw_core.gds
 	$(PYTHON) scripts/plot_sparam.py build/signoff/notrsw/spec/sparam doc/sparam.png
+	$(PYTHON) scripts/plot_power.py build/signoff/notrsw/spec/model doc/compression.png
+	$(PYTHON) scripts/plot_modes.py build/signoff/notrsw/spec/modes/tt_27C_1v80 doc/modes.png
 	$(PYTHON) scripts/plot_layout.py build/layout/trsw_core.gds doc/layout.png
 
 # each block's shortest bench at the crossings of the operating ranges, three runs at a time
@@ -100,6 +102,11 @@ crossings: $(netlists) deps
 # bias after power-up with 10 pF of outside coupling, for the datasheet
 startup: all deps
 	signoff sim $(CONFIG) startup --corner ff_85C_1v62 --samples 0 -j 1 --out build/startup/ff_85C_1v62
+
+# the model bench at the highest supply of the fast hot corner, where gate stress is worst,
+# for the input power at which it reaches its limit
+stress: all deps
+	signoff sim $(CONFIG) model --corner ff_85C_1v62 --at vdd=1.98 --samples 0 -j 1 --out build/stress
 
 clean:
 	rm -rf build
