@@ -28,6 +28,9 @@ SHUNT = {"a": 0, "t": 1, "r": 2}
 # trapezoidal integration stalled at +21 dBm at tt and gear alone at +22 dBm at ff;
 # gear with a 1 tohm shunt at every node gives the power bench's +17 dBm compression within 1%
 POWER_OPTIONS = ("method=gear", "rshunt=1e12")
+# the switching run once stopped at 60 ns at tt with its time step too small; the same
+# shunt carries it at every corner (gear did not)
+SWITCH_OPTIONS = ("rshunt=1e12",)
 # two power runs at a time, each on one thread. A run gets at most three times the
 # time points of a plain one (about 7000), and the table ends below the first run that
 # does not finish within them, because above +20 dBm ngspice can crawl for tens of minutes
@@ -266,7 +269,7 @@ def main():
 
         # gate command to rf path
         simulate(folder / "switch", "switch",
-                 prepare(ROOT / "benches/switch.sp", header, netlist, extra=[kit_cells]))
+                 prepare(ROOT / "benches/switch.sp", header, netlist, extra=[kit_cells], options=SWITCH_OPTIONS))
         delays = switch.figures(folder / "switch")
 
         # the model

@@ -68,3 +68,10 @@ Power table stalled at +21 dBm
    the power bench within 1% (0.1356 against 0.1344 dB at ff_85C_1v62).
    A looser reltol of 3e-3 also finished but moved that compression by
    14%, so it was not taken.
+
+Switching run stopped at a command edge
+   The model bench's switching run stopped at 60 ns at tt_27C_1v80 with
+   its time step too small, at the transmit command's falling edge, in a
+   run that had passed at tt before. With the same 1 Tohm node shunt
+   (rshunt) the run finished at all four corners; gear integration did
+   not help there.
