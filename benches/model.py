@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 import power  # noqa: E402
 import sparam  # noqa: E402
 import switch  # noqa: E402
-from rfdata import PostError, read_info, read_table, report  # noqa: E402
+from rfdata import PostError, read_info, report  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -31,11 +31,11 @@ POWER_OPTIONS = ("method=gear", "rshunt=1e12")
 # the switching run once stopped at 60 ns at tt with its time step too small; the same
 # shunt carries it at every corner (gear did not)
 SWITCH_OPTIONS = ("rshunt=1e12",)
-# two power runs at a time, each on one thread. A run gets at most three times the
-# time points of a plain one (about 7000), and the table ends below the first run that
-# does not finish within them, because above +20 dBm ngspice can crawl for tens of minutes
+# two power runs at a time, each on one thread. A run gets at most 1.8 times the time
+# points of a plain one (about 6700), and the table ends below the first run that does
+# not finish within them, because from +19 dBm ngspice can crawl for tens of minutes
 POWER_WORKERS = 2
-POWER_STEPS = 20000
+POWER_STEPS = 12000
 MODE_FILES = (("tx", "sp_tx.dat"), ("rx", "sp_rx.dat"))
 GRID_TOLERANCE_HZ = 1e3
 MODEL_FIGURES = ("il_tx_db", "il_rx_db", "iso_db", "settle_tx_ns", "settle_rx_ns",
@@ -86,6 +86,9 @@ def prepare(deck, header, netlist, params=None, extra=(), options=(), step_budge
         starts = [index for index, line in enumerate(body) if line.split()[:1] == ["tran"]]
         if len(starts) != 1:
             raise PostError(f"{deck} has {len(starts)} tran lines, expected one")
+        # the run's own last time point, because linearize fills the grid up to the stop time
+        body[starts[0] + 1:starts[0] + 1] = ["let tran_end = time[length(time) - 1]",
+                                             "echo \"$&tran_end\" > tran_end.txt"]
         body.insert(starts[0], f"stop after {step_budget}")
 
     head = [lines[0], f".include {header}", f".include {netlist}", *(f".include {path}" for path in extra)]
@@ -107,10 +110,13 @@ def simulate(folder, name, text):
 def finished(folder):
     # whether a power run reached its last cycle inside its step budget
     info = read_info(folder / "power.info", power.INFO)
-    names, values = read_table(folder / "power.dat")
-    if "time" not in names:
-        raise PostError(f"{folder / 'power.dat'} has no time column")
-    end = values[-1, names.index("time")]
+    path = folder / "tran_end.txt"
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    try:
+        end = float(path.read_text())
+    except ValueError:
+        raise PostError(f"{path} holds no time: {path.read_text().strip()!r}") from None
     return end >= info["cycles"] / info["freq_hz"] * (1 - 1e-6)
 
 

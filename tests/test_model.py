@@ -83,7 +83,7 @@ class Finished(unittest.TestCase):
     def write(self, folder, end):
         (folder / "power.info").write_text("freq_hz = 1e9\nlarge_dbm = 17\nsmall_dbm = -10\nload_ohm = 100\n"
                                            "cycles = 30\nmeasured_cycles = 10\n")
-        (folder / "power.dat").write_text(f"time antp\n0 0\n{end} 0\n")
+        (folder / "tran_end.txt").write_text(f"{end}\n")
 
     def test_whole_run_and_cut_run(self):
         with tempfile.TemporaryDirectory() as name:
@@ -96,8 +96,14 @@ class Finished(unittest.TestCase):
     def test_missing_data_fails(self):
         with tempfile.TemporaryDirectory() as name:
             self.write(Path(name), 30e-9)
-            (Path(name) / "power.dat").unlink()
+            (Path(name) / "tran_end.txt").unlink()
             with self.assertRaisesRegex(PostError, "missing"):
+                model.finished(Path(name))
+
+    def test_garbled_end_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), "3e-8s")
+            with self.assertRaisesRegex(PostError, "holds no time"):
                 model.finished(Path(name))
 
 
@@ -167,7 +173,9 @@ class Prepare(unittest.TestCase):
     def test_step_budget_before_the_tran_line(self):
         self.deck.write_text(self.deck.read_text() + ".control\ntran 1p 10n\n.endc\n")
         lines = model.prepare(self.deck, "/h.spice", self.folder / "cells.spice", step_budget=500).splitlines()
-        self.assertEqual(lines[lines.index("tran 1p 10n") - 1], "stop after 500")
+        where = lines.index("tran 1p 10n")
+        self.assertEqual(lines[where - 1], "stop after 500")
+        self.assertEqual(lines[where + 1], "let tran_end = time[length(time) - 1]")
 
     def test_step_budget_without_tran_fails(self):
         with self.assertRaisesRegex(PostError, "0 tran lines"):
