@@ -28,6 +28,8 @@ S2    ``signoff run`` on signoff/notrsw.toml and signoff/trsw_core.toml (signoff
       2026-12-22, commit a40fa7e), the drawn core from its extraction
 X3    ``make crossings`` and ``make startup`` (signoff 1.6c, 2026-12-22), see the
       crossings document
+S4    .ci/run on a fresh clone of commit 7ed3b30 with an empty HOME (signoff 1.6c,
+      2026-12-22), both configurations SIGNOFF PASS
 ===== ==================================================================================
 
 Findings
@@ -187,9 +189,14 @@ Findings
      - medium
      - A model P1dB fitted to the one +17 dBm point lands past where the
        transistors fail.
-     - The model bench interpolates a transistor power table. Not built
-       yet, and listed as pending with the model.
-     - later: the model bench (not run)
+     - The model bench runs the power bench's transmit-path transient from
+       +14 to +22 dBm in 1 dB steps at each corner, the model interpolates
+       that table and reports P1dB only inside it, as a lower bound at the
+       table's top where compression stays under 1 dB. In run S4 compression stays under 0.38 dB up to each
+       table's top, which is +21, +20, +18 and +21 dBm at the four corners
+       because the next run did not finish within its 12000 time points.
+       The planted P-wells tied to ground give 15.8 dBm at ss_85C_1v62.
+     - model bench, model_p1db at every corner, fault pwell_tied_to_ground (S4)
    * - R17
      - medium
      - Magic's devices carry no nrd or nrs, so on-resistance reads low.
