@@ -1,17 +1,5 @@
 `timescale 1ns / 1ps
 
-// Real-number model of notrsw. The pins go through the sequencer RTL, each
-// gate command reaches its RF path after the switching delay, and the
-// differential transmission between ANT, TX and RX comes from a three-node
-// admittance network whose elements follow
-//
-//   z(f) = r0 + r2 f^2 + j (2 pi f l - s / (2 pi f))
-//
-// with r0, r2, l and s fitted to the extracted core at the two band edges.
-// The on path loses the compression of the transistor power table on top.
-// Outside the fitted band or above the table the outputs are NaN: the model
-// never extrapolates.
-
 module notrsw_model (
   input  logic clk,
   input  logic rst_n,
@@ -50,7 +38,9 @@ module notrsw_model (
   real close_ns, open_ns;
   logic loaded = 1'b0;
 
-  // node admittance and its solve, scratch for one evaluation at a time
+  // node admittance and its solve, scratch for one evaluation at a time.
+  // each element is z(f) = r0 + r2 f^2 + j (2 pi f l - s / (2 pi f)), fitted to the
+  // extracted core at the two band edges
   real y_re [0:2][0:2];
   real y_im [0:2][0:2];
   real m_re [0:2][0:2];
@@ -70,7 +60,6 @@ module notrsw_model (
     return $bitstoreal(64'h7ff8000000000000);
   endfunction
 
-  // table
   // one "name value" line, skipping blank lines and comments
   task automatic expect_value(input int fd, input string path, input string want, output real value);
     string line, name;

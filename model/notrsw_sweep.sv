@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
 
-// The model bench's run of the model: loss and isolation at one frequency in
-// each mode, pin-to-path delays, and the power sweep for P1dB. Prints
-// "name = value" lines.
-
 module notrsw_sweep;
 
   localparam real period = 5.0;
