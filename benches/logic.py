@@ -1,12 +1,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 
+from icarus import compile_bench, run_bench  # noqa: E402
 from rfdata import PostError, report  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,32 +61,12 @@ def reset_unknowns(text):
     return count(text, "reset_unknowns")
 
 
-def execute(command, folder):
+def run_parsed(folder, name, binary, parse):
+    text = run_bench(folder, name, binary, [f"+model_table={TABLE}"])
     try:
-        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise PostError(f"cannot run {command[0]}: {error.strerror}") from None
-
-
-def compile_bench(folder, name, sources, defines=()):
-    binary = folder / f"{name}.vvp"
-    build = execute(["iverilog", "-g2012", *defines, "-o", str(binary), *map(str, sources)], ROOT)
-    (folder / f"{name}.build.log").write_text(build.stdout + build.stderr)
-    if build.returncode != 0:
-        raise PostError(f"iverilog failed on {name}, see {folder / (name + '.build.log')}")
-    return binary
-
-
-def run_bench(folder, name, binary, parse):
-    run = execute(["vvp", "-n", str(binary), f"+model_table={TABLE}"], folder)
-    log = folder / f"{name}.log"
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise PostError(f"vvp failed on {name} (exit {run.returncode}), see {log}")
-    try:
-        return parse(run.stdout)
+        return parse(text)
     except PostError as error:
-        raise PostError(f"{name}: {error}, see {log}") from None
+        raise PostError(f"{name}: {error}, see {folder / (name + '.log')}") from None
 
 
 def figures(folder, netlist=NETLIST):
@@ -95,14 +75,15 @@ def figures(folder, netlist=NETLIST):
         raise PostError(f"gate-level netlist {netlist} is missing: run make build/flow/figures.txt")
 
     # every compile ahead of the first run
-    logic = compile_bench(folder, "logic", (LOGIC_BENCH, MODEL, RTL))
-    reset_rtl = compile_bench(folder, "reset_rtl", (RESET_BENCH, MODEL, RTL))
-    reset_gates = compile_bench(folder, "reset_gates", (RESET_BENCH, MODEL, netlist, *kit_cells()), CELL_DEFINES)
+    logic = compile_bench(folder, "logic", (LOGIC_BENCH, MODEL, RTL), ROOT)
+    reset_rtl = compile_bench(folder, "reset_rtl", (RESET_BENCH, MODEL, RTL), ROOT)
+    reset_gates = compile_bench(folder, "reset_gates", (RESET_BENCH, MODEL, netlist, *kit_cells()), ROOT,
+                                CELL_DEFINES)
 
     return {
-        "failures": run_bench(folder, "logic", logic, logic_failures),
-        "reset_unknowns": run_bench(folder, "reset_rtl", reset_rtl, reset_unknowns)
-        + run_bench(folder, "reset_gates", reset_gates, reset_unknowns),
+        "failures": run_parsed(folder, "logic", logic, logic_failures),
+        "reset_unknowns": run_parsed(folder, "reset_rtl", reset_rtl, reset_unknowns)
+        + run_parsed(folder, "reset_gates", reset_gates, reset_unknowns),
     }
 
 

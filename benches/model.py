@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 import power  # noqa: E402
 import sparam  # noqa: E402
 import switch  # noqa: E402
+from icarus import compile_bench, run_bench  # noqa: E402
 from rfdata import PostError, read_info, report  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -198,19 +199,13 @@ def read_model_output(text):
 
 
 def run_model(folder, table, sweep_hz):
-    binary = folder / "sweep.vvp"
-    sources = [str(ROOT / source) for source in MODEL_SOURCES]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise PostError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(binary), f"+model_table={table}",
-                          f"+spot_hz={SPOT_HZ:.9g}", f"+sweep_hz={sweep_hz:.9g}"],
-                         cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise PostError(f"the model run failed, see {folder / 'model.log'}")
-    return read_model_output(run.stdout)
+    try:
+        binary = compile_bench(folder, "model", [ROOT / source for source in MODEL_SOURCES], ROOT)
+        text = run_bench(folder, "model", binary, [f"+model_table={table}", f"+spot_hz={SPOT_HZ:.9g}",
+                                                    f"+sweep_hz={sweep_hz:.9g}"])
+    except PostError as error:
+        raise PostError(f"the model run failed: {error}") from None
+    return read_model_output(text)
 
 
 def interpolate_crossing(points, limit):
