@@ -305,10 +305,10 @@ def main():
         figures[f"vg_peak_{dbm}dbm_v"] = value
 
     # input power at which gate stress reaches its limit, inside the table only
-    reached = interpolate_crossing(stress, 1.98)
-    figures["stress_limit_in_table"] = 0 if reached is None else 1
-    if reached is not None:
-        figures["stress_limit_dbm"] = reached
+    limit_dbm = interpolate_crossing(stress, 1.98)
+    figures["stress_limit_in_table"] = 0 if limit_dbm is None else 1
+    if limit_dbm is not None:
+        figures["stress_limit_dbm"] = limit_dbm
     try:
         report(figures)
     except PostError as error:

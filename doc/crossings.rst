@@ -12,6 +12,10 @@ figure that names the extracted core.
 The crossing figures come from run X3 (``make crossings``, signoff 1.6c,
 2026-12-22), which took 206 s on three cores. The startup figure on the
 extracted core comes from ``make startup`` of the same run (about 2 s).
+Run X3 predates the sequencer's path-register change and the move of the
+transistor benches to the routed flow's netlist. The seq crossing bench,
+which simulates that netlist, has not been run again since, so its
+figures below are those of the synthesised sequencer before the change.
 
 Crossings
 ---------

@@ -231,9 +231,9 @@ corners. In run S4 the routed sequencer has 45 ps of setup slack at the
 slow corner and 181 ps of hold slack at the fast corner, with no routing,
 DRC or antenna violation left. The setup slack is small because each
 output must settle within half a clock cycle, a budget set in
-flow/constraint.sdc. The routed netlist has 46 cells (621 transistors with
-the clock tree and the port buffers), and its SPICE netlist is what the
-modes and idle benches simulate.
+flow/constraint.sdc. The routed netlist of run S4 has 46 cells (621
+transistors with the clock tree and the port buffers), and its SPICE
+netlist is what the modes and idle benches simulate.
 
 The self-checking testbench (tests/logic/notrsw_logic_tb.sv) runs the model
 with the sequencer's RTL through every pin combination at 5.8 and 2.45 GHz,

@@ -83,7 +83,8 @@ Findings
      - 5 kohm gate resistor, driver edge under 1 ns (0.26 to 0.57 ns at
        every crossing, X3), pin edges 0.25 ns after a rising clock edge in
        the bench.
-     - switching_time at every corner (S2)
+     - switching_time at every corner (S2, and S4 with the routed
+       sequencer's cells, 28.5 ns worst)
    * - R6
      - medium
      - A mode change with +17 dBm still at TX puts 2.0 to 2.15 V across
@@ -105,7 +106,7 @@ Findings
      - RST_N low from time zero and a normal operating point. No bench
        uses uic.
      - modes bench counts a VCM away from its operating point as a fault
-       (S2, none counted)
+       (S2 and S4, none counted)
    * - R9
      - stretch
      - Return loss at ANT at ss, 85 C, estimated at -14.1 to -14.5 dB
@@ -196,6 +197,7 @@ Findings
        table's top, which is +21, +20, +18 and +21 dBm at the four corners
        because the next run did not finish within its 12000 time points.
        The planted P-wells tied to ground give 15.8 dBm at ss_85C_1v62.
+       The shortfall stands in signoff/pending as model_power_table.
      - model bench, model_p1db at every corner, fault pwell_tied_to_ground (S4)
    * - R17
      - medium

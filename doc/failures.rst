@@ -43,11 +43,12 @@ Isolation fault no longer caught on the extracted core
 
 Zero-width gate command at a quick second pin change
    The first logic testbench around the model counted 492 gate commands
-   that rose and fell in the same instant. When the pins changed about
+   that rose and fell in the same instant (benches/logic.py on commit
+   2bb92ec, before the fix). When the pins changed about
    three cycles after entering a mode, the path register set on the same
    clock edge at which the decode left the mode, and the output AND of the
    two gave a pulse one gate delay wide at gate level (the synthesised
-   netlist showed it at 38.5 ns of the failing case). The path register
+   netlist of 2bb92ec showed it at 38.5 ns of the failing case in Icarus). The path register
    now sets only while the first synchroniser stage still wants its mode,
    which keeps the three-cycle gap and removes the pulse.
 
@@ -59,19 +60,31 @@ Model path held closed after a zero-width command
    the last one moves the path.
 
 Power table stalled at +21 dBm
-   The first model bench run hung at +21 dBm at tt_27C_1v80: ngspice's
-   trapezoidal integration held the time step near 3.8 ns for more than
-   ten minutes, and gear integration alone stalled the same way at +22 dBm
-   at ff_85C_1v62. The model bench runs its power table with gear
-   integration and a 1 Tohm shunt at every node (rshunt), which finished
-   +22 dBm at ff_85C_1v62 in 150 s and gives the +17 dBm compression of
-   the power bench within 1% (0.1356 against 0.1344 dB at ff_85C_1v62).
-   A looser reltol of 3e-3 also finished but moved that compression by
-   14%, so it was not taken.
+   The first model bench run (``signoff sim`` of the model bench at
+   tt_27C_1v80 on commit 2bb92ec) hung at +21 dBm: ngspice's trapezoidal
+   integration held the time step near 3.8 ns for more than ten minutes.
+   Gear integration alone stalled the same way at +22 dBm at ff_85C_1v62.
+   Hand runs of the bench's prepared power decks, on the working tree
+   after commit 97c06bb, found that gear with a 1 Tohm shunt at every node
+   (rshunt) finished +22 dBm at ff_85C_1v62 in 150 s and gave 0.1356 dB
+   of compression at +17 dBm against the power bench's 0.1344 dB, while a
+   looser reltol of 3e-3 finished but gave 0.116 dB (14% off), so it was
+   not taken. The model bench runs its power table with gear and rshunt,
+   and each run gets a budget of time points (next entry).
 
 Switching run stopped at a command edge
-   The model bench's switching run stopped at 60 ns at tt_27C_1v80 with
-   its time step too small, at the transmit command's falling edge, in a
-   run that had passed at tt before. With the same 1 Tohm node shunt
-   (rshunt) the run finished at all four corners; gear integration did
-   not help there.
+   The model bench's switching run (``signoff sim`` at tt_27C_1v80 on
+   commit 3228931) stopped at 60 ns with its time step too small, at the
+   transmit command's falling edge, in a run that had passed at tt
+   before. Hand runs of the prepared switching deck on the same tree
+   finished at all four corners with the 1 Tohm node shunt (rshunt), and
+   at tt failed with gear integration, so the bench runs it with the shunt.
+
+Power table read as finished from the linearised grid
+   The first time-point budget for the power runs let the model bench
+   take +21 and +22 dBm runs at ss_m40C_1v62 as finished although ngspice
+   had stopped them at the budget (``signoff sim`` of the model bench on
+   commit 3228931). The check read the last time of the written data,
+   and linearize fills the output grid up to the stop time whatever the
+   run reached. Each power run now writes its own last time point before
+   linearize, and the check reads that.

@@ -40,7 +40,8 @@ are not drawn and stay schematic, so signoff's own table marks these rows
 OpenROAD flow. Every figure below is from run S4: the CI script
 (.ci/run) on a fresh clone of commit 7ed3b30 with an empty HOME, signoff
 1.6c, 2026-12-22. It ended SIGNOFF PASS on signoff/notrsw.toml and on
-signoff/trsw_core.toml in 1117 s on 8 cores, with signoff/pending empty. Run S5, the same
+signoff/trsw_core.toml in 1117 s on 8 cores, with signoff/pending empty
+(it now holds the one project row below, which no check reads). Run S5, the same
 script on a fresh clone of commit a8d3e82, gave the same figures to the last
 digit in 1016 s.
 The conversion row is the worst of 30 fixed-seed mismatch samples at
@@ -75,7 +76,8 @@ the typical one. The model's P1dB is printed at the top of the transistor
 power table wherever compression there is still under 1 dB. The power
 tables of run S4 end at +21, +20, +18 and +21 dBm, because the next run
 above them did not finish within its budget of time points (see the
-datasheet). The drawn core passes DRC (the kit's KLayout deck and Magic's
+datasheet). That shortfall of the design review's plan (R16) stands in
+signoff/pending as the project's own row model_power_table. The drawn core passes DRC (the kit's KLayout deck and Magic's
 full rules) and LVS, as does the kit-generated reference device. The four
 planted faults are caught: rx_driver_from_tx_on by the isolation row,
 pwell_tied_to_ground by the P1dB row, fingers_at_minimum_spacing by the
