@@ -41,7 +41,7 @@ OpenROAD flow. Every figure below is from run S4: the CI script
 (.ci/run) on a fresh clone of commit 7ed3b30 with an empty HOME, signoff
 1.6c, 2026-12-22. It ended SIGNOFF PASS on signoff/notrsw.toml and on
 signoff/trsw_core.toml in 1117 s on 8 cores, with signoff/pending empty
-(it now holds the one project row below, which no check reads). Run S5, the same
+(it now holds the one project row below, whose key names no sign-off check). Run S5, the same
 script on a fresh clone of commit a8d3e82, gave the same figures to the last
 digit in 1016 s.
 The conversion row is the worst of 30 fixed-seed mismatch samples at
