@@ -25,7 +25,8 @@ build/layout/%.gds: layout/%.tcl
 # series resistance of the drawn rf paths, from the gds and the kit's sheet and contact resistances
 build/layout/trsw_paths.spice: build/layout/trsw_core.gds scripts/path_res.py
 	$(PYTHON) scripts/path_res.py --gds $< --paths build/layout/trsw_core/trsw_core.paths \
-	  --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --out $@
+	  --parameters $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice \
+	  --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_resistors.spice --out $@
 
 # xschem leaf to spice, with a folder of its own under HOME
 build/xschem/sw_leg.spice: xschem/sw_leg.sch xschem/sw_leg.sym xschem/xschemrc

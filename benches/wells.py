@@ -42,6 +42,39 @@ def linear_caps(netlist):
     return found
 
 
+def own_series_resistance(netlist):
+    # the path resistors leave each finger's diffusion contacts and diffusion to the kit's default nrd
+    # and nrs, which a device given its own would replace
+    path = Path(netlist)
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    core = transistors = 0
+    carriers = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "trsw_core":
+            core += 1
+        if words[0][0].lower() not in "xm":
+            continue
+        if re.search(r"[np]fet", line, re.IGNORECASE):
+            transistors += 1
+        if re.search(r"\bnr[ds]\s*=", line, re.IGNORECASE):
+            carriers.append(words[0])
+    if core != 1 or transistors == 0:
+        raise PostError(f"{path} holds no extracted trsw_core with transistors")
+    if carriers:
+        raise PostError(f"devices {', '.join(carriers[:4])} in {path} carry nrd or nrs of their own, but the path "
+                        "resistance counts on the kit's default for the diffusion contacts and diffusion")
+
+
 def drawn_wells(wells):
     # areas and perimeters that sw_wells gives each pocket
     text = Path(wells).read_text(errors="replace")
@@ -91,6 +124,8 @@ echo "dnw_full = $&dnw_full" >> wells.out
 
 
 def read_results(path):
+    if not Path(path).is_file():
+        raise PostError(f"{path} is missing")
     values = {}
     for line in Path(path).read_text(errors="replace").splitlines():
         name, _, text = line.partition("=")
@@ -102,6 +137,20 @@ def read_results(path):
         if name not in values:
             raise PostError(f"{path} lacks {name}")
     return values
+
+
+def simulate(folder, header, wells, sizes):
+    folder = Path(folder)
+    (folder / "wells.out").unlink(missing_ok=True)
+    (folder / "wells.sp").write_text(deck(header, wells, sizes))
+    try:
+        run = subprocess.run(["ngspice", "-b", "wells.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise PostError(f"ngspice did not run: {error}") from None
+    (folder / "wells.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise PostError(f"ngspice failed, see {folder / 'wells.log'}")
+    return read_results(folder / "wells.out")
 
 
 def figures(linear, results):
@@ -137,13 +186,9 @@ def main():
     root = Path(__file__).resolve().parents[1]
     wells = root / "spice" / "sw_wells.spice"
     try:
+        own_series_resistance(netlist)
         linear = linear_caps(netlist)
-        (folder / "wells.sp").write_text(deck(header, wells, drawn_wells(wells)))
-        run = subprocess.run(["ngspice", "-b", "wells.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        (folder / "wells.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise PostError(f"ngspice failed, see {folder / 'wells.log'}")
-        report(figures(linear, read_results(folder / "wells.out")))
+        report(figures(linear, simulate(folder, header, wells, drawn_wells(wells))))
     except PostError as error:
         sys.exit(f"error: {error}")
 

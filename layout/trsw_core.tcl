@@ -348,6 +348,8 @@ label_at VSS metal2 -40 31.2
 label_at VCM metal2 0 12.0
 
 # series elements of each rf port's path, read with the gds by scripts/path_res.py
+# the paths end at the mcon cuts: the diffusion contacts and the diffusion are in the kit's default
+# nrd and nrs of every extracted finger
 proc leg_box {side row x1 y1 x2 y2} {
     lassign [at $side $row $x1 $y1] xa ya
     lassign [at $side $row $x2 $y2] xb yb
@@ -362,8 +364,6 @@ foreach {port side row} {TXP -1 1 TXN 1 1 RXP -1 -1 RXN 1 -1} {
     puts $paths "$port line metal1 $outside $finger 16"
     puts $paths "$port strip metal1 locali $wf $cover $finger 0.17 16"
     puts $paths "$port cuts mcon [leg_box $side $row [expr {$xdrain - 0.1}] [expr {$wf - $cover}] [expr {$xdrain + 0.1}] $wf] 16"
-    puts $paths "$port cuts licon [leg_box $side $row [expr {$xdrain - 0.1}] 0 [expr {$xdrain + 0.1}] $wf] 16"
-    puts $paths "$port line ndiff 0.08 [expr {$nf * $wf}] 1"
 }
 # the two outer source strips feed one channel each, so the seventeen act as 16.5 equal ones
 foreach {port side} {ANTP -1 ANTN 1} {
@@ -378,8 +378,6 @@ foreach {port side} {ANTP -1 ANTN 1} {
     puts $paths "$port line metal1 $outside $finger 16.5"
     puts $paths "$port strip metal1 locali $wf $cover $finger 0.17 16.5"
     puts $paths "$port cuts mcon [leg_box $side 1 [expr {$xsource - 0.1}] 0 [expr {$xsource + 0.1}] $cover] 16.5"
-    puts $paths "$port cuts licon [leg_box $side 1 [expr {$xsource - 0.1}] 0 [expr {$xsource + 0.1}] $wf] 16.5"
-    puts $paths "$port line ndiff 0.08 [expr {$nf * $wf}] 1"
 }
 close $paths
 

@@ -6,72 +6,72 @@ from pathlib import Path
 import klayout.db as db
 
 PORTS = ("ANTP", "ANTN", "TXP", "TXN", "RXP", "RXN")
-CUT_LAYERS = {"licon": (66, 44), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
-CONTACT_TYPES = {"licon": "ndc", "mcon": "mcon", "via1": "m2c", "via2": "m3c", "via3": "via3"}
+CUT_LAYERS = {"mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
+SHEET_LAYERS = ("locali", "metal1", "metal2", "metal3")
+
+# kit parameter of each layer's sheet or cut resistance, and the name its temperature coefficients end in
+KIT = {
+    "locali": ("sw_rl1", "rl1"),
+    "metal1": ("sw_sky130_fd_pr__res_generic_m1_rs", "sky130_fd_pr__res_generic_m1"),
+    "metal2": ("sw_sky130_fd_pr__res_generic_m2_rs", "sky130_fd_pr__res_generic_m2"),
+    "metal3": ("sw_sky130_fd_pr__res_generic_m3_rs", "sky130_fd_pr__res_generic_m3"),
+    "mcon": ("sw_rcl1", "rcl1"),
+    "via1": ("sw_rcvia", "rvia"),
+    "via2": ("sw_rcvia2", "rvia2"),
+    "via3": ("sw_rcvia3", "rvia3"),
+}
+SHORT = {"locali": "li", "metal1": "m1", "metal2": "m2", "metal3": "m3", "mcon": "mcon", "via1": "via1", "via2": "via2", "via3": "via3"}
+
+# the diffusion contacts and the diffusion are in the source and drain resistance that the kit's
+# default nrd and nrs give every extracted finger, so a path must not count them again
+IN_DEVICE = ("licon", "ndiff")
+
+# the kit's interconnect models give tref = 30 (models_resistors.spice), which ngspice does not read
+TNOM = 30.0
 
 
 class PathError(Exception):
     pass
 
 
-def read_tech(path):
-    # sheet and contact resistances of the nominal ngspice extraction style, in ohms
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    start = next((number for number, line in enumerate(lines) if re.match(r"\s*style\s+ngspice\b", line)), None)
-    if start is None:
-        raise PathError(f"{path} has no ngspice extraction style")
-    sheets, contacts = {}, {}
-    inside = False
-    for line in lines[start + 1:]:
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] == "variants":
-            if sheets and "()" not in words[1].split(","):
-                break
-            inside = "()" in words[1].split(",")
-            continue
-        if words[0] == "style":
-            break
-        if not inside:
-            continue
-        if words[0] in ("resist", "contact"):
+def read_kit(parameters, models):
+    # nominal sheet and cut resistances, and the temperature coefficients, of every layer in KIT
+    texts = []
+    for path in (Path(parameters), Path(models)):
+        if not path.is_file():
+            raise PathError(f"{path} is missing")
+        texts.append(path.read_text(errors="replace"))
+    nominal = dict(re.findall(r"^\s*\.param\s+(\w+)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\b", texts[0], re.MULTILINE))
+    coefficients = dict(re.findall(r"^\s*\.param\s+(tc[12]\w+)\s*=\s*(\S+)\s*$", texts[1], re.MULTILINE))
+    kit = {}
+    for layer, (parameter, suffix) in KIT.items():
+        values = []
+        for name, source, path in ((parameter, nominal, parameters), (f"tc1{suffix}", coefficients, models), (f"tc2{suffix}", coefficients, models)):
+            if name not in source:
+                raise PathError(f"{path} gives no {name}")
             try:
-                value = float(words[2]) / 1000
-            except (IndexError, ValueError):
-                raise PathError(f"{path}: unreadable line {line.strip()!r}") from None
-        if words[0] == "resist":
-            match = re.fullmatch(r"\(?([^)/]*)\)?/(\w+)", words[1])
-            if not match:
-                raise PathError(f"{path}: unreadable resist line {line.strip()!r}")
-            types, plane = match.groups()
-            key = "ndiff" if "*ndiff" in types.split(",") else plane
-            sheets.setdefault(key, value)
-        elif words[0] == "contact":
-            for name in words[1].split(","):
-                contacts.setdefault(name, value)
-    for needed in ("locali", "metal1", "metal2", "metal3", "ndiff"):
-        if needed not in sheets:
-            raise PathError(f"{path}: no sheet resistance for {needed}")
-    for needed in CONTACT_TYPES.values():
-        if needed not in contacts:
-            raise PathError(f"{path}: no contact resistance for {needed}")
-    return sheets, contacts
+                values.append(float(source[name]))
+            except ValueError:
+                raise PathError(f"{path}: unreadable value {source[name]!r} of {name}") from None
+        if values[0] <= 0:
+            raise PathError(f"{parameters}: {parameter} is not positive")
+        kit[layer] = tuple(values)
+    return kit
 
 
-def sheet(sheets, layers):
-    conductance = 0.0
-    for layer in layers.split("+"):
-        if layer not in sheets:
+def layer_group(text):
+    layers = tuple(text.split("+"))
+    for layer in layers:
+        if layer in IN_DEVICE:
+            raise PathError(f"{layer} is counted by the device model's nrd and nrs")
+        if layer not in SHEET_LAYERS:
             raise PathError(f"no sheet resistance for layer {layer}")
-        conductance += 1 / sheets[layer]
-    return 1 / conductance
+    return layers
 
 
 def count_cuts(layout, cell, name, box):
+    if name in IN_DEVICE:
+        raise PathError(f"{name} is counted by the device model's nrd and nrs")
     if name not in CUT_LAYERS:
         raise PathError(f"unknown cut layer {name}")
     layer = layout.find_layer(*CUT_LAYERS[name])
@@ -100,23 +100,26 @@ def positive(values, words):
     return values
 
 
-def element_resistance(words, sheets, contacts, layout, cell):
+def element_terms(words, layout, cell):
+    # squares of each layer group, or the reciprocal of the cut count, for one element
     kind = words[0]
     if kind in ("line", "centre") and len(words) == 5:
+        layers = layer_group(words[1])
         length, width, parallel = positive(numbers(words[2:]), words)
         share = 1 if kind == "line" else 1 / 12
-        return sheet(sheets, words[1]) * length / width * share / parallel
+        return [(layers, length / width * share / parallel)]
     if kind == "strip" and len(words) == 8:
         # first metal covers part of each contacted strip, local interconnect alone carries the rest;
         # current enters uniformly along the strip, so each part counts with its current's square
+        metal, local = layer_group(words[1]), layer_group(words[2])
         strip, cover, metal_width, local_width, parallel = positive(numbers(words[3:]), words)
         if cover > strip:
             raise PathError(f"the metal cover of {' '.join(words)!r} is longer than the strip")
         bare = strip - cover
         fraction = bare / strip
-        local = sheet(sheets, words[2]) / local_width * bare * fraction ** 2 / 3
-        metal = sheet(sheets, words[1]) / metal_width * cover * (fraction ** 2 + fraction * (1 - fraction) + (1 - fraction) ** 2 / 3)
-        return (local + metal) / parallel
+        local_squares = bare * fraction ** 2 / 3 / local_width
+        metal_squares = cover * (fraction ** 2 + fraction * (1 - fraction) + (1 - fraction) ** 2 / 3) / metal_width
+        return [(local, local_squares / parallel), (metal, metal_squares / parallel)]
     if kind == "cuts" and len(words) == 7:
         box = numbers(words[2:6])
         (parallel,) = positive(numbers(words[6:]), words)
@@ -125,12 +128,13 @@ def element_resistance(words, sheets, contacts, layout, cell):
         count = count_cuts(layout, cell, words[1], box)
         if count == 0:
             raise PathError(f"no {words[1]} cut inside {' '.join(words[2:6])}")
-        return contacts[CONTACT_TYPES[words[1]]] / count / parallel
+        return [((words[1],), 1 / count / parallel)]
     raise PathError(f"unknown or malformed element {' '.join(words)!r}")
 
 
-def port_resistances(paths, gds, tech):
-    sheets, contacts = read_tech(tech)
+def port_terms(paths, gds):
+    # each port's layer groups in order from the port, with their summed squares or reciprocal cuts;
+    # a group of layers in parallel sums too, because each of its layers carries the same squares
     if not Path(gds).is_file():
         raise PathError(f"{gds} is missing")
     layout = db.Layout()
@@ -142,7 +146,7 @@ def port_resistances(paths, gds, tech):
     path = Path(paths)
     if not path.is_file():
         raise PathError(f"{path} is missing")
-    totals = {}
+    terms = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         words = line.split()
         if not words:
@@ -150,23 +154,60 @@ def port_resistances(paths, gds, tech):
         if len(words) < 2 or words[0] not in PORTS:
             raise PathError(f"{path} line {number} names no port: {line.strip()!r}")
         try:
-            value = element_resistance(words[1:], sheets, contacts, layout, cell)
+            found = element_terms(words[1:], layout, cell)
         except PathError as error:
             raise PathError(f"{path} line {number}: {error}") from None
-        totals[words[0]] = totals.get(words[0], 0.0) + value
-    missing = [port for port in PORTS if port not in totals]
+        groups = terms.setdefault(words[0], {})
+        for layers, value in found:
+            groups[layers] = groups.get(layers, 0.0) + value
+    missing = [port for port in PORTS if port not in terms]
     if missing:
         raise PathError(f"{path} has no element for {', '.join(missing)}")
+    for port, groups in terms.items():
+        terms[port] = {layers: value for layers, value in groups.items() if value > 0}
+        if not terms[port]:
+            raise PathError(f"{path} gives {port} no resistance")
+    return terms
+
+
+def resistances(terms, kit, temperature=TNOM):
+    # each port's total in ohms at the nominal corner
+    difference = temperature - TNOM
+    totals = {}
+    for port, groups in terms.items():
+        total = 0.0
+        for layers, value in groups.items():
+            conductance = 0.0
+            for layer in layers:
+                sheet, tc1, tc2 = kit[layer]
+                conductance += 1 / (value * sheet * (1 + tc1 * difference + tc2 * difference ** 2))
+            total += 1 / conductance
+        totals[port] = total
     return totals
 
 
-def write_spice(totals, output, sources):
+def write_spice(terms, output, sources):
     lines = [f"* generated by scripts/path_res.py from {' and '.join(sources)}, do not edit",
-             "* series resistance of each drawn rf path, from the port to the channel edge",
+             "* series resistance of each drawn rf path from the port to the finger contacts, on the kit's",
+             "* sheet and cut resistances of the corner and at its temperature",
              "",
              ".subckt trsw_paths " + " ".join(PORTS) + " " + " ".join(port.lower() + "c" for port in PORTS)]
+    used = sorted({layer for groups in terms.values() for layers in groups for layer in layers}, key=list(KIT).index)
+    lines.append("* tnom is the kit's tref of its interconnect models, which ngspice ignores")
+    for layer in used:
+        suffix = KIT[layer][1]
+        lines.append(f".model path_{SHORT[layer]} r tc1={{tc1{suffix}}} tc2={{tc2{suffix}}} tnom={TNOM:g}")
     for port in PORTS:
-        lines.append(f"rpath{port.lower()} {port} {port.lower()}c {totals[port]:.4f}")
+        name = port.lower()
+        groups = list(terms[port].items())
+        lines.append("")
+        for index, (layers, value) in enumerate(groups, start=1):
+            start = port if index == 1 else f"{name}_{index - 1}"
+            end = f"{name}c" if index == len(groups) else f"{name}_{index}"
+            tag = "".join(SHORT[layer] for layer in layers)
+            for layer in layers:
+                instance = f"r{name}_{tag}" + (f"_{SHORT[layer]}" if len(layers) > 1 else "")
+                lines.append(f"{instance} {start} {end} path_{SHORT[layer]} r={{{value:.6g}*{KIT[layer][0]}}}")
     lines += [".ends trsw_paths", ""]
     Path(output).write_text("\n".join(lines))
 
@@ -175,16 +216,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", required=True)
     parser.add_argument("--paths", required=True)
-    parser.add_argument("--tech", required=True)
+    parser.add_argument("--parameters", required=True, help="the kit's parameters_res_nom.spice")
+    parser.add_argument("--models", required=True, help="the kit's models_resistors.spice")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        totals = port_resistances(arguments.paths, arguments.gds, arguments.tech)
-        write_spice(totals, arguments.out, [Path(arguments.gds).name, Path(arguments.paths).name])
+        kit = read_kit(arguments.parameters, arguments.models)
+        terms = port_terms(arguments.paths, arguments.gds)
+        write_spice(terms, arguments.out, [Path(arguments.gds).name, Path(arguments.paths).name])
     except PathError as error:
         sys.exit(f"path_res: {error}")
+    totals = resistances(terms, kit)
     for port in PORTS:
-        print(f"{port} = {totals[port]:.4f} ohm")
+        print(f"{port} = {totals[port]:.4f} ohm, nominal at {TNOM:g} C")
     return totals
 
 

@@ -1,6 +1,7 @@
 import importlib.util
 import re
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -13,6 +14,7 @@ wells = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(wells)
 
 CASES = ROOT / "tests/cases/wells"
+TOP_CASES = ROOT / "tests/cases"
 GDS = ROOT / "build/layout/trsw_core.gds"
 
 
@@ -67,6 +69,42 @@ class LinearCaps(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(wells.PostError):
             wells.linear_caps(CASES / "nokit.spice")
+
+
+class OwnSeriesResistance(unittest.TestCase):
+    # the path resistors count on the kit's default nrd and nrs of every extracted finger
+    def test_fingers_without_their_own_pass(self):
+        wells.own_series_resistance(TOP_CASES / "wells_no_nrd.spice")
+
+    def test_finger_with_its_own_fails(self):
+        with self.assertRaisesRegex(wells.PostError, "X2 .*nrd or nrs"):
+            wells.own_series_resistance(TOP_CASES / "wells_nrd.spice")
+
+    def test_core_without_transistors_fails(self):
+        with self.assertRaises(wells.PostError):
+            wells.own_series_resistance(CASES / "core.spice")
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(wells.PostError):
+            wells.own_series_resistance(TOP_CASES / "nokit.spice")
+
+
+class IdealDeck(unittest.TestCase):
+    # ideal capacitors in place of every diode: the deck must return their values
+    def test_known_capacitors(self):
+        sizes = {"area_pw": 100, "perim_pw": 40, "area_dnw": 200, "perim_dnw": 60}
+        with tempfile.TemporaryDirectory() as folder:
+            found = wells.simulate(folder, TOP_CASES / "wells_ideal_header.spice", TOP_CASES / "wells_ideal.spice", sizes)
+        # 100 um2 x 0.1 fF + 40 um x 0.01 fF, and 200 um2 x 0.05 fF + 60 um x 0.02 fF
+        expected = {"pw_rest": 20e-15, "both_rest": 50e-15, "pw_full": 10.4e-15, "dnw_full": 11.2e-15}
+        for name, value in expected.items():
+            self.assertAlmostEqual(found[name], value, delta=0.005 * value, msg=name)
+
+    def test_failed_run_fails(self):
+        sizes = {"area_pw": 100, "perim_pw": 40, "area_dnw": 200, "perim_dnw": 60}
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(wells.PostError):
+                wells.simulate(folder, TOP_CASES / "nokit.spice", TOP_CASES / "wells_ideal.spice", sizes)
 
 
 class SumError(unittest.TestCase):
