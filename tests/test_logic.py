@@ -98,6 +98,19 @@ class Bench(unittest.TestCase):
         failed = [line for line in (self.folder / "logic.log").read_text().splitlines() if line.startswith("FAIL")]
         self.assertEqual(result.stdout.splitlines(), ["failures = 0", "reset_unknowns = 0"], "\n".join(failed[:10]))
 
+    def test_flop_without_reset_is_seen_at_gate_level(self):
+        # the case's tx_on comes from a flop with no reset and rx_on from one with a reset
+        found = logic.figures(self.folder, CASES / "no_reset_netlist.v")
+        rtl = (self.folder / "reset_rtl.log").read_text()
+        gates = (self.folder / "reset_gates.log").read_text()
+        self.assertEqual(logic.reset_unknowns(rtl), 0)
+
+        # every tx_on sample of 4 units over 64 cycles at 4 samples a cycle
+        self.assertEqual(logic.reset_unknowns(gates), 1024)
+        named = {line.split()[5] for line in gates.splitlines() if line.startswith("UNKNOWN")}
+        self.assertEqual(named, {"tx_on"})
+        self.assertEqual(found, {"failures": 0, "reset_unknowns": 1024})
+
     def test_missing_netlist(self):
         result = run_bench(self.folder, "--netlist", CASES / "absent.v")
         self.assertNotEqual(result.returncode, 0)

@@ -112,17 +112,30 @@ def read_run(folder, stem, names):
     path = folder / f"{stem}.dat"
     header, rows = read_table(path)
     table = {name: column(header, rows, name, path) for name in names}
+    if len(table["time"]) < 2:
+        raise PostError(f"{path} holds a single time point")
     if np.any(np.diff(table["time"]) <= 0):
         raise PostError(f"{path} time does not increase")
     return vdd, table
 
 
 def report(figures):
+    # every figure is checked before any is printed, so a bad one leaves no partial table
+    if not figures:
+        raise PostError("no figures to report")
+    numbers = {}
     for name, value in figures.items():
-        if not math.isfinite(value):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            number = None
+        if number is None or isinstance(value, (str, bytes)):
+            raise PostError(f"figure {name} is not a number: {value!r}")
+        if not math.isfinite(number):
             raise PostError(f"figure {name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        numbers[name] = number
+    for name, number in numbers.items():
+        print(f"{name} = {number:.6g}")
 
 
 def run_figures(figures):

@@ -1,0 +1,30 @@
+module trsw_seq (clk,
+    rst_n,
+    rx,
+    rx_on,
+    sleep,
+    tx,
+    tx_on);
+ input clk;
+ input rst_n;
+ input rx;
+ output rx_on;
+ input sleep;
+ input tx;
+ output tx_on;
+
+ wire low;
+ wire tx_path_q;
+
+ // tx_path_q has no reset and reloads its own output, so it holds x for good
+ sky130_fd_sc_hd__conb_1 tie (.LO(low));
+ sky130_fd_sc_hd__dfxtp_1 \tx_path_q$_DFF_P_  (.D(tx_path_q),
+    .Q(tx_path_q),
+    .CLK(clk));
+ sky130_fd_sc_hd__dfrtp_1 \rx_path_q$_DFF_PN0_  (.D(low),
+    .Q(rx_on),
+    .RESET_B(rst_n),
+    .CLK(clk));
+ sky130_fd_sc_hd__buf_1 output1 (.A(tx_path_q),
+    .X(tx_on));
+endmodule
