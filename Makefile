@@ -13,8 +13,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: $(netlists) $(layouts)
 
-# magic draws each layout in a fresh folder of its own, from the kit's start-up file,
-# because a cell left there from an earlier run would be loaded and drawn over
+# magic runs in a fresh folder with the kit's start-up file, because a cell left there by an
+# earlier run would be loaded and drawn over
 build/layout/%.gds: layout/%.tcl
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
@@ -22,25 +22,24 @@ build/layout/%.gds: layout/%.tcl
 	test -s build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
 
-# series resistance of the drawn rf paths, from the gds and the kit's sheet and contact resistances
+# drawn rf path resistance
 build/layout/trsw_paths.spice: build/layout/trsw_core.gds scripts/path_res.py
 	$(PYTHON) scripts/path_res.py --gds $< --paths build/layout/trsw_core/trsw_core.paths \
 	  --parameters $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice \
 	  --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_resistors.spice --out $@
 
-# xschem leaf to spice, with a folder of its own under HOME
+# xschem needs $HOME/.xschem to exist, so HOME points into the build
 build/xschem/sw_leg.spice: xschem/sw_leg.sch xschem/sw_leg.sym xschem/xschemrc
 	mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
 	grep -q '^\*\*\.subckt sw_leg ' $@
 
-# sequencer to kit cells by yosys alone, for the gate-level tests
+# netlist for gate-level tests
 build/synth/trsw_seq.json: rtl/trsw_seq.sv scripts/synth_seq.tcl
 	mkdir -p build/synth
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log -c scripts/synth_seq.tcl
 
-# sequencer through the stock OpenROAD flow: routed layout, then slack at the slow and fast
-# corners and the violations left by routing
+# sequencer through the openroad flow
 flow_results := build/flow/results/sky130hd/trsw_seq/base
 
 build/flow/figures.txt: rtl/trsw_seq.sv flow/config.mk flow/constraint.sdc flow/sta.tcl flow/figures.py flow/run.sh
@@ -48,7 +47,7 @@ build/flow/figures.txt: rtl/trsw_seq.sv flow/config.mk flow/constraint.sdc flow/
 	sh flow/run.sh build/flow > $@.tmp
 	mv $@.tmp $@
 
-# the flow's final netlist to kit cells, then spice with the port order of the benches
+# routed netlist to spice
 build/flow/trsw_seq.json: build/flow/figures.txt flow/netlist.tcl
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/flow/netlist.log -c flow/netlist.tcl -- $(flow_results)/6_final.v $@
 
@@ -56,7 +55,7 @@ build/spice/trsw_seq.spice: build/flow/trsw_seq.json scripts/seq_spice.py
 	mkdir -p build/spice
 	$(PYTHON) scripts/seq_spice.py --ports "clk rst_n tx rx sleep tx_on rx_on" $< $@
 
-# python packages of the post scripts
+# python packages
 deps: build/deps.stamp
 
 build/deps.stamp: requirements.txt
@@ -67,13 +66,12 @@ build/deps.stamp: requirements.txt
 test: all deps
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# main job: the s-parameter bench at the typical corner
+# s-parameters at typical
 sparam: all deps
 	signoff sim $(CONFIG) sparam --corner $(TYPICAL) --samples 0
 
-# design-time runs of one leg: on-resistance and off capacitance at each corner,
-# then the off leg's margin against the vcm ratio at the fast hot corner
-leg: $(netlists) deps
+# one-leg design runs
+leg: $(netlists) $(layouts) deps
 	for corner in tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62; do \
 	  signoff sim $(CROSSINGS) leg_sparam --corner $$corner --samples 0 --out build/leg/sparam_$$corner || exit 1; \
 	done
@@ -83,29 +81,28 @@ signoff: all deps
 	signoff run signoff/trsw_core.toml
 	signoff run $(CONFIG)
 
-# datasheet curves from the last whole sign-off run, and the drawn core
+# datasheet curves and layout
 plots: deps build/layout/trsw_core.gds
 	$(PYTHON) scripts/plot_sparam.py build/signoff/notrsw/spec/sparam doc/sparam.png
 	$(PYTHON) scripts/plot_power.py build/signoff/notrsw/spec/model doc/compression.png
 	$(PYTHON) scripts/plot_modes.py build/signoff/notrsw/spec/modes/tt_27C_1v80 doc/modes.png
 	$(PYTHON) scripts/plot_layout.py build/layout/trsw_core.gds doc/layout.png
 
-# each block's shortest bench at the crossings of the operating ranges, three runs at a time
+# crossings, three runs at a time
 crossing_benches := leg_sparam cm_bias gate_drv seq startup
 crossing_corners = $(shell $(PYTHON) -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
 
-crossings: $(netlists) deps
+crossings: $(netlists) $(layouts) deps
 	test -n "$(crossing_corners)"
 	for bench in $(crossing_benches); do \
 	  for corner in $(crossing_corners); do echo $$bench $$corner; done; \
 	done | xargs -P 3 -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0_$$1'
 
-# bias after power-up with 10 pF of outside coupling, for the datasheet
+# bias after power-up
 startup: all deps
 	signoff sim $(CONFIG) startup --corner ff_85C_1v62 --samples 0 -j 1 --out build/startup/ff_85C_1v62
 
-# the model bench at the highest supply of the fast hot corner, where gate stress is worst,
-# for the input power at which it reaches its limit
+# worst-case gate stress
 stress: all deps
 	signoff sim $(CONFIG) model --corner ff_85C_1v62 --at vdd=1.98 --samples 0 -j 1 --out build/stress
 

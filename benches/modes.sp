@@ -16,19 +16,19 @@ notrsw whole circuit with its sequencer, transmit to receive and back
 vdd vdd 0 {vdd}
 xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
 
-* pins through kit inverters from their own supply, so idle current and edges stay real
-* the stimuli are inverted, edges just after a rising clock edge (clock rises at 5 ns steps)
-vpins vpins 0 {vdd}
-vclks clks 0 pulse({vdd} 0 0 50p 50p 2.45n 5n)
-vrsts rsts 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0)
-vtxs txs 0 pwl(0 0 80.25n 0 80.35n {vdd} 160.25n {vdd} 160.35n 0)
-vrxs rxs 0 pwl(0 {vdd} 80.25n {vdd} 80.35n 0 160.25n 0 160.35n {vdd})
-vsleeps sleeps 0 {vdd}
-xiclk clks 0 0 vpins vpins clk sky130_fd_sc_hd__inv_2
-xirst rsts 0 0 vpins vpins rst_n sky130_fd_sc_hd__inv_2
-xitx txs 0 0 vpins vpins tx sky130_fd_sc_hd__inv_2
-xirx rxs 0 0 vpins vpins rx sky130_fd_sc_hd__inv_2
-xisleep sleeps 0 0 vpins vpins sleep sky130_fd_sc_hd__inv_2
+* pins through kit inverters from their own supply, so idle current and edges stay real.
+* edges come just after a rising clock edge (every 5 ns).
+vpin_vdd pin_vdd 0 {vdd}
+vclk_n clk_n 0 pulse({vdd} 0 0 50p 50p 2.45n 5n)
+vrst rst 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0)
+vtx_n tx_n 0 pwl(0 0 80.25n 0 80.35n {vdd} 160.25n {vdd} 160.35n 0)
+vrx_n rx_n 0 pwl(0 {vdd} 80.25n {vdd} 80.35n 0 160.25n 0 160.35n {vdd})
+vsleep_n sleep_n 0 {vdd}
+xiclk clk_n 0 0 pin_vdd pin_vdd clk sky130_fd_sc_hd__inv_2
+xirst rst 0 0 pin_vdd pin_vdd rst_n sky130_fd_sc_hd__inv_2
+xitx tx_n 0 0 pin_vdd pin_vdd tx sky130_fd_sc_hd__inv_2
+xirx rx_n 0 0 pin_vdd pin_vdd rx sky130_fd_sc_hd__inv_2
+xisleep sleep_n 0 0 pin_vdd pin_vdd sleep sky130_fd_sc_hd__inv_2
 
 * 0 dBm carrier at ANT from 100 ohm differential, 50 ohm terminations through dc blocks
 vap sap 0 dc 0 sin(0 {acarrier} {freq})

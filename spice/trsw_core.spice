@@ -1,5 +1,3 @@
-* TX pair above the antenna bus, RX pair below, P and N legs mirrored
-
 .subckt trsw_core ANTP ANTN TXP TXN RXP RXN GTX GRX PW1 DNW1 PW2 DNW2 PW3 DNW3 PW4 DNW4 VDD VSS
 
 * transmit legs
@@ -10,7 +8,7 @@ xtxn TXN ANTN GTX PW2 DNW2 VDD VSS sw_leg
 xrxp RXP ANTP GRX PW3 DNW3 VDD VSS sw_leg
 xrxn RXN ANTN GRX PW4 DNW4 VDD VSS sw_leg
 
-* common-mode bias on all six rf nodes
+* bias on all six rf nodes
 xbias ANTP ANTN TXP TXN RXP RXN VCM VDD VSS cm_bias
 
 .ends trsw_core

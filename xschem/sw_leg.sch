@@ -5,11 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {switch: W 160 um as 32 fingers of 5 um, L 0.15 um (W from the one-leg runs at ss, see the design review)} 40 -560 0 0 0.3 0.3 {}
-T {diffusion at the kit contacted width: 0.33 um between gates, 0.31 um at the two outer sources} 40 -530 0 0 0.2 0.2 {}
-T {5 um fingers keep the first-metal combs short, so drain and source metal face each other over 1 um of each finger} 40 -505 0 0 0.2 0.2 {}
-T {gate 5 kohm: gate RC near 1.5 ns, far above the carrier period, so the gate follows the channel} 40 -480 0 0 0.2 0.2 {}
-T {P-well and deep n-well 10 kohm each: both wells float at RF, DC holds the junctions reverse-biased} 40 -455 0 0 0.2 0.2 {}
+T {switch, W 160 um from the one-leg runs at ss} 40 -560 0 0 0.3 0.3 {}
+T {diffusion at contacted width} 40 -530 0 0 0.2 0.2 {}
+T {5 um fingers keep the first-metal combs short, so drain and source metal face each other over 1 um of each finger.} 40 -505 0 0 0.2 0.2 {}
+T {gate resistor, 1.5 ns RC} 40 -480 0 0 0.2 0.2 {}
+T {well resistors, 10 kohm each} 40 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=M1
 L=0.15
 W=160
