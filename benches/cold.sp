@@ -4,87 +4,85 @@ notrsw transmit leg opened under carrier power, +10 dBm and +17 dBm
 .include ../spice/trsw_core.spice
 .include ../build/layout/trsw_paths.spice
 
-* the transmit driver input falls at 4 ns with the carrier still on (sleep or a mode change),
-* the receive driver input rises 15 ns later as the sequencer's gap gives
+* the transmit driver input falls at 4 ns with the carrier still on, as in sleep or a mode change.
+* the receive driver input rises 15 ns later, after the sequencer's gap.
 .param freq=2.45e9 pcold=10 phot=17
 .param acold={sqrt(8*100*1e-3*pwr(10,pcold/10))/2}
 .param ahot={sqrt(8*100*1e-3*pwr(10,phot/10))/2}
 
 vdd vdd 0 {vdd}
-vpins vpins 0 {vdd}
-vtxs txs 0 pwl(0 0 4n 0 4.1n {vdd})
-vrxs rxs 0 pwl(0 {vdd} 19n {vdd} 19.1n 0)
-xitx txs 0 0 vpins vpins txon sky130_fd_sc_hd__inv_2
-xirx rxs 0 0 vpins vpins rxon sky130_fd_sc_hd__inv_2
+
+* driver inputs
+vpin_vdd pin_vdd 0 {vdd}
+vtxon_n txon_n 0 pwl(0 0 4n 0 4.1n {vdd})
+vrxon_n rxon_n 0 pwl(0 {vdd} 19n {vdd} 19.1n 0)
+xinverter_tx txon_n 0 0 pin_vdd pin_vdd txon sky130_fd_sc_hd__inv_2
+xinverter_rx rxon_n 0 0 pin_vdd pin_vdd rxon sky130_fd_sc_hd__inv_2
 
 * +10 dBm copy
 xcold antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
-vsource_txp sp 0 dc 0 sin(0 {acold} {freq})
-vsource_txn sn 0 dc 0 sin(0 {-acold} {freq})
-rsource_txp sp sp1 50
-rsource_txn sn sn1 50
-cblock_txp sp1 txp 1n
-cblock_txn sn1 txn 1n
-cblock_antp antp ap1 1n
-cblock_antn antn an1 1n
-rload_antp ap1 0 50
-rload_antn an1 0 50
-cblock_rxp rxp rp1 1n
-cblock_rxn rxn rn1 1n
-rload_rxp rp1 0 50
-rload_rxn rn1 0 50
+vsource_txp source_txp 0 dc 0 sin(0 {acold} {freq})
+vsource_txn source_txn 0 dc 0 sin(0 {-acold} {freq})
+rsource_txp source_txp port_txp 50
+rsource_txn source_txn port_txn 50
+cblock_txp port_txp txp 1n
+cblock_txn port_txn txn 1n
+cblock_antp antp port_antp 1n
+cblock_antn antn port_antn 1n
+rload_antp port_antp 0 50
+rload_antn port_antn 0 50
+cblock_rxp rxp port_rxp 1n
+cblock_rxn rxn port_rxn 1n
+rload_rxp port_rxp 0 50
+rload_rxn port_rxn 0 50
 
 * +17 dBm copy
 xhot antp_hot antn_hot txp_hot txn_hot rxp_hot rxn_hot txon rxon vdd 0 trsw_rf
-vsource_txp_hot sp_hot 0 dc 0 sin(0 {ahot} {freq})
-vsource_txn_hot sn_hot 0 dc 0 sin(0 {-ahot} {freq})
-rsource_txp_hot sp_hot sp1_hot 50
-rsource_txn_hot sn_hot sn1_hot 50
-cblock_txp_hot sp1_hot txp_hot 1n
-cblock_txn_hot sn1_hot txn_hot 1n
-cblock_antp_hot antp_hot ap1_hot 1n
-cblock_antn_hot antn_hot an1_hot 1n
-rload_antp_hot ap1_hot 0 50
-rload_antn_hot an1_hot 0 50
-cblock_rxp_hot rxp_hot rp1_hot 1n
-cblock_rxn_hot rxn_hot rn1_hot 1n
-rload_rxp_hot rp1_hot 0 50
-rload_rxn_hot rn1_hot 0 50
+vsource_txp_hot source_txp_hot 0 dc 0 sin(0 {ahot} {freq})
+vsource_txn_hot source_txn_hot 0 dc 0 sin(0 {-ahot} {freq})
+rsource_txp_hot source_txp_hot port_txp_hot 50
+rsource_txn_hot source_txn_hot port_txn_hot 50
+cblock_txp_hot port_txp_hot txp_hot 1n
+cblock_txn_hot port_txn_hot txn_hot 1n
+cblock_antp_hot antp_hot port_antp_hot 1n
+cblock_antn_hot antn_hot port_antn_hot 1n
+rload_antp_hot port_antp_hot 0 50
+rload_antn_hot port_antn_hot 0 50
+cblock_rxp_hot rxp_hot port_rxp_hot 1n
+cblock_rxn_hot rxn_hot port_rxn_hot 1n
+rload_rxp_hot port_rxp_hot 0 50
+rload_rxn_hot port_rxn_hot 0 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save txon rxon xcold.antpc xcold.antnc xcold.txpc xcold.txnc xcold.rxpc xcold.rxnc xcold.xcore.xtxp_g xcold.xcore.xtxn_g xcold.xcore.xrxp_g xcold.xcore.xrxn_g xhot.antpc xhot.antnc xhot.txpc xhot.txnc xhot.rxpc xhot.rxnc xhot.xcore.xtxp_g xhot.xcore.xtxn_g xhot.xcore.xrxp_g xhot.xcore.xrxn_g
+save txon rxon xcold.antp_core xcold.antn_core xcold.txp_core xcold.txn_core xcold.rxp_core xcold.rxn_core xcold.xcore.xtxp_g xcold.xcore.xtxn_g xcold.xcore.xrxp_g xcold.xcore.xrxn_g xhot.antp_core xhot.antn_core xhot.txp_core xhot.txn_core xhot.rxp_core xhot.rxn_core xhot.xcore.xtxp_g xhot.xcore.xtxn_g xhot.xcore.xrxp_g xhot.xcore.xrxn_g
 
 tran 1p 30n 0 2p
 linearize
-let g_tp = v(xcold.xcore.xtxp_g)
-let d_tp = v(xcold.txpc)
-let s_tp = v(xcold.antpc)
-let g_tn = v(xcold.xcore.xtxn_g)
-let d_tn = v(xcold.txnc)
-let s_tn = v(xcold.antnc)
-let g_rp = v(xcold.xcore.xrxp_g)
-let d_rp = v(xcold.rxpc)
-let s_rp = v(xcold.antpc)
-let g_rn = v(xcold.xcore.xrxn_g)
-let d_rn = v(xcold.rxnc)
-let s_rn = v(xcold.antnc)
-let g_tp_hot = v(xhot.xcore.xtxp_g)
-let d_tp_hot = v(xhot.txpc)
-let s_tp_hot = v(xhot.antpc)
-let g_tn_hot = v(xhot.xcore.xtxn_g)
-let d_tn_hot = v(xhot.txnc)
-let s_tn_hot = v(xhot.antnc)
-let g_rp_hot = v(xhot.xcore.xrxp_g)
-let d_rp_hot = v(xhot.rxpc)
-let s_rp_hot = v(xhot.antpc)
-let g_rn_hot = v(xhot.xcore.xrxn_g)
-let d_rn_hot = v(xhot.rxnc)
-let s_rn_hot = v(xhot.antnc)
-wrdata cold.dat txon rxon g_tp d_tp s_tp g_tn d_tn s_tn g_rp d_rp s_rp g_rn d_rn s_rn g_tp_hot d_tp_hot s_tp_hot g_tn_hot d_tn_hot s_tn_hot g_rp_hot d_rp_hot s_rp_hot g_rn_hot d_rn_hot s_rn_hot
+let gate_txp = v(xcold.xcore.xtxp_g)
+let gate_txn = v(xcold.xcore.xtxn_g)
+let gate_rxp = v(xcold.xcore.xrxp_g)
+let gate_rxn = v(xcold.xcore.xrxn_g)
+let channel_antp = v(xcold.antp_core)
+let channel_antn = v(xcold.antn_core)
+let channel_txp = v(xcold.txp_core)
+let channel_txn = v(xcold.txn_core)
+let channel_rxp = v(xcold.rxp_core)
+let channel_rxn = v(xcold.rxn_core)
+let gate_txp_hot = v(xhot.xcore.xtxp_g)
+let gate_txn_hot = v(xhot.xcore.xtxn_g)
+let gate_rxp_hot = v(xhot.xcore.xrxp_g)
+let gate_rxn_hot = v(xhot.xcore.xrxn_g)
+let channel_antp_hot = v(xhot.antp_core)
+let channel_antn_hot = v(xhot.antn_core)
+let channel_txp_hot = v(xhot.txp_core)
+let channel_txn_hot = v(xhot.txn_core)
+let channel_rxp_hot = v(xhot.rxp_core)
+let channel_rxn_hot = v(xhot.rxn_core)
+wrdata cold.dat txon rxon gate_txp gate_txn gate_rxp gate_rxn channel_antp channel_antn channel_txp channel_txn channel_rxp channel_rxn gate_txp_hot gate_txn_hot gate_rxp_hot gate_rxn_hot channel_antp_hot channel_antn_hot channel_txp_hot channel_txn_hot channel_rxp_hot channel_rxn_hot
 .endc
 
 .end

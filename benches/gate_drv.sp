@@ -4,31 +4,31 @@ notrsw gate driver into the gates of one switch pair
 
 vdd vdd 0 {vdd}
 
-* driver input from a kit inverter on its own supply, which turns the pair on at 5 ns and off at 30 ns
-vpins vpins 0 {vdd}
-vcmds cmds 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 30n 0 30.1n {vdd})
-xicmd cmds 0 0 vpins vpins cmd sky130_fd_sc_hd__inv_2
+* driver input from a kit inverter
+vpin_vdd pin_vdd 0 {vdd}
+vcmd_n cmd_n 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 30n 0 30.1n {vdd})
+xinverter_cmd cmd_n 0 0 pin_vdd pin_vdd cmd sky130_fd_sc_hd__inv_2
 xdrv cmd gate vdd 0 gate_drv
 
-* transmit pair with its wells, the spare pockets reverse-biased at the rails
-xlegp txp antp gate pwp dnwp vdd 0 sw_leg
-xlegn txn antn gate pwn dnwn vdd 0 sw_leg
-xwells pwp dnwp pwn dnwn 0 vdd 0 vdd 0 sw_wells linear_pw=0 linear_dnw=0
+* transmit pair and wells
+xtxp txp antp gate pw_txp dnw_txp vdd 0 sw_leg
+xtxn txn antn gate pw_txn dnw_txn vdd 0 sw_leg
+xwells pw_txp dnw_txp pw_txn dnw_txn 0 vdd 0 vdd 0 sw_wells linear_pw=0 linear_dnw=0
 
-* rf nodes at vcm, terminated through fixture dc blocks
+* rf nodes at vcm
 xbias antp antn txp txn rxp rxn vcm vdd 0 cm_bias
-cblock_antp antp ap1 1n
-cblock_antn antn an1 1n
-cblock_txp txp tp1 1n
-cblock_txn txn tn1 1n
-cblock_rxp rxp rp1 1n
-cblock_rxn rxn rn1 1n
-rload_antp ap1 0 50
-rload_antn an1 0 50
-rload_txp tp1 0 50
-rload_txn tn1 0 50
-rload_rxp rp1 0 50
-rload_rxn rn1 0 50
+cblock_antp antp port_antp 1n
+cblock_antn antn port_antn 1n
+cblock_txp txp port_txp 1n
+cblock_txn txn port_txn 1n
+cblock_rxp rxp port_rxp 1n
+cblock_rxn rxn port_rxn 1n
+rload_antp port_antp 0 50
+rload_antn port_antn 0 50
+rload_txp port_txp 0 50
+rload_txn port_txn 0 50
+rload_rxp port_rxp 0 50
+rload_rxn port_rxn 0 50
 
 .control
 set num_threads=1
@@ -37,12 +37,13 @@ set wr_vecnames
 option numdgt=10
 
 echo "vdd = $&vddbench" > gate_drv.info
-save cmd gate xlegp.g xlegn.g
+save cmd gate xtxp.g xtxn.g
 
-* a 10 ps step limit ended the run at 55 ns with a timestep too small at ff_m40C_1v98 and fs_m40C_1v62
+* the step limit is 9 ps because 10 ps stopped the run at 55 ns on a timestep too small
+* at ff_m40C_1v98 and fs_m40C_1v62.
 tran 5p 55n 0 9p
-let gate_p = v(xlegp.g)
-let gate_n = v(xlegn.g)
+let gate_p = v(xtxp.g)
+let gate_n = v(xtxn.g)
 wrdata gate_drv.dat cmd gate gate_p gate_n
 .endc
 

@@ -6,40 +6,40 @@ notrsw static supply current in each mode, clock stopped
 .include ../build/layout/trsw_paths.spice
 .include ../build/spice/trsw_seq.spice
 
-* pin levels of the mode under test, changed between runs
+* mode pins, changed between runs
 .param txpin=1 rxpin=0 sleeppin=0
 .csparam vddbench={vdd}
 
 vdd vdd 0 {vdd}
 xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
 
-* pins through kit inverters from their own supply, which the figure leaves out
-* sixteen clock cycles bring the mode in, then the clock stops low
-vpins vpins 0 {vdd}
-vclks clks 0 pulse({vdd} 0 0 50p 50p 2.45n 5n 16)
-vrsts rsts 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0)
-vtxs txs 0 {(1-txpin)*vdd}
-vrxs rxs 0 {(1-rxpin)*vdd}
-vsleeps sleeps 0 {(1-sleeppin)*vdd}
-xiclk clks 0 0 vpins vpins clk sky130_fd_sc_hd__inv_2
-xirst rsts 0 0 vpins vpins rst_n sky130_fd_sc_hd__inv_2
-xitx txs 0 0 vpins vpins tx sky130_fd_sc_hd__inv_2
-xirx rxs 0 0 vpins vpins rx sky130_fd_sc_hd__inv_2
-xisleep sleeps 0 0 vpins vpins sleep sky130_fd_sc_hd__inv_2
+* the pin inverters have their own supply, which the current figure leaves out.
+* sixteen clock cycles bring the mode in, then the clock stops low.
+vpin_vdd pin_vdd 0 {vdd}
+vclk_n clk_n 0 pulse({vdd} 0 0 50p 50p 2.45n 5n 16)
+vrst rst 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0)
+vtx_n tx_n 0 {(1-txpin)*vdd}
+vrx_n rx_n 0 {(1-rxpin)*vdd}
+vsleep_n sleep_n 0 {(1-sleeppin)*vdd}
+xinverter_clk clk_n 0 0 pin_vdd pin_vdd clk sky130_fd_sc_hd__inv_2
+xinverter_rst_n rst 0 0 pin_vdd pin_vdd rst_n sky130_fd_sc_hd__inv_2
+xinverter_tx tx_n 0 0 pin_vdd pin_vdd tx sky130_fd_sc_hd__inv_2
+xinverter_rx rx_n 0 0 pin_vdd pin_vdd rx sky130_fd_sc_hd__inv_2
+xinverter_sleep sleep_n 0 0 pin_vdd pin_vdd sleep sky130_fd_sc_hd__inv_2
 
-* rf ports terminated through dc blocks
-ca1 antp a1 1n
-ca2 antn a2 1n
-ct1 txp t1 1n
-ct2 txn t2 1n
-cr1 rxp r1 1n
-cr2 rxn r2 1n
-ra1 a1 0 50
-ra2 a2 0 50
-rt1 t1 0 50
-rt2 t2 0 50
-rr1 r1 0 50
-rr2 r2 0 50
+* rf port terminations
+cblock_antp antp port_antp 1n
+cblock_antn antn port_antn 1n
+cblock_txp txp port_txp 1n
+cblock_txn txn port_txn 1n
+cblock_rxp rxp port_rxp 1n
+cblock_rxn rxn port_rxn 1n
+rload_antp port_antp 0 50
+rload_antn port_antn 0 50
+rload_txp port_txp 0 50
+rload_txn port_txn 0 50
+rload_rxp port_rxp 0 50
+rload_rxn port_rxn 0 50
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ notrsw off-state drain-source capacitance: drawn leg, kit-generated device and s
 
 .include ../spice/sw_wells.spice
 
-* every device off, its gate behind the 5 kohm gate resistor, drain and source at vcm
+* every device is off, with its gate behind the 5 kohm gate resistor and its drain and source at vcm.
 .param freq=5.8e9 vcm={0.3*vdd}
 .csparam freq=5.8e9
 
@@ -20,28 +20,28 @@ xref_gate ref_g 0 0 sky130_fd_pr__res_high_po w=0.35 l=4.06
 vref_d ref_d 0 dc {vcm} ac 1
 vref_s ref_s 0 dc {vcm}
 
-* drawn transmit P leg inside the core, p-well and deep n-well held at the rails
+* drawn transmit p leg, wells at the rails
 xcore ant_p ant_n tx_p tx_n rx_p rx_n 0 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 trsw_core
 ctx tx_d tx_p 1n
 vtx tx_d 0 dc 0 ac 1
 cant ant_p ant_d 1n
 vant ant_d 0 0
-cgnd1 tx_n 0 1n
-cgnd2 ant_n 0 1n
-cgnd3 rx_p 0 1n
-cgnd4 rx_n 0 1n
+cground_tx_n tx_n 0 1n
+cground_ant_n ant_n 0 1n
+cground_rx_p rx_p 0 1n
+cground_rx_n rx_n 0 1n
 
-* the same leg with its wells floating on their resistors and the sw_wells diodes
-xfloat fant_p fant_n ftx_p ftx_n frx_p frx_n 0 0 fpw1 fdnw1 fpw2 fdnw2 fpw3 fdnw3 fpw4 fdnw4 vdd 0 trsw_core
-xfloat_wells fpw1 fdnw1 fpw2 fdnw2 fpw3 fdnw3 fpw4 fdnw4 0 sw_wells
-cftx ftx_d ftx_p 1n
-vftx ftx_d 0 dc 0 ac 1
-cfant fant_p fant_d 1n
-vfant fant_d 0 0
-cfgnd1 ftx_n 0 1n
-cfgnd2 fant_n 0 1n
-cfgnd3 frx_p 0 1n
-cfgnd4 frx_n 0 1n
+* drawn transmit p leg, floating wells
+xfloat float_ant_p float_ant_n float_tx_p float_tx_n float_rx_p float_rx_n 0 0 float_pw1 float_dnw1 float_pw2 float_dnw2 float_pw3 float_dnw3 float_pw4 float_dnw4 vdd 0 trsw_core
+xfloat_wells float_pw1 float_dnw1 float_pw2 float_dnw2 float_pw3 float_dnw3 float_pw4 float_dnw4 0 sw_wells
+cfloat_tx float_tx_d float_tx_p 1n
+vfloat_tx float_tx_d 0 dc 0 ac 1
+cfloat_ant float_ant_p float_ant_d 1n
+vfloat_ant float_ant_d 0 0
+cfloat_ground_tx_n float_tx_n 0 1n
+cfloat_ground_ant_n float_ant_n 0 1n
+cfloat_ground_rx_p float_rx_p 0 1n
+cfloat_ground_rx_n float_rx_n 0 1n
 
 .control
 set num_threads=1
@@ -50,7 +50,7 @@ let omega = 2*pi*frequency
 let sch_coff_ff = imag(i(vsch_s))/omega*1e15
 let ref_coff_ff = imag(i(vref_s))/omega*1e15
 let leg_coff_ff = imag(i(vant))/omega*1e15
-let leg_float_coff_ff = imag(i(vfant))/omega*1e15
+let leg_float_coff_ff = imag(i(vfloat_ant))/omega*1e15
 let ref_wiring_ff = ref_coff_ff - sch_coff_ff
 let leg_wiring_ff = leg_coff_ff - sch_coff_ff
 let ref_wiring_share_pct = 100*ref_wiring_ff/ref_coff_ff

@@ -4,7 +4,8 @@ notrsw large-signal loss and gate stress, transmit mode, 2.45 GHz
 .include ../spice/trsw_core.spice
 .include ../build/layout/trsw_paths.spice
 
-* available power of each 100 ohm differential source, open-circuit peak per side sqrt(8 x 100 x p) / 2
+* plarge and psmall are the available power of a 100 ohm differential source.
+* each side's open-circuit peak is sqrt(8 x 100 x p) / 2.
 .param freq=2.45e9 plarge=17 psmall=-10
 .param alarge={sqrt(8*100*1e-3*pwr(10,plarge/10))/2}
 .param asmall={sqrt(8*100*1e-3*pwr(10,psmall/10))/2}
@@ -14,62 +15,60 @@ vdd vdd 0 {vdd}
 
 * large-signal copy
 xbig antp antn txp txn rxp rxn vdd 0 vdd 0 trsw_rf
-vsource_txp sp 0 dc 0 sin(0 {alarge} {freq})
-vsource_txn sn 0 dc 0 sin(0 {-alarge} {freq})
-rsource_txp sp sp1 50
-rsource_txn sn sn1 50
-cblock_txp sp1 txp 1n
-cblock_txn sn1 txn 1n
-cblock_antp antp ap1 1n
-cblock_antn antn an1 1n
-rload_antp ap1 0 50
-rload_antn an1 0 50
-cblock_rxp rxp rp1 1n
-cblock_rxn rxn rn1 1n
-rload_rxp rp1 0 50
-rload_rxn rn1 0 50
+vsource_txp source_txp 0 dc 0 sin(0 {alarge} {freq})
+vsource_txn source_txn 0 dc 0 sin(0 {-alarge} {freq})
+rsource_txp source_txp port_txp 50
+rsource_txn source_txn port_txn 50
+cblock_txp port_txp txp 1n
+cblock_txn port_txn txn 1n
+cblock_antp antp port_antp 1n
+cblock_antn antn port_antn 1n
+rload_antp port_antp 0 50
+rload_antn port_antn 0 50
+cblock_rxp rxp port_rxp 1n
+cblock_rxn rxn port_rxn 1n
+rload_rxp port_rxp 0 50
+rload_rxn port_rxn 0 50
 
 * small-signal reference copy
 xref antp_ref antn_ref txp_ref txn_ref rxp_ref rxn_ref vdd 0 vdd 0 trsw_rf
-vsource_txp_ref sp_ref 0 dc 0 sin(0 {asmall} {freq})
-vsource_txn_ref sn_ref 0 dc 0 sin(0 {-asmall} {freq})
-rsource_txp_ref sp_ref sp1_ref 50
-rsource_txn_ref sn_ref sn1_ref 50
-cblock_txp_ref sp1_ref txp_ref 1n
-cblock_txn_ref sn1_ref txn_ref 1n
-cblock_antp_ref antp_ref ap1_ref 1n
-cblock_antn_ref antn_ref an1_ref 1n
-rload_antp_ref ap1_ref 0 50
-rload_antn_ref an1_ref 0 50
-cblock_rxp_ref rxp_ref rp1_ref 1n
-cblock_rxn_ref rxn_ref rn1_ref 1n
-rload_rxp_ref rp1_ref 0 50
-rload_rxn_ref rn1_ref 0 50
+vsource_txp_ref source_txp_ref 0 dc 0 sin(0 {asmall} {freq})
+vsource_txn_ref source_txn_ref 0 dc 0 sin(0 {-asmall} {freq})
+rsource_txp_ref source_txp_ref port_txp_ref 50
+rsource_txn_ref source_txn_ref port_txn_ref 50
+cblock_txp_ref port_txp_ref txp_ref 1n
+cblock_txn_ref port_txn_ref txn_ref 1n
+cblock_antp_ref antp_ref port_antp_ref 1n
+cblock_antn_ref antn_ref port_antn_ref 1n
+rload_antp_ref port_antp_ref 0 50
+rload_antn_ref port_antn_ref 0 50
+cblock_rxp_ref rxp_ref port_rxp_ref 1n
+cblock_rxn_ref rxn_ref port_rxn_ref 1n
+rload_rxp_ref port_rxp_ref 0 50
+rload_rxn_ref port_rxn_ref 0 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save antp antn antp_ref antn_ref txp txn rxp rxn xbig.antpc xbig.antnc xbig.txpc xbig.txnc xbig.rxpc xbig.rxnc xbig.xcore.xtxp_g xbig.xcore.xtxn_g xbig.xcore.xrxp_g xbig.xcore.xrxn_g
+save antp antn antp_ref antn_ref txp txn rxp rxn xbig.antp_core xbig.antn_core xbig.txp_core xbig.txn_core xbig.rxp_core xbig.rxn_core xbig.xcore.xtxp_g xbig.xcore.xtxn_g xbig.xcore.xrxp_g xbig.xcore.xrxn_g
 
 let period = 1/freq
 let stop = 30*period
 tran 1p $&stop 0 2p
 linearize
-let g_tp = v(xbig.xcore.xtxp_g)
-let d_tp = v(xbig.txpc)
-let s_tp = v(xbig.antpc)
-let g_tn = v(xbig.xcore.xtxn_g)
-let d_tn = v(xbig.txnc)
-let s_tn = v(xbig.antnc)
-let g_rp = v(xbig.xcore.xrxp_g)
-let d_rp = v(xbig.rxpc)
-let s_rp = v(xbig.antpc)
-let g_rn = v(xbig.xcore.xrxn_g)
-let d_rn = v(xbig.rxnc)
-let s_rn = v(xbig.antnc)
-wrdata power.dat antp antn antp_ref antn_ref g_tp d_tp s_tp g_tn d_tn s_tn g_rp d_rp s_rp g_rn d_rn s_rn
+let gate_txp = v(xbig.xcore.xtxp_g)
+let gate_txn = v(xbig.xcore.xtxn_g)
+let gate_rxp = v(xbig.xcore.xrxp_g)
+let gate_rxn = v(xbig.xcore.xrxn_g)
+let channel_antp = v(xbig.antp_core)
+let channel_antn = v(xbig.antn_core)
+let channel_txp = v(xbig.txp_core)
+let channel_txn = v(xbig.txn_core)
+let channel_rxp = v(xbig.rxp_core)
+let channel_rxn = v(xbig.rxn_core)
+wrdata power.dat antp antn antp_ref antn_ref gate_txp gate_txn gate_rxp gate_rxn channel_antp channel_antn channel_txp channel_txn channel_rxp channel_rxn
 echo "freq_hz = $&freq" > power.info
 echo "large_dbm = $&plarge" >> power.info
 echo "small_dbm = $&psmall" >> power.info

@@ -6,26 +6,26 @@ notrsw six-port s-parameters, transmit and receive modes
 
 .param txmode=1
 
-* supply and driver inputs at the rails
+* supply and driver inputs
 vdd vdd 0 {vdd}
 vtxon txon 0 {txmode*vdd}
 vrxon rxon 0 {(1-txmode)*vdd}
 
 xdut antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
 
-* 50 ohm ports through fixture dc blocks
-c1 p1 antp 1n
-c2 p2 antn 1n
-c3 p3 txp 1n
-c4 p4 txn 1n
-c5 p5 rxp 1n
-c6 p6 rxn 1n
-v1 p1 0 dc 0 ac 1 portnum 1 z0 50
-v2 p2 0 dc 0 ac 1 portnum 2 z0 50
-v3 p3 0 dc 0 ac 1 portnum 3 z0 50
-v4 p4 0 dc 0 ac 1 portnum 4 z0 50
-v5 p5 0 dc 0 ac 1 portnum 5 z0 50
-v6 p6 0 dc 0 ac 1 portnum 6 z0 50
+* ports behind fixture dc blocks
+cblock_antp port_antp antp 1n
+cblock_antn port_antn antn 1n
+cblock_txp port_txp txp 1n
+cblock_txn port_txn txn 1n
+cblock_rxp port_rxp rxp 1n
+cblock_rxn port_rxn rxn 1n
+vport_antp port_antp 0 dc 0 ac 1 portnum 1 z0 50
+vport_antn port_antn 0 dc 0 ac 1 portnum 2 z0 50
+vport_txp port_txp 0 dc 0 ac 1 portnum 3 z0 50
+vport_txn port_txn 0 dc 0 ac 1 portnum 4 z0 50
+vport_rxp port_rxp 0 dc 0 ac 1 portnum 5 z0 50
+vport_rxn port_rxn 0 dc 0 ac 1 portnum 6 z0 50
 
 .control
 set num_threads=1

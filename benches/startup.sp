@@ -7,28 +7,28 @@ notrsw bias after power-up, transmit mode, 10 pF of outside coupling on every rf
 .csparam vddbench={vdd}
 .csparam rampstart=10e-9
 
-* the dc value sets the final operating point, the ramp drives the transient
+* the dc value sets the final operating point and the ramp drives the transient.
 vdd vdd 0 dc {vdd} pwl(0 0 10n 0 110n {vdd})
 
-* driver inputs held for transmit mode by kit inverters on the same supply
-xitx 0 0 0 vdd vdd txon sky130_fd_sc_hd__inv_2
-xirx vdd 0 0 vdd vdd rxon sky130_fd_sc_hd__inv_2
+* driver inputs in transmit mode
+xinverter_tx 0 0 0 vdd vdd txon sky130_fd_sc_hd__inv_2
+xinverter_rx vdd 0 0 vdd vdd rxon sky130_fd_sc_hd__inv_2
 
 xdut antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
 
-* every port's 50 ohm termination behind 10 pF of outside coupling
-cblock_antp antp ap1 10p
-cblock_antn antn an1 10p
-cblock_txp txp tp1 10p
-cblock_txn txn tn1 10p
-cblock_rxp rxp rp1 10p
-cblock_rxn rxn rn1 10p
-rload_antp ap1 0 50
-rload_antn an1 0 50
-rload_txp tp1 0 50
-rload_txn tn1 0 50
-rload_rxp rp1 0 50
-rload_rxn rn1 0 50
+* outside coupling and terminations
+cblock_antp antp port_antp 10p
+cblock_antn antn port_antn 10p
+cblock_txp txp port_txp 10p
+cblock_txn txn port_txn 10p
+cblock_rxp rxp port_rxp 10p
+cblock_rxn rxn port_rxn 10p
+rload_antp port_antp 0 50
+rload_antn port_antn 0 50
+rload_txp port_txp 0 50
+rload_txn port_txn 0 50
+rload_rxp port_rxp 0 50
+rload_rxn port_rxn 0 50
 
 .control
 set num_threads=1
@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* final dc value at full supply, coupling capacitors charged
+* final values at full supply
 op
 let vcm_final = v(xdut.xcore.vcm)
 let antp_final = v(antp)

@@ -14,29 +14,29 @@ notrsw path switching from the gate commands, 0 dBm carrier at ANT
 vdd vdd 0 {vdd}
 xdut antp antn txp txn rxp rxn tx_on rx_on vdd 0 trsw_rf
 
-* gate commands through kit inverters, as from the sequencer's output cells:
-* receive opens at 20 ns, transmit closes at 30 ns, opens at 60 ns, receive closes at 70 ns
-vcommand vcommand 0 {vdd}
-vtxs txs 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 60n 0 60.1n {vdd})
-vrxs rxs 0 pwl(0 0 20n 0 20.1n {vdd} 70n {vdd} 70.1n 0)
-xinvtx txs 0 0 vcommand vcommand tx_on sky130_fd_sc_hd__inv_1
-xinvrx rxs 0 0 vcommand vcommand rx_on sky130_fd_sc_hd__inv_1
+* gate commands through kit inverters, like the sequencer's outputs
+* receive opens at 20 ns and transmit closes at 30 ns, then transmit opens at 60 ns and receive closes at 70 ns.
+vpin_vdd pin_vdd 0 {vdd}
+vtx_on_n tx_on_n 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 60n 0 60.1n {vdd})
+vrx_on_n rx_on_n 0 pwl(0 0 20n 0 20.1n {vdd} 70n {vdd} 70.1n 0)
+xinverter_tx tx_on_n 0 0 pin_vdd pin_vdd tx_on sky130_fd_sc_hd__inv_1
+xinverter_rx rx_on_n 0 0 pin_vdd pin_vdd rx_on sky130_fd_sc_hd__inv_1
 
-* carrier from 100 ohm differential, 50 ohm terminations through dc blocks
-vap sap 0 dc 0 sin(0 {acarrier} {freq})
-van san 0 dc 0 sin(0 {-acarrier} {freq})
-rap sap ap1 {rsource}
-ran san an1 {rsource}
-cap ap1 antp 1n
-can an1 antn 1n
-ctp txp tp1 1n
-ctn txn tn1 1n
-rtp tp1 0 50
-rtn tn1 0 50
-crp rxp rp1 1n
-crn rxn rn1 1n
-rrp rp1 0 50
-rrn rn1 0 50
+* carrier source and terminations
+vsource_antp source_antp 0 dc 0 sin(0 {acarrier} {freq})
+vsource_antn source_antn 0 dc 0 sin(0 {-acarrier} {freq})
+rsource_antp source_antp port_antp {rsource}
+rsource_antn source_antn port_antn {rsource}
+cblock_antp port_antp antp 1n
+cblock_antn port_antn antn 1n
+cblock_txp txp port_txp 1n
+cblock_txn txn port_txn 1n
+rload_txp port_txp 0 50
+rload_txn port_txn 0 50
+cblock_rxp rxp port_rxp 1n
+cblock_rxn rxn port_rxn 1n
+rload_rxp port_rxp 0 50
+rload_rxn port_rxn 0 50
 
 .control
 set num_threads=1

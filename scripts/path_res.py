@@ -191,7 +191,7 @@ def write_spice(terms, output, sources):
              "* series resistance of each drawn rf path from the port to the finger contacts, on the kit's",
              "* sheet and cut resistances of the corner and at its temperature",
              "",
-             ".subckt trsw_paths " + " ".join(PORTS) + " " + " ".join(port.lower() + "c" for port in PORTS)]
+             ".subckt trsw_paths " + " ".join(PORTS) + " " + " ".join(port.lower() + "_core" for port in PORTS)]
     used = sorted({layer for groups in terms.values() for layers in groups for layer in layers}, key=list(KIT).index)
     lines.append("* tnom is the kit's tref of its interconnect models, which ngspice ignores")
     for layer in used:
@@ -203,7 +203,7 @@ def write_spice(terms, output, sources):
         lines.append("")
         for index, (layers, value) in enumerate(groups, start=1):
             start = port if index == 1 else f"{name}_{index - 1}"
-            end = f"{name}c" if index == len(groups) else f"{name}_{index}"
+            end = f"{name}_core" if index == len(groups) else f"{name}_{index}"
             tag = "".join(SHORT[layer] for layer in layers)
             for layer in layers:
                 instance = f"r{name}_{tag}" + (f"_{SHORT[layer]}" if len(layers) > 1 else "")

@@ -1,14 +1,15 @@
 .subckt sw_wells PW1 DNW1 PW2 DNW2 PW3 DNW3 PW4 DNW4 VSS linear_pw=20.683f linear_dnw=33.57f
 
-* magic's extraction has no well diodes but writes a linear capacitance over each well
-* (linear_pw, linear_dnw, from the extraction of the drawn core). each diode is scaled to carry
-* only the rest of the full kit diode at reverse bias vdd. a schematic leg takes both as zero.
+* magic extracts no well diode but writes a linear capacitance over each well (linear_pw, linear_dnw),
+* so each diode is scaled to carry only the rest of the full kit diode at reverse bias vdd.
+* a schematic leg sets both to zero.
 
-* drawn pocket: p-well 19.05 x 8.2 um inside the n-well ring, n-well ring outer edge 22.25 x 11.4 um
+* drawn pocket, a 19.05 x 8.2 um p-well in a 22.25 x 11.4 um n-well ring
 .param area_pw=156.21 perim_pw=54.5 area_dnw=253.65 perim_dnw=67.3
 
-* full diodes from the kit's model cards at their 30 C reference. ngspice sets subcircuit parameters
-* before the temperature is known, so the junctions' temperature terms cannot enter the scale.
+* full kit diodes at the model cards' 30 C reference
+* ngspice sets subcircuit parameters before the temperature is known, so the junctions'
+* temperature terms cannot enter the scale.
 .param full_pw={sw_pw_dnw_cj*1e-12*area_pw/pwr(1 + vdd/0.58758, 0.33982)
 + + 3.743e-16*sw_func_pw_dnw_cj*perim_pw/pwr(1 + vdd/0.5348, 0.23357)}
 .param full_dnw={sw_dnw_sub_cj*1e-12*area_dnw/pwr(1 + vdd/0.5348, 0.49)

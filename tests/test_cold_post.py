@@ -12,31 +12,35 @@ specification = importlib.util.spec_from_file_location("cold_post", ROOT / "benc
 cold = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(cold)
 
+DEVICES = ("txp", "txn", "rxp", "rxn")
+FLAT = {device: 1.0 for device in DEVICES}
+
 
 def write(folder, peaks, hot_peaks, switching=True, drop=None, swing=None):
     time = np.linspace(0, 30e-9, 301)
     wave = {"time": time, "txon": np.where(time < 4e-9, 1.8, 0.0) if switching else np.full_like(time, 1.8),
             "rxon": np.where(time < 19e-9, 0.0, 1.8)}
     bump = np.sin(np.linspace(0, np.pi, time.size))
+    crest = np.cos(2 * np.pi * time / 2e-9)
     for suffix, table in (("", peaks), ("_hot", hot_peaks)):
-        for device in cold.DEVICES:
-            wave[f"s_{device}{suffix}"] = np.full_like(time, 0.5)
-            wave[f"d_{device}{suffix}"] = 0.5 - table[device] * bump
-            wave[f"g_{device}{suffix}"] = np.full_like(time, 0.5)
+        for side in "pn":
+            wave[f"channel_ant{side}{suffix}"] = np.full_like(time, 0.5)
+        if swing and not suffix:
+            # asymmetric swing on one device, whose antenna end the other device on that side follows
+            device, gate, bias = swing
+            wave[f"channel_ant{device[-1]}"] = bias + 1.0 * crest
+        for device in DEVICES:
+            antenna = wave[f"channel_ant{device[-1]}{suffix}"]
+            wave[f"gate_{device}{suffix}"] = antenna.copy()
+            wave[f"channel_{device}{suffix}"] = antenna - table[device] * bump
     if swing:
-        # asymmetric swing on one device
         device, gate, bias = swing
-        crest = np.cos(2 * np.pi * time / 2e-9)
-        wave[f"g_{device}"] = np.full_like(time, gate)
-        wave[f"s_{device}"] = bias + 1.0 * crest
-        wave[f"d_{device}"] = bias - 1.0 * crest
+        wave[f"gate_{device}"] = np.full_like(time, gate)
+        wave[f"channel_{device}"] = bias - 1.0 * crest
     if drop:
         del wave[drop]
     rows = np.column_stack(list(wave.values()))
     Path(folder, "cold.dat").write_text(" ".join(wave) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
-
-
-FLAT = {"tp": 1.0, "tn": 1.0, "rp": 1.0, "rn": 1.0}
 
 
 class ColdTest(unittest.TestCase):
@@ -46,18 +50,18 @@ class ColdTest(unittest.TestCase):
             return cold.figures(folder)
 
     def test_known_peaks(self):
-        found = self.figures(dict(FLAT, tn=1.4), dict(FLAT, rp=2.2))
+        found = self.figures(dict(FLAT, txn=1.4), dict(FLAT, rxp=2.2))
         self.assertAlmostEqual(found["vg_peak_v"], 1.4, places=6)
         self.assertAlmostEqual(found["vg_peak_17dbm_v"], 2.2, places=6)
 
     def test_worst_in_either_place(self):
-        self.assertAlmostEqual(self.figures(dict(FLAT, tp=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
-        self.assertAlmostEqual(self.figures(dict(FLAT, rn=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
+        self.assertAlmostEqual(self.figures(dict(FLAT, txp=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
+        self.assertAlmostEqual(self.figures(dict(FLAT, rxn=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
 
     def test_asymmetric_gate_swing(self):
         # a bias 0.54 V from the gate gives 1.54 V on one side and 0.46 V on the other
-        low = {device: 0.3 for device in cold.DEVICES}
-        for device in ("tp", "rn"):
+        low = {device: 0.3 for device in DEVICES}
+        for device in ("txp", "rxn"):
             for gate, bias in ((0.0, 0.54), (1.8, 1.26)):
                 with self.subTest(device=device, gate=gate):
                     found = self.figures(low, FLAT, swing=(device, gate, bias))
@@ -69,8 +73,10 @@ class ColdTest(unittest.TestCase):
             self.figures(FLAT, FLAT, switching=False)
 
     def test_missing_column_and_file_fail(self):
-        with self.assertRaisesRegex(cold.PostError, "g_rn"):
-            self.figures(FLAT, FLAT, drop="g_rn")
+        with self.assertRaisesRegex(cold.PostError, "gate_rxn"):
+            self.figures(FLAT, FLAT, drop="gate_rxn")
+        with self.assertRaisesRegex(cold.PostError, "channel_antp_hot"):
+            self.figures(FLAT, FLAT, drop="channel_antp_hot")
         with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(cold.PostError, "missing"):
             cold.figures(folder)
 

@@ -111,11 +111,11 @@ class KnownAnswers(unittest.TestCase):
             output = Path(folder) / "paths.spice"
             path_res.write_spice(found, output, ["known.gds"])
             text = output.read_text()
-        self.assertIn(".subckt trsw_paths ANTP ANTN TXP TXN RXP RXN antpc antnc txpc txnc rxpc rxnc", text)
+        self.assertIn(".subckt trsw_paths ANTP ANTN TXP TXN RXP RXN antp_core antn_core txp_core txn_core rxp_core rxn_core", text)
         self.assertIn(".model path_m1 r tc1={tc1sky130_fd_pr__res_generic_m1} tc2={tc2sky130_fd_pr__res_generic_m1} tnom=30", text)
         self.assertIn("rtxp_m1m2_m1 TXP txp_1 path_m1 r={10*sw_sky130_fd_pr__res_generic_m1_rs}", text)
         self.assertIn("rtxp_m1m2_m2 TXP txp_1 path_m2 r={10*sw_sky130_fd_pr__res_generic_m2_rs}", text)
-        self.assertIn("rtxp_m1 txp_1 txpc path_m1 r={10*sw_sky130_fd_pr__res_generic_m1_rs}", text)
+        self.assertIn("rtxp_m1 txp_1 txp_core path_m1 r={10*sw_sky130_fd_pr__res_generic_m1_rs}", text)
 
 
 class KitCorners(unittest.TestCase):

@@ -19,7 +19,7 @@ from rfdata import PostError  # noqa: E402
 
 FREQUENCY = 2.45e9
 PERIOD = 1 / FREQUENCY
-DEVICES = ("tp", "tn", "rp", "rn")
+DEVICES = ("txp", "txn", "rxp", "rxn")
 TOLERANCE_DB = 0.01
 
 
@@ -73,21 +73,27 @@ class Bench:
             columns["antp" + suffix] = common + differential / 2
             columns["antn" + suffix] = common - differential / 2
 
-        # crests fall on samples because the period is a whole number of steps
-        crest = np.cos(omega * (time - time[0]))
-        for index, device in enumerate(DEVICES):
-            gate_source, gate_drain = self.stress[device]
-            source = 0.9 + 0.1 * index + 0.2 * np.sin(omega * time)
-            gate = source + gate_source * crest
-            drain = gate - gate_drain * np.cos(omega * (time - time[0]) + math.pi * (index % 2))
-            columns["g_" + device] = gate
-            columns["d_" + device] = drain
-            columns["s_" + device] = source
+        # the antenna end is each device's source, shared by the transmit and receive devices of a side
+        for index, side in enumerate("pn"):
+            columns["channel_ant" + side] = 0.9 + 0.1 * index + 0.2 * np.sin(omega * time)
+        for device in DEVICES:
+            self.device_columns(columns, device)
         if self.spike:
             early = len(time) // 10
-            columns["g_tp"][early] = columns["s_tp"][early] + self.spike
-            columns["d_tp"][early] = columns["g_tp"][early]
+            columns["gate_txp"][early] = columns["channel_antp"][early] + self.spike
+            columns["channel_txp"][early] = columns["gate_txp"][early]
         return columns
+
+    def device_columns(self, columns, device):
+        # crests fall on samples because the period is a whole number of steps
+        time = columns["time"]
+        omega = 2 * math.pi * FREQUENCY
+        crest = np.cos(omega * (time - time[0]))
+        gate_source, gate_drain = self.stress[device]
+        gate = columns["channel_ant" + device[-1]] + gate_source * crest
+        drain = gate - gate_drain * np.cos(omega * (time - time[0]) + math.pi * (DEVICES.index(device) % 2))
+        columns["gate_" + device] = gate
+        columns["channel_" + device] = drain
 
     def write(self, folder, columns=None, names=None):
         columns = columns or self.columns()
@@ -136,27 +142,29 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["loss_large_db"], 1.3, delta=TOLERANCE_DB)
 
     def test_gate_source_peak(self):
-        stress = {"tp": (1.7, 0.5), "tn": (1.2, 0.4), "rp": (0.9, 1.1), "rn": (0.3, 0.6)}
+        stress = {"txp": (1.7, 0.5), "txn": (1.2, 0.4), "rxp": (0.9, 1.1), "rxn": (0.3, 0.6)}
         figures = run_bench(Bench(stress=stress))
         self.assertAlmostEqual(figures["vg_peak_v"], 1.7, delta=1e-6)
         self.assertAlmostEqual(figures["vg_peak_all_v"], 1.7, delta=1e-6)
 
     def test_gate_drain_peak(self):
-        stress = {"tp": (0.4, 0.5), "tn": (1.2, 0.4), "rp": (0.9, 1.1), "rn": (0.3, 1.8)}
+        stress = {"txp": (0.4, 0.5), "txn": (1.2, 0.4), "rxp": (0.9, 1.1), "rxn": (0.3, 1.8)}
         figures = run_bench(Bench(stress=stress))
         self.assertAlmostEqual(figures["vg_peak_v"], 1.8, delta=1e-6)
 
     def test_asymmetric_gate_swing(self):
         # a bias 0.54 V from the gate gives 1.54 V on one side and 0.46 V on the other
+        # the other device on the same antenna end follows it, with its own small swing
         bench = Bench(stress={device: (0.3, 0.2) for device in DEVICES})
-        for device in ("tp", "rn"):
+        for device, partner in (("txp", "rxp"), ("rxn", "txn")):
             for gate, bias in ((0.0, 0.54), (1.8, 1.26)):
                 with self.subTest(device=device, gate=gate):
                     columns = bench.columns()
                     crest = np.cos(2 * math.pi * FREQUENCY * (columns["time"] - columns["time"][0]))
-                    columns["g_" + device] = np.full_like(crest, gate)
-                    columns["s_" + device] = bias + 1.0 * crest
-                    columns["d_" + device] = bias - 1.0 * crest
+                    columns["gate_" + device] = np.full_like(crest, gate)
+                    columns["channel_ant" + device[-1]] = bias + 1.0 * crest
+                    columns["channel_" + device] = bias - 1.0 * crest
+                    bench.device_columns(columns, partner)
                     figures = run_bench(bench, columns)
                     self.assertAlmostEqual(figures["vg_peak_v"], 1.54, delta=1e-6)
                     self.assertAlmostEqual(figures["vg_peak_all_v"], 1.54, delta=1e-6)
@@ -234,9 +242,9 @@ class Faults(unittest.TestCase):
 
     def test_missing_column(self):
         columns = self.bench.columns()
-        del columns["s_rn"]
+        del columns["channel_antn"]
         self.bench.write(self.folder, columns)
-        self.assertFails("0 columns named s_rn")
+        self.assertFails("0 columns named channel_antn")
 
     def test_garbled_number(self):
         self.replace_field(20, 2, "0.1.2")

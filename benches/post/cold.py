@@ -1,16 +1,15 @@
 from pathlib import Path
 
+from power import DEVICES
 from rfdata import PostError, read_table, run_figures
-
-DEVICES = ("tp", "tn", "rp", "rn")
 
 
 def gate_peak(wave, suffix=""):
     worst = -1.0
-    for device in DEVICES:
-        for terminal in ("s", "d"):
+    for gate, *ends in DEVICES:
+        for end in ends:
             try:
-                across = abs(wave[f"g_{device}{suffix}"] - wave[f"{terminal}_{device}{suffix}"]).max()
+                across = abs(wave[gate + suffix] - wave[end + suffix]).max()
             except KeyError as error:
                 raise PostError(f"cold.dat lacks the column {error.args[0]}") from None
             worst = max(worst, across)

@@ -5,7 +5,13 @@ import numpy as np
 from rfdata import PostError, column, read_info, read_table, report, run, run_folder
 
 INFO = ("freq_hz", "large_dbm", "small_dbm", "load_ohm", "cycles", "measured_cycles")
-DEVICES = ("tp", "tn", "rp", "rn")
+# gate, then the channel ends of every switch device
+DEVICES = (
+    ("gate_txp", "channel_txp", "channel_antp"),
+    ("gate_txn", "channel_txn", "channel_antn"),
+    ("gate_rxp", "channel_rxp", "channel_antp"),
+    ("gate_rxn", "channel_rxn", "channel_antn"),
+)
 STEP_TOLERANCE = 1e-3
 
 
@@ -83,10 +89,9 @@ def figures(folder):
 
     # gate stress
     stress = []
-    for device in DEVICES:
-        gate = get("g_" + device)
-        stress.append(np.abs(gate - get("s_" + device)))
-        stress.append(np.abs(gate - get("d_" + device)))
+    for gate, *ends in DEVICES:
+        for end in ends:
+            stress.append(np.abs(get(gate) - get(end)))
     stress = np.max(stress, axis=0)
     measured = time >= start - STEP_TOLERANCE * (time[1] - time[0])
 
