@@ -72,7 +72,7 @@ sparam: all deps
 
 # one-leg design runs
 leg: $(netlists) $(layouts) deps
-	for corner in tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62; do \
+	for corner in tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62 fs_85C_1v62; do \
 	  signoff sim $(CROSSINGS) leg_sparam --corner $$corner --samples 0 --out build/leg/sparam_$$corner || exit 1; \
 	done
 	signoff sim $(CROSSINGS) leg_power --corner ff_85C_1v62 --samples 0 --out build/leg/power

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 
-import power  # noqa: E402
+import carrier  # noqa: E402
 import sparam  # noqa: E402
 import switch  # noqa: E402
 from icarus import compile_bench, run_bench  # noqa: E402
@@ -20,26 +20,32 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODEL_SOURCES = ("model/notrsw_sweep.sv", "model/notrsw_model.sv", "rtl/trsw_seq.sv")
 
-FIT_HZ = (2.4e9, 5.9e9)
 SPOT_HZ = 5.8e9
-POWERS_DBM = tuple(range(14, 23))
-ELEMENTS = ("at", "ar", "tr", "a", "t", "r")
-SERIES = {"at": (0, 1), "ar": (0, 2), "tr": (1, 2)}
-SHUNT = {"a": 0, "t": 1, "r": 2}
-# trapezoidal integration stalled at +21 dBm at tt and gear alone at +22 dBm at ff;
-# gear with a 1 tohm shunt at every node gives the power bench's +17 dBm compression within 1%
-POWER_OPTIONS = ("method=gear", "rshunt=1e12")
-# the switching run once stopped at 60 ns at tt with its time step too small; the same
-# shunt carries it at every corner (gear did not)
-SWITCH_OPTIONS = ("rshunt=1e12",)
-# two power runs at a time, each on one thread. A run gets at most 1.8 times the time
-# points of a plain one (about 6700), and the table ends below the first run that does
-# not finish within them, because from +19 dBm ngspice can crawl for tens of minutes
-POWER_WORKERS = 2
-POWER_STEPS = 12000
+SWEEP_HZ = 2.45e9
+SMALL_DBM = -10
+POWERS_DBM = (14, 16, *range(18, 27))
+RECEIVE_DBM = 10
+ELEMENTS = ("series_ant_tx", "series_ant_rx", "series_tx_rx", "shunt_ant", "shunt_tx", "shunt_rx")
+SERIES = {"series_ant_tx": (0, 1), "series_ant_rx": (0, 2), "series_tx_rx": (1, 2)}
+SHUNT = {"shunt_ant": 0, "shunt_tx": 1, "shunt_rx": 2}
 MODE_FILES = (("tx", "sp_tx.dat"), ("rx", "sp_rx.dat"))
 GRID_TOLERANCE_HZ = 1e3
-MODEL_FIGURES = ("il_tx_db", "il_rx_db", "iso_db", "settle_tx_ns", "settle_rx_ns",
+
+# reltol 1e-4, since 1e-3 left the +19 dBm loss 0.07 dB apart between runs that differ only in
+# step history. abstol 1 uA, since the kit's well diodes put some 9 pohm of series resistance on
+# the floating p-well, whose rounding noise failed the 1 pA current test at the carrier's crests
+CARRIER_OPTIONS = ("method=gear", "rshunt=1e12", "reltol=1e-4", "abstol=1e-6")
+SWITCH_OPTIONS = ("rshunt=1e12", "reltol=1e-4", "abstol=1e-6")
+
+# every carrier run has its own budget of time points
+CARRIER_STEPS = 20000
+WORKERS = 2
+
+STOPPED = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small", re.MULTILINE)
+STOPPED_FOLLOW_ON = re.compile(r"^Error: incomplete or empty netlist\n\s+or no \".plot\", \".print\", or \".fourier\" lines in batch mode;\n",
+                               re.MULTILINE)
+
+MODEL_FIGURES = ("il_tx_db", "il_rx_db", "iso_db", "iso_sweep_db", "iso_top_db", "settle_tx_ns", "settle_rx_ns",
                  "small_loss_db", "p1db_dbm", "p1db_above_table")
 
 
@@ -97,20 +103,30 @@ def prepare(deck, header, netlist, params=None, extra=(), options=(), step_budge
     return "\n".join(head + body) + "\n"
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, may_stop=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise PostError(f"ngspice failed on {folder / name}.sp, see {name}.log")
-    if re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
-        raise PostError(f"ngspice reported an error on {folder / name}.sp, see {name}.log")
+    check_log(run.stdout + run.stderr, run.returncode, may_stop, folder / f"{name}.log")
+
+
+def check_log(log, code, may_stop, path):
+    """An ngspice run's exit code and log. A transient that ngspice stopped with its time step
+    too small is left for finished() to judge where may_stop is given, and fails elsewhere."""
+    stopped = may_stop and STOPPED.search(log)
+    if stopped:
+        # the exit code and the follow-on complaints of the aborted analysis carry no other fault
+        log = STOPPED_FOLLOW_ON.sub("", log)
+    elif code != 0:
+        raise PostError(f"ngspice exited with {code}, see {path}")
+    if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise PostError(f"ngspice reported an error, see {path}")
 
 
 def finished(folder):
-    # whether a power run reached its last cycle inside its step budget
-    info = read_info(folder / "power.info", power.INFO)
+    # whether a carrier run reached its last cycle inside its budget of time points
+    info = read_info(folder / "carrier.info", carrier.INFO)
     path = folder / "tran_end.txt"
     if not path.is_file():
         raise PostError(f"{path} is missing")
@@ -121,10 +137,10 @@ def finished(folder):
     return end >= info["cycles"] / info["freq_hz"] * (1 - 1e-6)
 
 
-def admittance(dd):
+def admittance(scattering):
     # differential three-port, 100 ohm reference
     identity = np.eye(3)
-    return np.linalg.solve(identity + dd, identity - dd) / sparam.DIFFERENTIAL_OHM
+    return np.linalg.solve(identity + scattering, identity - scattering) / sparam.DIFFERENTIAL_OHM
 
 
 def elements(y):
@@ -133,47 +149,72 @@ def elements(y):
     return found
 
 
-def fit(frequency, mixed):
-    """r0, r2, l and s of every element, so that r0 + r2 f^2 + j(w l - s/w) is
-    the element's impedance at both band edges."""
-    points = []
-    for target in FIT_HZ:
-        index = int(np.argmin(np.abs(frequency - target)))
-        if abs(frequency[index] - target) > GRID_TOLERANCE_HZ:
-            raise PostError(f"the s-parameters have no point at {target / 1e9:g} GHz")
-        points.append((frequency[index], elements(admittance(mixed[index, :3, :3]))))
+def fit_points(frequency):
+    # the band's grid less the spot at which the model is compared with the transistors
+    inside = sparam.in_band(frequency) & (np.abs(frequency - SPOT_HZ) > GRID_TOLERANCE_HZ)
+    for edge in sparam.BAND_HZ:
+        if np.min(np.abs(frequency[inside] - edge), initial=math.inf) > GRID_TOLERANCE_HZ:
+            raise PostError(f"the s-parameters have no point at {edge / 1e9:g} GHz")
+    return np.flatnonzero(inside)
 
-    (f1, low), (f2, high) = points
-    w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
+
+def fit(frequency, mixed):
+    """r0, r2, l and s of every element, so that r0 + r2 f^2 + j(w l - s/w) fits the
+    element's impedance in the least-squares sense over the fit points."""
+    indices = fit_points(frequency)
+    if len(indices) < 2:
+        raise PostError("fewer than two fit points in the band")
+    points = frequency[indices]
+    omega = 2 * math.pi * points
+    impedance = {name: [] for name in ELEMENTS}
+    for index in indices:
+        for name, value in elements(admittance(mixed[index, :3, :3])).items():
+            impedance[name].append(1 / value)
+    real_basis = np.column_stack([np.ones_like(points), points**2])
+    imaginary_basis = np.column_stack([omega, -1 / omega])
     result = {}
     for name in ELEMENTS:
-        z1, z2 = 1 / low[name], 1 / high[name]
-        r2 = (z2.real - z1.real) / (f2**2 - f1**2)
-        r0 = z1.real - r2 * f1**2
-        inductance, elastance = np.linalg.solve([[w1, -1 / w1], [w2, -1 / w2]], [z1.imag, z2.imag])
-        result[name] = (r0, r2, float(inductance), float(elastance))
-    return result
+        z = np.array(impedance[name])
+        # relative error, so that the high-impedance off branches and shunts count as much as
+        # the on branch
+        weight = 1 / np.abs(z)
+        r0, r2 = solve(real_basis * weight[:, None], z.real * weight)
+        inductance, elastance = solve(imaginary_basis * weight[:, None], z.imag * weight)
+        result[name] = (r0, r2, inductance, elastance)
+    return result, (float(points[0]), float(points[-1]))
 
 
-def transistor_loss(frequency, mixed, port):
-    index = int(np.argmin(np.abs(frequency - SPOT_HZ)))
-    if abs(frequency[index] - SPOT_HZ) > GRID_TOLERANCE_HZ:
-        raise PostError(f"the s-parameters have no point at {SPOT_HZ / 1e9:g} GHz")
-    return -sparam.db(abs(mixed[index, port, sparam.ANT]))
+def solve(basis, values):
+    # columns scaled to unit length, since f^2 and 1/w differ by some 30 decades
+    scale = np.linalg.norm(basis, axis=0)
+    coefficients, *_ = np.linalg.lstsq(basis / scale, values, rcond=None)
+    return tuple(float(value) for value in coefficients / scale)
 
 
-def write_table(path, corner, fits, table, close_ns, open_ns):
+def table_rows(small, points):
+    """The power table from the small-signal run and the carrier runs in rising power. A run
+    that did not finish is left out, and the table goes on above it."""
+    rows = [(SMALL_DBM, 0.0, 0.0)]
+    for dbm, done, result in points:
+        if done:
+            rows.append((dbm, result["loss_db"] - small["loss_db"], small["leak_db"] - result["leak_db"]))
+    return rows
+
+
+def write_table(path, corner, fits, band, table, receive_max_dbm, close_ns, open_ns):
     lines = [f"# generated by benches/model.py from the block simulations at {corner}, do not edit",
-             f"fit_low_hz {FIT_HZ[0]:.9g}", f"fit_high_hz {FIT_HZ[1]:.9g}"]
+             f"fit_low_hz {band[0]:.9g}", f"fit_high_hz {band[1]:.9g}"]
     for mode, _ in MODE_FILES:
         for name in ELEMENTS:
             r0, r2, inductance, elastance = fits[mode][name]
             lines += [f"{mode}.{name}.r0 {r0:.12g}", f"{mode}.{name}.r2 {r2:.12g}",
                       f"{mode}.{name}.l {inductance:.12g}", f"{mode}.{name}.s {elastance:.12g}"]
     lines.append(f"power.points {len(table)}")
-    for index, (dbm, compression) in enumerate(table):
-        lines += [f"power.dbm.{index} {dbm:.6g}", f"power.compression_db.{index} {compression:.9g}"]
-    lines += [f"switch.close_ns {close_ns:.6g}", f"switch.open_ns {open_ns:.6g}"]
+    for index, (dbm, compression, leak_change) in enumerate(table):
+        lines += [f"power.dbm.{index} {dbm:.6g}", f"power.compression_db.{index} {compression:.9g}",
+                  f"power.leak_change_db.{index} {leak_change:.9g}"]
+    lines += [f"receive.max_dbm {receive_max_dbm:.6g}",
+              f"switch.close_ns {close_ns:.6g}", f"switch.open_ns {open_ns:.6g}"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -216,6 +257,67 @@ def interpolate_crossing(points, limit):
     return None
 
 
+def agreement(model, spot_tx, spot_rx):
+    # the model's 5.8 GHz loss against the small-signal transients, which the fit never saw
+    errors = {"tx": model["il_tx_db"] - spot_tx["loss_db"], "rx": model["il_rx_db"] - spot_rx["loss_db"]}
+    return {
+        "il_error_db": max(abs(value) for value in errors.values()),
+        "il_tx_error_db": errors["tx"],
+        "il_rx_error_db": errors["rx"],
+        "model_il_tx_db": model["il_tx_db"],
+        "model_il_rx_db": model["il_rx_db"],
+        "transistor_il_tx_db": spot_tx["loss_db"],
+        "transistor_il_rx_db": spot_rx["loss_db"],
+    }
+
+
+def power_figures(model, table, points, small, receive, small_receive):
+    figures = {
+        "table_top_dbm": table[-1][0],
+        "power_runs_unfinished": sum(1 for _, done, _ in points if not done),
+        "compression_top_db": table[-1][1],
+        "p1db_in_table": 1 - model["p1db_above_table"],
+        "receive_compression_db": receive["loss_db"] - small_receive["loss_db"],
+        "small_loss_db": small["loss_db"],
+        "small_isolation_db": small["leak_db"],
+        "model_iso_db": model["iso_db"],
+        "model_iso_sweep_db": model["iso_sweep_db"],
+        "model_iso_top_db": model["iso_top_db"],
+    }
+    # a p1db figure only from a crossing inside the table, else its lower bound apart
+    if model["p1db_above_table"]:
+        figures["p1db_lower_bound_dbm"] = model["p1db_dbm"]
+    else:
+        figures["p1db_dbm"] = model["p1db_dbm"]
+    stress = []
+    for dbm, done, result in points:
+        figures[f"power_{dbm}dbm_finished"] = int(done)
+        if done:
+            figures[f"compression_{dbm}dbm_db"] = result["loss_db"] - small["loss_db"]
+            figures[f"isolation_{dbm}dbm_db"] = result["leak_db"]
+            figures[f"vg_peak_{dbm}dbm_v"] = result["vg_peak_v"]
+            stress.append((dbm, result["vg_peak_v"]))
+
+    # input power at which gate stress reaches its limit, inside the finished runs only
+    limit_dbm = interpolate_crossing(stress, 1.98)
+    figures["stress_limit_in_table"] = 0 if limit_dbm is None else 1
+    if limit_dbm is not None:
+        figures["stress_limit_dbm"] = limit_dbm
+    return figures
+
+
+def switch_figures(delays, model):
+    return {
+        "tx_close_ns": delays["tx_close_ns"],
+        "rx_close_ns": delays["rx_close_ns"],
+        "tx_open_ns": delays["tx_open_ns"],
+        "rx_open_ns": delays["rx_open_ns"],
+        "close_ns": delays["close_ns"],
+        "open_ns": delays["open_ns"],
+        "model_settle_ns": max(model["settle_tx_ns"], model["settle_rx_ns"]),
+    }
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -226,47 +328,42 @@ def main():
         sys.exit(f"error: {error.args[0]} is not set")
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
 
+    def carrier_run(name, frequency, dbm, txmode):
+        run_folder = folder / name
+        simulate(run_folder, "carrier",
+                 prepare(ROOT / "benches/carrier.sp", header, netlist,
+                         {"freq": f"{frequency:.9g}", "pin": dbm, "txmode": txmode},
+                         options=CARRIER_OPTIONS, step_budget=CARRIER_STEPS), may_stop=True)
+        info = read_info(run_folder / "carrier.info", carrier.INFO)
+        if (info["freq_hz"], info["pin_dbm"], info["txmode"]) != (float(f"{frequency:.9g}"), dbm, txmode):
+            raise PostError(f"{run_folder} ran at {info['freq_hz']:g} Hz, {info['pin_dbm']:g} dBm, "
+                            f"txmode {info['txmode']:g}")
+        done = finished(run_folder)
+        return done, carrier.figures(run_folder) if done else None
+
     try:
         # small signal of the core, both modes
         simulate(folder / "sparam", "sparam", prepare(ROOT / "benches/sparam.sp", header, netlist))
-        fits, loss = {}, {}
+        fits = {}
         for mode, name in MODE_FILES:
             frequency, s = sparam.read_sparameters(folder / "sparam" / name)
-            mixed = sparam.mixed_mode(frequency, s)
-            fits[mode] = fit(frequency, mixed)
-            loss[mode] = transistor_loss(frequency, mixed, sparam.TX if mode == "tx" else sparam.RX)
+            fits[mode], band = fit(frequency, sparam.mixed_mode(frequency, s))
 
-        # transistor power table of the transmit path
-        def power_run(dbm):
-            simulate(folder / f"power_{dbm}dbm", "power",
-                     prepare(ROOT / "benches/power.sp", header, netlist, {"plarge": dbm},
-                             options=POWER_OPTIONS, step_budget=POWER_STEPS))
-            return finished(folder / f"power_{dbm}dbm")
-
-        done = []
-        with ThreadPoolExecutor(max_workers=POWER_WORKERS) as pool:
-            for start in range(0, len(POWERS_DBM), POWER_WORKERS):
-                batch = POWERS_DBM[start:start + POWER_WORKERS]
-                done += zip(batch, pool.map(power_run, batch))
-                if not all(ok for _, ok in done):
-                    break
-        unfinished = [dbm for dbm, ok in done if not ok]
-        reached = [dbm for dbm in POWERS_DBM if dbm < min(unfinished, default=math.inf)]
-        if not reached:
-            raise PostError(f"the power run at {POWERS_DBM[0]} dBm did not finish within {POWER_STEPS} time points")
-
-        table, stress, sweep_hz = [], [], None
-        for dbm in reached:
-            run_folder = folder / f"power_{dbm}dbm"
-            info = read_info(run_folder / "power.info", power.INFO)
-            if info["large_dbm"] != dbm:
-                raise PostError(f"{run_folder} ran at {info['large_dbm']:g} dBm, not {dbm} dBm")
-            result = power.figures(run_folder)
-            if not table:
-                sweep_hz = info["freq_hz"]
-                table.append((info["small_dbm"], 0.0))
-            table.append((dbm, result["compression_db"]))
-            stress.append((dbm, result["vg_peak_v"]))
+        # carrier runs: references, the transmit power table, one receive point
+        runs = [("spot_tx", SPOT_HZ, SMALL_DBM, 1), ("spot_rx", SPOT_HZ, SMALL_DBM, 0),
+                ("small_tx", SWEEP_HZ, SMALL_DBM, 1), ("small_rx", SWEEP_HZ, SMALL_DBM, 0),
+                ("receive", SWEEP_HZ, RECEIVE_DBM, 0)]
+        runs += [(f"power_{dbm}dbm", SWEEP_HZ, dbm, 1) for dbm in POWERS_DBM]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = dict(zip((run[0] for run in runs), pool.map(lambda run: carrier_run(*run), runs)))
+        for name, _, dbm, _ in runs[:5]:
+            if not results[name][0]:
+                raise PostError(f"the {name} run at {dbm} dBm did not finish within {CARRIER_STEPS} time points")
+        references = {name: results[name][1] for name, *_ in runs[:5]}
+        points = [(dbm, *results[f"power_{dbm}dbm"]) for dbm in POWERS_DBM]
+        table = table_rows(references["small_tx"], points)
+        if len(table) < 2:
+            raise PostError("no power run of the table finished")
 
         # gate command to rf path
         simulate(folder / "switch", "switch",
@@ -275,41 +372,13 @@ def main():
 
         # the model
         table_path = folder / "notrsw_model.table"
-        write_table(table_path, corner, fits, table, delays["close_ns"], delays["open_ns"])
-        model = run_model(folder, table_path, sweep_hz)
-    except PostError as error:
-        sys.exit(f"error: {error}")
+        write_table(table_path, corner, fits, band, table, RECEIVE_DBM, delays["close_ns"], delays["open_ns"])
+        model = run_model(folder, table_path, SWEEP_HZ)
 
-    errors = (model["il_tx_db"] - loss["tx"], model["il_rx_db"] - loss["rx"])
-    figures = {
-        "il_error_db": max(abs(value) for value in errors),
-        "il_tx_error_db": errors[0],
-        "il_rx_error_db": errors[1],
-        "model_il_tx_db": model["il_tx_db"],
-        "model_il_rx_db": model["il_rx_db"],
-        "transistor_il_tx_db": loss["tx"],
-        "transistor_il_rx_db": loss["rx"],
-        "model_iso_db": model["iso_db"],
-        "p1db_dbm": model["p1db_dbm"],
-        "p1db_above_table": model["p1db_above_table"],
-        "table_top_dbm": table[-1][0],
-        "power_runs_unfinished": len(unfinished),
-        "compression_top_db": table[-1][1],
-        "close_ns": delays["close_ns"],
-        "open_ns": delays["open_ns"],
-        "model_settle_ns": max(model["settle_tx_ns"], model["settle_rx_ns"]),
-    }
-    for dbm, value in table[1:]:
-        figures[f"compression_{dbm}dbm_db"] = value
-    for dbm, value in stress:
-        figures[f"vg_peak_{dbm}dbm_v"] = value
-
-    # input power at which gate stress reaches its limit, inside the table only
-    limit_dbm = interpolate_crossing(stress, 1.98)
-    figures["stress_limit_in_table"] = 0 if limit_dbm is None else 1
-    if limit_dbm is not None:
-        figures["stress_limit_dbm"] = limit_dbm
-    try:
+        figures = agreement(model, references["spot_tx"], references["spot_rx"])
+        figures.update(power_figures(model, table, points, references["small_tx"], references["receive"],
+                                     references["small_rx"]))
+        figures.update(switch_figures(delays, model))
         report(figures)
     except PostError as error:
         sys.exit(f"error: {error}")

@@ -11,6 +11,10 @@ notrsw large-signal loss and gate stress, transmit mode, 2.45 GHz
 .param asmall={sqrt(8*100*1e-3*pwr(10,psmall/10))/2}
 .csparam freq=2.45e9 plarge=17 psmall=-10
 
+* a reltol of 1e-3 read +17 dBm compression 7% low. abstol 1 uA lets the current test pass
+* against the rounding noise of the kit well diodes' picoohm series resistance
+.option reltol=1e-4 abstol=1e-6
+
 vdd vdd 0 {vdd}
 
 * large-signal copy

@@ -14,18 +14,21 @@ module notrsw_model (
   output logic rx_path,
   output real  ant_tx_db,
   output real  ant_rx_db,
-  output real  tx_rx_db
+  output real  tx_rx_db,
+  output logic valid
 );
 
   localparam real z0 = 100.0;
   localparam real pi = 3.14159265358979;
-  localparam int ant = 0, txp = 1, rxp = 2;
   localparam int modes = 2, elements = 6, max_points = 32;
   localparam int transmit = 0, receive = 1;
 
-  // element order: ANT-TX, ANT-RX, TX-RX series, then ANT, TX, RX shunts
-  localparam int series_at = 0, series_ar = 1, series_tr = 2;
-  localparam int shunt_a = 3, shunt_t = 4, shunt_r = 5;
+  // network nodes
+  localparam int node_ant = 0, node_tx = 1, node_rx = 2;
+
+  // elements: three series branches, then three shunts
+  localparam int series_ant_tx = 0, series_ant_rx = 1, series_tx_rx = 2;
+  localparam int shunt_ant = 3, shunt_tx = 4, shunt_rx = 5;
 
   real fit_low_hz, fit_high_hz;
   real r0 [0:modes*elements-1];
@@ -34,13 +37,13 @@ module notrsw_model (
   real s [0:modes*elements-1];
   real power_dbm [0:max_points-1];
   real compression_db [0:max_points-1];
+  real leak_change_db [0:max_points-1];
   int points;
+  real receive_max_dbm;
   real close_ns, open_ns;
   logic loaded = 1'b0;
 
-  // node admittance and its solve, scratch for one evaluation at a time.
-  // each element is z(f) = r0 + r2 f^2 + j (2 pi f l - s / (2 pi f)), fitted to the
-  // extracted core at the two band edges
+  // scratch for one evaluation at a time
   real y_re [0:2][0:2];
   real y_im [0:2][0:2];
   real m_re [0:2][0:2];
@@ -56,11 +59,7 @@ module notrsw_model (
     .rx_on(rx_on)
   );
 
-  function automatic real nan();
-    return $bitstoreal(64'h7ff8000000000000);
-  endfunction
-
-  // one "name value" line, skipping blank lines and comments
+  // table reader
   task automatic expect_value(input int fd, input string path, input string want, output real value);
     string line, name;
     int count;
@@ -82,7 +81,7 @@ module notrsw_model (
     string mode_names [0:modes-1];
     string element_names [0:elements-1];
     mode_names = '{"tx", "rx"};
-    element_names = '{"at", "ar", "tr", "a", "t", "r"};
+    element_names = '{"series_ant_tx", "series_ant_rx", "series_tx_rx", "shunt_ant", "shunt_tx", "shunt_rx"};
 
     fd = $fopen(path, "r");
     if (fd == 0)
@@ -112,9 +111,12 @@ module notrsw_model (
       power_dbm[k] = value;
       expect_value(fd, path, $sformatf("power.compression_db.%0d", k), value);
       compression_db[k] = value;
+      expect_value(fd, path, $sformatf("power.leak_change_db.%0d", k), value);
+      leak_change_db[k] = value;
       if (k > 0 && power_dbm[k] <= power_dbm[k-1])
         $fatal(1, "notrsw_model: %s: power points do not rise at %0d", path, k);
     end
+    expect_value(fd, path, "receive.max_dbm", receive_max_dbm);
     expect_value(fd, path, "switch.close_ns", close_ns);
     expect_value(fd, path, "switch.open_ns", open_ns);
     if (!(close_ns > 0.0 && open_ns > 0.0))
@@ -131,7 +133,7 @@ module notrsw_model (
     load_table($sformatf("%0s", path));
   end
 
-  // complex arithmetic on (re, im) pairs
+  // complex division
   function automatic real div_re(input real ar, input real ai, input real br, input real bi);
     return (ar * br + ai * bi) / (br * br + bi * bi);
   endfunction
@@ -140,7 +142,7 @@ module notrsw_model (
     return (ai * br - ar * bi) / (br * br + bi * bi);
   endfunction
 
-  // element admittance y = 1 / z(f)
+  // y = 1 / z(f), z(f) = r0 + r2 f^2 + j (2 pi f l - s / (2 pi f))
   task automatic element(input int mode, input int index, input real f, output real re, output real im);
     real omega, zr, zi;
     int k;
@@ -163,9 +165,9 @@ module notrsw_model (
     y_re[a][a] += re; y_im[a][a] += im;
   endtask
 
-  // network of the switch: each leg in its own state. With both legs open, every
-  // element comes from the mode in which its leg is open, and the antenna shunt
-  // and the TX-RX coupling, which both modes share, are their mean
+  // each leg takes its elements from a mode in which it is in the same state. With both
+  // legs open, the antenna shunt and the TX-RX branch, which both modes share, are the
+  // mean of the two modes
   task automatic assemble(input logic tx_closed, input logic rx_closed, input real f);
     real re, im, re2, im2;
     int leg_tx, leg_rx;
@@ -177,31 +179,31 @@ module notrsw_model (
     leg_tx = tx_closed ? transmit : receive;
     leg_rx = rx_closed ? receive : transmit;
 
-    element(leg_tx, series_at, f, re, im);
-    add_series(ant, txp, re, im);
-    element(leg_rx, series_ar, f, re, im);
-    add_series(ant, rxp, re, im);
-    element(leg_tx, shunt_t, f, re, im);
-    add_shunt(txp, re, im);
-    element(leg_rx, shunt_r, f, re, im);
-    add_shunt(rxp, re, im);
+    element(leg_tx, series_ant_tx, f, re, im);
+    add_series(node_ant, node_tx, re, im);
+    element(leg_rx, series_ant_rx, f, re, im);
+    add_series(node_ant, node_rx, re, im);
+    element(leg_tx, shunt_tx, f, re, im);
+    add_shunt(node_tx, re, im);
+    element(leg_rx, shunt_rx, f, re, im);
+    add_shunt(node_rx, re, im);
 
     if (tx_closed || rx_closed) begin
-      element(tx_closed ? transmit : receive, series_tr, f, re, im);
-      add_series(txp, rxp, re, im);
-      element(tx_closed ? transmit : receive, shunt_a, f, re, im);
-      add_shunt(ant, re, im);
+      element(tx_closed ? transmit : receive, series_tx_rx, f, re, im);
+      add_series(node_tx, node_rx, re, im);
+      element(tx_closed ? transmit : receive, shunt_ant, f, re, im);
+      add_shunt(node_ant, re, im);
     end else begin
-      element(transmit, series_tr, f, re, im);
-      element(receive, series_tr, f, re2, im2);
-      add_series(txp, rxp, (re + re2) / 2.0, (im + im2) / 2.0);
-      element(transmit, shunt_a, f, re, im);
-      element(receive, shunt_a, f, re2, im2);
-      add_shunt(ant, (re + re2) / 2.0, (im + im2) / 2.0);
+      element(transmit, series_tx_rx, f, re, im);
+      element(receive, series_tx_rx, f, re2, im2);
+      add_series(node_tx, node_rx, (re + re2) / 2.0, (im + im2) / 2.0);
+      element(transmit, shunt_ant, f, re, im);
+      element(receive, shunt_ant, f, re2, im2);
+      add_shunt(node_ant, (re + re2) / 2.0, (im + im2) / 2.0);
     end
   endtask
 
-  // signed 2x2 minor of m without one row and one column, as (re, im)
+  // signed 2x2 minor of m without one row and one column
   function automatic real cofactor(input int row, input int col, input logic imaginary);
     int ra, rb, ca, cb;
     real sign, re, im;
@@ -217,7 +219,6 @@ module notrsw_model (
     return sign * (imaginary ? im : re);
   endfunction
 
-  // transmission in dB between two ports, every port loaded by z0:
   // S = 2 (I + z0 Y)^-1 - I, so S_ij = 2 cofactor_ji / det for i != j
   function automatic real transmission_db(input int i, input int j);
     real det_re, det_im, cof_re, cof_im, s_re, s_im;
@@ -241,23 +242,22 @@ module notrsw_model (
     return 10.0 * $log10(s_re * s_re + s_im * s_im);
   endfunction
 
-
-  // compression of the on path, interpolated in the transistor power table;
-  // zero below its small-signal point, NaN above its top
-  function automatic real compression(input real p);
-    if (p < power_dbm[0])
+  // power table, linear in dBm between points, zero below the first and held at the top
+  function automatic real table_value(input real p, input logic leak);
+    real low, high;
+    if (p <= power_dbm[0])
       return 0.0;
-    if (p > power_dbm[points-1])
-      return nan();
     for (int k = 1; k < points; k++)
-      if (p <= power_dbm[k])
-        return compression_db[k-1] + (compression_db[k] - compression_db[k-1])
-               * (p - power_dbm[k-1]) / (power_dbm[k] - power_dbm[k-1]);
-    return nan();
+      if (p <= power_dbm[k]) begin
+        low = leak ? leak_change_db[k-1] : compression_db[k-1];
+        high = leak ? leak_change_db[k] : compression_db[k];
+        return low + (high - low) * (p - power_dbm[k-1]) / (power_dbm[k] - power_dbm[k-1]);
+      end
+    return leak ? leak_change_db[points-1] : compression_db[points-1];
   endfunction
 
-  // switching delay: a path follows its gate command after close_ns or open_ns,
-  // and a command that changes back before then is never seen
+  // a path follows its gate command after close_ns or open_ns, and a command that
+  // changes back before then is never seen
   int tx_change = 0, rx_change = 0;
 
   task automatic follow_tx(input int stamp, input logic value);
@@ -292,17 +292,32 @@ module notrsw_model (
   end
 
   // outputs
-  always @(tx_path or rx_path or freq_hz or pin_dbm or loaded) begin
-    if (!loaded || tx_path === 1'bx || rx_path === 1'bx || (tx_path && rx_path)
-        || !(freq_hz >= fit_low_hz && freq_hz <= fit_high_hz)) begin
-      ant_tx_db = nan();
-      ant_rx_db = nan();
-      tx_rx_db = nan();
+  // outside the fitted band, above the transmit power table or the receive range, with an
+  // unknown or a doubly closed path, the outputs hold the nearest modelled value and valid
+  // falls, so that no NaN reaches the arithmetic of the level above
+  always @(tx_path or rx_path or freq_hz or pin_dbm or loaded) begin : outputs
+    real f, p;
+    logic tx_closed, rx_closed;
+    if (!loaded) begin
+      valid = 1'b0;
+      ant_tx_db = 0.0;
+      ant_rx_db = 0.0;
+      tx_rx_db = 0.0;
     end else begin
-      assemble(tx_path, rx_path, freq_hz);
-      ant_tx_db = transmission_db(txp, ant) - (tx_path ? compression(pin_dbm) : 0.0);
-      ant_rx_db = transmission_db(rxp, ant) - (rx_path ? compression(pin_dbm) : 0.0);
-      tx_rx_db = transmission_db(rxp, txp);
+      tx_closed = tx_path === 1'b1;
+      rx_closed = rx_path === 1'b1;
+      valid = (tx_path === 1'b0 || tx_path === 1'b1) && (rx_path === 1'b0 || rx_path === 1'b1)
+              && !(tx_closed && rx_closed)
+              && freq_hz >= fit_low_hz && freq_hz <= fit_high_hz
+              && !(tx_closed && pin_dbm > power_dbm[points-1])
+              && !(rx_closed && pin_dbm > receive_max_dbm);
+      f = freq_hz >= fit_low_hz && freq_hz <= fit_high_hz ? freq_hz
+          : freq_hz > fit_high_hz ? fit_high_hz : fit_low_hz;
+      p = pin_dbm == pin_dbm ? pin_dbm : power_dbm[points-1];
+      assemble(tx_closed, rx_closed, f);
+      ant_tx_db = transmission_db(node_tx, node_ant) - (tx_closed ? table_value(p, 1'b0) : 0.0);
+      ant_rx_db = transmission_db(node_rx, node_ant);
+      tx_rx_db = transmission_db(node_rx, node_tx) + (tx_closed ? table_value(p, 1'b1) : 0.0);
     end
   end
 

@@ -14,7 +14,7 @@ module notrsw_sweep;
   logic sleep = 1'b0;
   real freq_hz;
   real pin_dbm;
-  wire tx_on, rx_on, tx_path, rx_path;
+  wire tx_on, rx_on, tx_path, rx_path, valid;
   real ant_tx_db, ant_rx_db, tx_rx_db;
 
   real spot_hz, sweep_hz;
@@ -22,6 +22,7 @@ module notrsw_sweep;
   real settle_rx_ns, settle_tx_ns;
   real il_tx_db, il_rx_db, iso_db;
   real small_gain, gain, last_gain, last_dbm, p1db;
+  real small_leak, leak_top;
   int bound;
   int curve;
 
@@ -39,14 +40,11 @@ module notrsw_sweep;
     .rx_path(rx_path),
     .ant_tx_db(ant_tx_db),
     .ant_rx_db(ant_rx_db),
-    .tx_rx_db(tx_rx_db)
+    .tx_rx_db(tx_rx_db),
+    .valid(valid)
   );
 
   always #(period / 2) clk = ~clk;
-
-  function automatic logic is_nan(input real value);
-    return value != value;
-  endfunction
 
   // pin edge just after a rising clock edge, then the time until the path closes
   task automatic change(input logic tx_value, input logic rx_value, input string path, output real delay_ns);
@@ -77,22 +75,25 @@ module notrsw_sweep;
     // transmit, receive, then transmit again
     change(1'b1, 1'b0, "tx", settle_tx_ns);
     #1;
+    if (valid !== 1'b1)
+      $fatal(1, "notrsw_sweep: %g Hz lies outside the model's band", spot_hz);
     il_tx_db = -ant_tx_db;
     iso_db = -tx_rx_db;
     change(1'b0, 1'b1, "rx", settle_rx_ns);
     #1;
+    if (valid !== 1'b1)
+      $fatal(1, "notrsw_sweep: the receive path is not valid at %g Hz", spot_hz);
     il_rx_db = -ant_rx_db;
     change(1'b1, 1'b0, "tx", settle_tx_ns);
-    if (is_nan(il_tx_db) || is_nan(il_rx_db) || is_nan(iso_db))
-      $fatal(1, "notrsw_sweep: %g Hz lies outside the model's band", spot_hz);
 
-    // power sweep in transmit mode up to the top of the table
+    // power sweep in transmit mode while the model is valid
     freq_hz = sweep_hz;
     pin_dbm = small_dbm;
     #1;
-    small_gain = ant_tx_db;
-    if (is_nan(small_gain))
+    if (valid !== 1'b1)
       $fatal(1, "notrsw_sweep: %g Hz lies outside the model's band", sweep_hz);
+    small_gain = ant_tx_db;
+    small_leak = tx_rx_db;
     last_gain = small_gain;
     last_dbm = small_dbm;
     bound = 1;
@@ -100,9 +101,9 @@ module notrsw_sweep;
     for (real p = small_dbm + step_db; p < 40.0; p += step_db) begin
       pin_dbm = p;
       #1;
-      gain = ant_tx_db;
-      if (is_nan(gain))
+      if (valid !== 1'b1)
         break;
+      gain = ant_tx_db;
       if (small_gain - gain >= 1.0) begin
         p1db = last_dbm + (p - last_dbm) * (small_gain - 1.0 - last_gain) / (gain - last_gain);
         bound = 0;
@@ -114,23 +115,27 @@ module notrsw_sweep;
     if (bound)
       p1db = last_dbm;
 
-    // loss curve for the datasheet, up to the top of the table
+    // loss and isolation curves for the datasheet, while valid
     curve = $fopen("sweep.dat", "w");
     if (curve == 0)
       $fatal(1, "notrsw_sweep: cannot write sweep.dat");
-    $fdisplay(curve, "pin_dbm loss_db");
-    for (int step = 0; step <= 700; step++) begin
+    $fdisplay(curve, "pin_dbm loss_db isolation_db");
+    leak_top = small_leak;
+    for (int step = 0; step <= 800; step++) begin
       pin_dbm = -10.0 + 0.05 * step;
       #1;
-      if (is_nan(ant_tx_db))
+      if (valid !== 1'b1)
         break;
-      $fdisplay(curve, "%.3f %.6f", pin_dbm, -ant_tx_db);
+      leak_top = tx_rx_db;
+      $fdisplay(curve, "%.3f %.6f %.6f", pin_dbm, -ant_tx_db, -tx_rx_db);
     end
     $fclose(curve);
 
     $display("il_tx_db = %.6f", il_tx_db);
     $display("il_rx_db = %.6f", il_rx_db);
     $display("iso_db = %.6f", iso_db);
+    $display("iso_sweep_db = %.6f", -small_leak);
+    $display("iso_top_db = %.6f", -leak_top);
     $display("settle_tx_ns = %.4f", settle_tx_ns);
     $display("settle_rx_ns = %.4f", settle_rx_ns);
     $display("small_loss_db = %.6f", -small_gain);

@@ -8,10 +8,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
-import power  # noqa: E402
+import carrier  # noqa: E402
 from rfdata import PostError, read_table  # noqa: E402
 
-CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ss_85C_1v62", "ff_85C_1v62")
+CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ss_85C_1v62", "ff_85C_1v62", "fs_85C_1v62")
 STRESS_LIMIT_V = 1.98
 
 
@@ -40,14 +40,14 @@ def main(argv):
         if not folder.is_dir():
             raise PostError(f"{folder}: no run folder")
         names, values = read_table(folder / "sweep.dat")
-        if names != ["pin_dbm", "loss_db"]:
+        if names != ["pin_dbm", "loss_db", "isolation_db"]:
             raise PostError(f"{folder / 'sweep.dat'} has columns {names}")
         small = values[0, 1]
         line, = upper.plot(values[:, 0], values[:, 1] - small, label=f"{corner} model")
         points = read_power_points(folder / "notrsw_model.table")[1:]
         upper.plot([p for p, _ in points], [c for _, c in points], "o", markersize=3,
                    color=line.get_color(), label=f"{corner} transistors")
-        stress = [(p, power.figures(folder / f"power_{p:g}dbm")["vg_peak_v"]) for p, _ in points]
+        stress = [(p, carrier.figures(folder / f"power_{p:g}dbm")["vg_peak_v"]) for p, _ in points]
         lower.plot([p for p, _ in stress], [v for _, v in stress], "o-", markersize=3,
                    color=line.get_color(), label=corner)
 
@@ -57,7 +57,7 @@ def main(argv):
     lower.set_ylabel("peak gate stress (V)")
     lower.set_xlabel("available input power at TX, 2.45 GHz (dBm)")
     upper.set_title("extracted core at each corner's supply, limits in black", fontsize=9)
-    upper.set_xlim(13.5, 22.5)
+    upper.set_xlim(13.5, 26.5)
     upper.legend(fontsize=6, ncol=2, loc="upper left")
     lower.legend(fontsize=6, loc="upper left")
     for axis in (upper, lower):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "pos
 import sparam  # noqa: E402
 from rfdata import PostError  # noqa: E402
 
-CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ss_85C_1v62", "ff_85C_1v62")
+CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ss_85C_1v62", "ff_85C_1v62", "fs_85C_1v62")
 
 
 def curves(folder):

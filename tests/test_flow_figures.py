@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -174,7 +173,6 @@ class Failures(unittest.TestCase):
         self.check(r"a corner is timed twice", sta=sta)
 
 
-@unittest.skipUnless(shutil.which("make"), "make not installed")
 class RunScript(unittest.TestCase):
     def run_flow(self, *args, **env):
         return subprocess.run(

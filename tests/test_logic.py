@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -83,7 +82,6 @@ def run_bench(folder, *arguments):
         cwd=ROOT, capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog not installed")
 class Bench(unittest.TestCase):
     def setUp(self):
         folder = tempfile.TemporaryDirectory()

@@ -17,18 +17,20 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
 
+from icarus import compile_bench, run_bench  # noqa: E402
 from rfdata import PostError  # noqa: E402
 
 # element impedance laws of a made-up switch: on legs 4 ohm rising with frequency,
 # off legs 30 fF, shunts of a few tens of fF with some loss
 KNOWN = {
-    "tx": {"at": (4.0, 2e-20, 50e-12, 0.0), "ar": (0.5, 0.0, 0.0, 1 / 30e-15),
-           "tr": (20.0, 0.0, 0.0, 1 / 3e-15), "a": (300.0, 0.0, 0.0, 1 / 60e-15),
-           "t": (500.0, 0.0, 0.0, 1 / 40e-15), "r": (450.0, 0.0, 0.0, 1 / 35e-15)},
+    "tx": {"series_ant_tx": (4.0, 2e-20, 50e-12, 0.0), "series_ant_rx": (0.5, 0.0, 0.0, 1 / 30e-15),
+           "series_tx_rx": (20.0, 0.0, 0.0, 1 / 3e-15), "shunt_ant": (300.0, 0.0, 0.0, 1 / 60e-15),
+           "shunt_tx": (500.0, 0.0, 0.0, 1 / 40e-15), "shunt_rx": (450.0, 0.0, 0.0, 1 / 35e-15)},
 }
 KNOWN["rx"] = {
-    "at": KNOWN["tx"]["ar"], "ar": KNOWN["tx"]["at"], "tr": KNOWN["tx"]["tr"],
-    "a": KNOWN["tx"]["a"], "t": KNOWN["tx"]["r"], "r": KNOWN["tx"]["t"],
+    "series_ant_tx": KNOWN["tx"]["series_ant_rx"], "series_ant_rx": KNOWN["tx"]["series_ant_tx"],
+    "series_tx_rx": KNOWN["tx"]["series_tx_rx"], "shunt_ant": KNOWN["tx"]["shunt_ant"],
+    "shunt_tx": KNOWN["tx"]["shunt_rx"], "shunt_rx": KNOWN["tx"]["shunt_tx"],
 }
 
 
@@ -60,18 +62,23 @@ FREQUENCY = np.linspace(2.4e9, 5.9e9, 36)
 
 
 class Fit(unittest.TestCase):
-    def test_recovers_element_laws(self):
-        found = model.fit(FREQUENCY, mixed_of(KNOWN["tx"], FREQUENCY))
+    def check_laws(self, found):
         for name, law in KNOWN["tx"].items():
             for got, want, scale in zip(found[name], law, (1.0, 1e-20, 1e-12, 1e12)):
                 self.assertAlmostEqual(got / scale, want / scale, delta=1e-6 * max(1.0, abs(want / scale)), msg=name)
 
-    def test_transistor_loss_at_the_spot(self):
+    def test_recovers_element_laws(self):
+        found, band = model.fit(FREQUENCY, mixed_of(KNOWN["tx"], FREQUENCY))
+        self.check_laws(found)
+        self.assertEqual(band, (2.4e9, 5.9e9))
+
+    def test_spot_is_not_fitted(self):
+        # a wild 5.8 GHz point leaves the fit untouched, so the fit never sees the compared spot
         mixed = mixed_of(KNOWN["tx"], FREQUENCY)
-        index = int(np.argmin(np.abs(FREQUENCY - 5.8e9)))
-        want = -20 * math.log10(abs(mixed[index, 1, 0]))
-        self.assertAlmostEqual(model.transistor_loss(FREQUENCY, mixed, 1), want, places=9)
-        self.assertGreater(want, 0)
+        spot = int(np.argmin(np.abs(FREQUENCY - 5.8e9)))
+        mixed[spot, :3, :3] = network(KNOWN["rx"], 5.8e9)
+        found, _ = model.fit(FREQUENCY, mixed)
+        self.check_laws(found)
 
     def test_missing_band_edge_fails(self):
         frequency = np.linspace(2.5e9, 5.9e9, 35)
@@ -79,10 +86,73 @@ class Fit(unittest.TestCase):
             model.fit(frequency, mixed_of(KNOWN["tx"], frequency))
 
 
+class Figures(unittest.TestCase):
+    MODEL = {"il_tx_db": 1.0, "il_rx_db": 1.4, "iso_db": 20.0, "iso_sweep_db": 21.0, "iso_top_db": 19.5, "settle_tx_ns": 27.0,
+             "settle_rx_ns": 28.0, "small_loss_db": 1.1, "p1db_dbm": 24.2, "p1db_above_table": 0}
+
+    def test_model_below_the_transistors_reads_positive(self):
+        figures = model.agreement(self.MODEL, {"loss_db": 0.5}, {"loss_db": 1.4})
+        self.assertAlmostEqual(figures["il_tx_error_db"], 0.5)
+        self.assertAlmostEqual(figures["il_error_db"], 0.5)
+
+    def test_model_above_the_transistors_reads_the_magnitude(self):
+        figures = model.agreement(self.MODEL, {"loss_db": 1.5}, {"loss_db": 1.4})
+        self.assertAlmostEqual(figures["il_tx_error_db"], -0.5)
+        self.assertAlmostEqual(figures["il_error_db"], 0.5)
+
+    def test_receive_error_uses_the_receive_loss(self):
+        figures = model.agreement(self.MODEL, {"loss_db": 1.0}, {"loss_db": 1.1})
+        self.assertAlmostEqual(figures["il_rx_error_db"], 0.3)
+        self.assertAlmostEqual(figures["il_error_db"], 0.3)
+        self.assertAlmostEqual(figures["transistor_il_rx_db"], 1.1)
+        self.assertAlmostEqual(figures["transistor_il_tx_db"], 1.0)
+
+    def test_switching_delays_under_their_keys(self):
+        delays = {"tx_close_ns": 2.1, "rx_close_ns": 2.9, "tx_open_ns": 0.4, "rx_open_ns": 0.6,
+                  "close_ns": 2.9, "open_ns": 0.6}
+        figures = model.switch_figures(delays, self.MODEL)
+        for name, value in delays.items():
+            self.assertEqual(figures[name], value, msg=name)
+        self.assertEqual(figures["model_settle_ns"], 28.0)
+
+    def test_unfinished_run_keeps_the_table_going(self):
+        # finish pattern yes, yes, no, yes: the fourth point stays, the third is dropped
+        small = {"loss_db": 1.0, "leak_db": 20.0}
+        points = [(14, True, {"loss_db": 1.1, "leak_db": 19.9, "vg_peak_v": 1.5}),
+                  (16, True, {"loss_db": 1.2, "leak_db": 19.8, "vg_peak_v": 1.6}),
+                  (18, False, None),
+                  (19, True, {"loss_db": 2.5, "leak_db": 19.0, "vg_peak_v": 2.1})]
+        rows = model.table_rows(small, points)
+        self.assertEqual([row[0] for row in rows], [-10, 14, 16, 19])
+        self.assertAlmostEqual(rows[-1][1], 1.5)
+        self.assertAlmostEqual(rows[-1][2], 1.0)
+        figures = model.power_figures(self.MODEL, rows, points, small, {"loss_db": 1.05}, {"loss_db": 1.0})
+        self.assertEqual(figures["power_18dbm_finished"], 0)
+        self.assertEqual(figures["power_19dbm_finished"], 1)
+        self.assertEqual(figures["power_runs_unfinished"], 1)
+        self.assertEqual(figures["table_top_dbm"], 19)
+        self.assertNotIn("compression_18dbm_db", figures)
+        self.assertAlmostEqual(figures["receive_compression_db"], 0.05)
+        # gate stress crosses 1.98 V between 16 and 19 dBm
+        self.assertAlmostEqual(figures["stress_limit_dbm"], 16 + 3 * 0.38 / 0.5)
+
+    def test_p1db_only_from_a_crossing(self):
+        rows = [(-10, 0.0, 0.0), (14, 0.2, 0.0)]
+        points = [(14, True, {"loss_db": 1.2, "leak_db": 20.0, "vg_peak_v": 1.5})]
+        small = {"loss_db": 1.0, "leak_db": 20.0}
+        inside = model.power_figures(self.MODEL, rows, points, small, small, small)
+        self.assertEqual(inside["p1db_dbm"], 24.2)
+        self.assertNotIn("p1db_lower_bound_dbm", inside)
+        above = model.power_figures(dict(self.MODEL, p1db_dbm=14.0, p1db_above_table=1), rows, points, small,
+                                    small, small)
+        self.assertNotIn("p1db_dbm", above)
+        self.assertEqual(above["p1db_lower_bound_dbm"], 14.0)
+
+
 class Finished(unittest.TestCase):
     def write(self, folder, end):
-        (folder / "power.info").write_text("freq_hz = 1e9\nlarge_dbm = 17\nsmall_dbm = -10\nload_ohm = 100\n"
-                                           "cycles = 30\nmeasured_cycles = 10\n")
+        (folder / "carrier.info").write_text("freq_hz = 1e9\npin_dbm = 17\ntxmode = 1\nload_ohm = 100\n"
+                                             "cycles = 30\nmeasured_cycles = 10\n")
         (folder / "tran_end.txt").write_text(f"{end}\n")
 
     def test_whole_run_and_cut_run(self):
@@ -105,6 +175,32 @@ class Finished(unittest.TestCase):
             self.write(Path(name), "3e-8s")
             with self.assertRaisesRegex(PostError, "holds no time"):
                 model.finished(Path(name))
+
+
+class Log(unittest.TestCase):
+    STOPPED = ("doAnalyses: TRAN:  Timestep too small; time = 5.0e-10, timestep = 2.5e-24: trouble with node \"vdd#branch\"\n"
+               "\n\ntran simulation(s) aborted\n"
+               "Error: incomplete or empty netlist\n"
+               "       or no \".plot\", \".print\", or \".fourier\" lines in batch mode;\n"
+               "no simulations run!\n")
+
+    def test_stopped_run_left_to_finished(self):
+        model.check_log(self.STOPPED, 1, True, "run.log")
+
+    def test_stopped_run_fails_where_it_may_not_stop(self):
+        with self.assertRaisesRegex(PostError, "exited with 1"):
+            model.check_log(self.STOPPED, 1, False, "run.log")
+
+    def test_other_error_fails_a_stopped_run(self):
+        with self.assertRaisesRegex(PostError, "reported an error"):
+            model.check_log(self.STOPPED + "Error: unknown subckt: xdut\n", 1, True, "run.log")
+
+    def test_clean_run(self):
+        model.check_log("No. of Data Rows : 6120\n", 0, False, "run.log")
+
+    def test_exit_code_alone_fails(self):
+        with self.assertRaisesRegex(PostError, "exited with 2"):
+            model.check_log("No. of Data Rows : 6120\n", 2, True, "run.log")
 
 
 class Crossing(unittest.TestCase):
@@ -191,7 +287,6 @@ class Prepare(unittest.TestCase):
             model.prepare(self.deck, "/h.spice", self.folder / "cells.spice")
 
 
-@unittest.skipIf(shutil.which("iverilog") is None, "needs iverilog")
 class Model(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
@@ -201,6 +296,11 @@ class Model(unittest.TestCase):
 
     def run_table(self, table):
         return model.run_model(self.folder, table, 2.45e9)
+
+    def known_table(self, power_table, name="known.table"):
+        table = self.folder / name
+        model.write_table(table, "test", KNOWN, (2.4e9, 5.9e9), power_table, 10.0, 2.0, 0.5)
+        return table
 
     def test_series_resistor_known_answer(self):
         # 10 ohm between two 100 ohm ports: |S21| = 200 / 210
@@ -215,34 +315,90 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(values["settle_tx_ns"], 27.9, places=3)
 
     def test_equations_against_numpy(self):
-        table = self.folder / "known.table"
-        power_table = [(-10, 0.0), (14, 0.1), (22, 0.4)]
-        model.write_table(table, "test", KNOWN, power_table, 2.0, 0.5)
-        values = self.run_table(table)
+        values = self.run_table(self.known_table([(-10, 0.0, 0.0), (14, 0.1, 0.0), (22, 0.4, 0.0)]))
         spot = network(KNOWN["tx"], 5.8e9)
         self.assertAlmostEqual(values["il_tx_db"], -20 * math.log10(abs(spot[1, 0])), places=4)
         self.assertAlmostEqual(values["iso_db"], -20 * math.log10(abs(spot[2, 1])), places=4)
         spot = network(KNOWN["rx"], 5.8e9)
         self.assertAlmostEqual(values["il_rx_db"], -20 * math.log10(abs(spot[2, 0])), places=4)
 
+    def test_isolation_follows_the_power_table(self):
+        # 1.5 dB more leakage at the table's top
+        values = self.run_table(self.known_table([(-10, 0.0, 0.0), (14, 0.1, 0.5), (22, 0.4, 1.5)]))
+        self.assertAlmostEqual(values["iso_sweep_db"] - values["iso_top_db"], 1.5, delta=1e-4)
+
     def test_no_compression_point_inside_the_table(self):
-        table = self.folder / "flat.table"
-        model.write_table(table, "test", KNOWN, [(-10, 0.0), (14, 0.1), (22, 0.4)], 2.0, 0.5)
-        values = self.run_table(table)
+        values = self.run_table(self.known_table([(-10, 0.0, 0.0), (14, 0.1, 0.0), (22, 0.4, 0.0)]))
         self.assertEqual(values["p1db_above_table"], 1)
         self.assertAlmostEqual(values["p1db_dbm"], 22.0, delta=0.011)
 
     def test_garbled_table_fails(self):
         table = self.folder / "garbled.table"
         text = (CASES / "model_series" / "table.txt").read_text()
-        table.write_text(text.replace("tx.at.r0 10", "tx.at.r 10"))
+        table.write_text(text.replace("tx.series_ant_tx.r0 10", "tx.series_ant_tx.r 10"))
         with self.assertRaisesRegex(PostError, "model run failed"):
             self.run_table(table)
-        self.assertIn("expected tx.at.r0", (self.folder / "model.log").read_text())
+        self.assertIn("expected tx.series_ant_tx.r0", (self.folder / "model.log").read_text())
 
     def test_missing_table_fails(self):
         with self.assertRaisesRegex(PostError, "model run failed"):
             self.run_table(self.folder / "absent.table")
+
+
+class Valid(unittest.TestCase):
+    """Outside the band, above the table and above the receive range the outputs stay
+    finite, hold the nearest modelled value and valid falls."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp())
+        sources = [ROOT / "tests" / "model" / "notrsw_valid_tb.sv", *(ROOT / name for name in model.MODEL_SOURCES[1:])]
+        binary = compile_bench(cls.folder, "valid", sources, ROOT)
+        table = cls.folder / "valid.table"
+        model.write_table(table, "test", KNOWN, (2.4e9, 5.9e9), [(-10, 0.0, 0.0), (14, 0.1, 0.2), (22, 0.7, 1.0)],
+                          10.0, 2.0, 0.5)
+        text = run_bench(cls.folder, "valid", binary, [f"+model_table={table}"])
+        cls.values = {}
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) == 4 and words[2] == "=":
+                cls.values[words[0], words[1]] = float(words[3])
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def value(self, case, name):
+        value = self.values[case, name]
+        self.assertTrue(math.isfinite(value), msg=f"{case} {name}")
+        return value
+
+    def test_valid_inside(self):
+        for case in ("tx_band", "tx_table", "tx_top", "rx_range"):
+            self.assertEqual(self.value(case, "valid"), 1, msg=case)
+
+    def test_interpolated_compression(self):
+        # 0.1 dB at 14 dBm rising to 0.7 dB at 22 dBm gives 0.55 dB at 20 dBm
+        drop = self.value("tx_band", "ant_tx_db") - self.value("tx_table", "ant_tx_db")
+        self.assertAlmostEqual(drop, 0.55, delta=1e-4)
+        leak = self.value("tx_table", "tx_rx_db") - self.value("tx_band", "tx_rx_db")
+        self.assertAlmostEqual(leak, 0.2 + 0.8 * 6 / 8, delta=1e-4)
+
+    def test_above_the_table_holds_the_top(self):
+        self.assertEqual(self.value("tx_above", "valid"), 0)
+        self.assertAlmostEqual(self.value("tx_above", "ant_tx_db"), self.value("tx_top", "ant_tx_db"), places=6)
+
+    def test_outside_the_band_holds_the_edge(self):
+        for case in ("tx_below_band", "tx_above_band", "tx_nan_band"):
+            self.assertEqual(self.value(case, "valid"), 0, msg=case)
+            for name in ("ant_tx_db", "ant_rx_db", "tx_rx_db"):
+                self.value(case, name)
+        edge = network(KNOWN["tx"], 5.9e9)
+        self.assertAlmostEqual(self.value("tx_above_band", "ant_tx_db"), 20 * math.log10(abs(edge[1, 0])), places=4)
+
+    def test_receive_range(self):
+        self.assertEqual(self.value("rx_above", "valid"), 0)
+        self.assertAlmostEqual(self.value("rx_above", "ant_rx_db"), self.value("rx_range", "ant_rx_db"), places=6)
 
 
 if __name__ == "__main__":

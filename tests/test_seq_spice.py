@@ -106,9 +106,6 @@ class FinalNetlist(unittest.TestCase):
         self.assertIn("9 instances", result.stdout)
         self.assertIn(".subckt trsw_seq clk rst_n tx rx tx_on VDD VSS", self.spice.read_text())
 
-    @unittest.skipUnless(
-        shutil.which("yosys") and (KIT / "lib").is_dir() and (KIT / "verilog").is_dir(),
-        "Yosys or the kit's liberty and verilog missing")
     def test_case_from_netlist_script(self):
         netlist = Path(self.folder.name) / "final.json"
         subprocess.run(
@@ -134,14 +131,12 @@ class CellPins(unittest.TestCase):
         self.assertEqual(devices["sky130_fd_sc_hd__decap_3"], 2)
         self.assertEqual(devices["sky130_fd_sc_hd__fill_1"], 0)
 
-    @unittest.skipUnless((KIT / "spice").is_dir(), "kit cell SPICE not installed")
     def test_case_matches_kit(self):
         kit = seq_spice.read_cells(seq_spice.default_cells())
         for name, pins in seq_spice.read_cells(str(CELLS)).items():
             with self.subTest(cell=name):
                 self.assertEqual(kit[name], pins)
 
-    @unittest.skipUnless((KIT / "spice").is_dir(), "kit cell SPICE not installed")
     def test_kit_taps_and_fill_empty(self):
         _, devices = seq_spice.parse_cells(seq_spice.default_cells())
         for name in ("tapvpwrvgnd_1", "fill_1", "fill_8"):
@@ -232,13 +227,9 @@ class SequencerBench(unittest.TestCase):
         self.assertIn("reset_unknowns: 0", output, output)
         self.assertIn("PASS", output.splitlines())
 
-    @unittest.skipUnless(shutil.which("iverilog"), "Icarus Verilog not installed")
     def test_rtl(self):
         self.check(bench("rtl/trsw_seq.sv"))
 
-    @unittest.skipUnless(
-        shutil.which("iverilog") and shutil.which("yosys") and (KIT / "verilog").is_dir(),
-        "Icarus Verilog, Yosys or the kit cell Verilog missing")
     def test_gate_level(self):
         with tempfile.TemporaryDirectory() as folder:
             work = Path(folder)
@@ -262,9 +253,6 @@ class SequencerBench(unittest.TestCase):
                 defines=("-DFUNCTIONAL", "-DUNIT_DELAY=#1"))
         self.check(output)
 
-    @unittest.skipUnless(
-        shutil.which("iverilog") and FINAL.is_file() and (KIT / "verilog").is_dir(),
-        "Icarus Verilog, the flow's final netlist or the kit cell Verilog missing")
     def test_flow_netlist(self):
         self.check(bench(
             FINAL, KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc_hd.v",

@@ -1,0 +1,68 @@
+`timescale 1ns / 1ps
+
+module notrsw_valid_tb;
+
+  localparam real period = 5.0;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic tx = 1'b0;
+  logic rx = 1'b0;
+  logic sleep = 1'b0;
+  real freq_hz = 5.8e9;
+  real pin_dbm = -30.0;
+  wire tx_on, rx_on, tx_path, rx_path, valid;
+  real ant_tx_db, ant_rx_db, tx_rx_db;
+
+  notrsw_model dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .tx(tx),
+    .rx(rx),
+    .sleep(sleep),
+    .freq_hz(freq_hz),
+    .pin_dbm(pin_dbm),
+    .tx_on(tx_on),
+    .rx_on(rx_on),
+    .tx_path(tx_path),
+    .rx_path(rx_path),
+    .ant_tx_db(ant_tx_db),
+    .ant_rx_db(ant_rx_db),
+    .tx_rx_db(tx_rx_db),
+    .valid(valid)
+  );
+
+  always #(period / 2) clk = ~clk;
+
+  task automatic show(input string name, input real f, input real p);
+    freq_hz = f;
+    pin_dbm = p;
+    #1;
+    $display("%s valid = %0d", name, valid);
+    $display("%s ant_tx_db = %.6f", name, ant_tx_db);
+    $display("%s ant_rx_db = %.6f", name, ant_rx_db);
+    $display("%s tx_rx_db = %.6f", name, tx_rx_db);
+  endtask
+
+  // each case named by mode, frequency and power
+  initial begin
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+    tx = 1'b1;
+    repeat (12) @(posedge clk);
+    show("tx_band", 2.45e9, -30.0);
+    show("tx_table", 2.45e9, 20.0);
+    show("tx_top", 2.45e9, 22.0);
+    show("tx_above", 2.45e9, 30.0);
+    show("tx_below_band", 1.0e9, -30.0);
+    show("tx_above_band", 7.0e9, -30.0);
+    show("tx_nan_band", $bitstoreal(64'h7ff8000000000000), -30.0);
+    tx = 1'b0;
+    rx = 1'b1;
+    repeat (12) @(posedge clk);
+    show("rx_range", 2.45e9, 10.0);
+    show("rx_above", 2.45e9, 12.0);
+    $finish;
+  end
+
+endmodule
