@@ -31,13 +31,13 @@ SHUNT = {"shunt_ant": 0, "shunt_tx": 1, "shunt_rx": 2}
 MODE_FILES = (("tx", "sp_tx.dat"), ("rx", "sp_rx.dat"))
 GRID_TOLERANCE_HZ = 1e3
 
-# reltol 1e-4, since 1e-3 left the +19 dBm loss 0.07 dB apart between runs that differ only in
-# step history. abstol 1 uA, since the kit's well diodes put some 9 pohm of series resistance on
-# the floating p-well, whose rounding noise failed the 1 pA current test at the carrier's crests
+# reltol 1e-4 because 1e-3 left the +19 dBm loss 0.07 dB apart between runs that differed only in
+# their step history. abstol 1 uA because the kit well diodes' picoohm series resistance on the
+# floating p-well turns rounding noise into current noise that fails a 1 pA test at the crests.
 CARRIER_OPTIONS = ("method=gear", "rshunt=1e12", "reltol=1e-4", "abstol=1e-6")
 SWITCH_OPTIONS = ("rshunt=1e12", "reltol=1e-4", "abstol=1e-6")
 
-# every carrier run has its own budget of time points
+# time-point budget of a carrier run
 CARRIER_STEPS = 20000
 WORKERS = 2
 
@@ -125,7 +125,7 @@ def check_log(log, code, may_stop, path):
 
 
 def finished(folder):
-    # whether a carrier run reached its last cycle inside its budget of time points
+    # last cycle reached within the budget
     info = read_info(folder / "carrier.info", carrier.INFO)
     path = folder / "tran_end.txt"
     if not path.is_file():
@@ -138,7 +138,7 @@ def finished(folder):
 
 
 def admittance(scattering):
-    # differential three-port, 100 ohm reference
+    # differential three-port, 100 ohm
     identity = np.eye(3)
     return np.linalg.solve(identity + scattering, identity - scattering) / sparam.DIFFERENTIAL_OHM
 
@@ -150,7 +150,7 @@ def elements(y):
 
 
 def fit_points(frequency):
-    # the band's grid less the spot at which the model is compared with the transistors
+    # band grid less the compared spot
     inside = sparam.in_band(frequency) & (np.abs(frequency - SPOT_HZ) > GRID_TOLERANCE_HZ)
     for edge in sparam.BAND_HZ:
         if np.min(np.abs(frequency[inside] - edge), initial=math.inf) > GRID_TOLERANCE_HZ:
@@ -250,7 +250,7 @@ def run_model(folder, table, sweep_hz):
 
 
 def interpolate_crossing(points, limit):
-    # input power at which a rising figure first reaches the limit, inside the table only
+    # first crossing inside the table
     for (p1, v1), (p2, v2) in zip(points, points[1:]):
         if v1 < limit <= v2:
             return p1 + (p2 - p1) * (limit - v1) / (v2 - v1)
@@ -258,7 +258,7 @@ def interpolate_crossing(points, limit):
 
 
 def agreement(model, spot_tx, spot_rx):
-    # the model's 5.8 GHz loss against the small-signal transients, which the fit never saw
+    # 5.8 GHz loss against the transients
     errors = {"tx": model["il_tx_db"] - spot_tx["loss_db"], "rx": model["il_rx_db"] - spot_rx["loss_db"]}
     return {
         "il_error_db": max(abs(value) for value in errors.values()),
@@ -284,7 +284,7 @@ def power_figures(model, table, points, small, receive, small_receive):
         "model_iso_sweep_db": model["iso_sweep_db"],
         "model_iso_top_db": model["iso_top_db"],
     }
-    # a p1db figure only from a crossing inside the table, else its lower bound apart
+    # p1db only from a crossing
     if model["p1db_above_table"]:
         figures["p1db_lower_bound_dbm"] = model["p1db_dbm"]
     else:
@@ -298,7 +298,7 @@ def power_figures(model, table, points, small, receive, small_receive):
             figures[f"vg_peak_{dbm}dbm_v"] = result["vg_peak_v"]
             stress.append((dbm, result["vg_peak_v"]))
 
-    # input power at which gate stress reaches its limit, inside the finished runs only
+    # gate stress limit crossing
     limit_dbm = interpolate_crossing(stress, 1.98)
     figures["stress_limit_in_table"] = 0 if limit_dbm is None else 1
     if limit_dbm is not None:
@@ -342,14 +342,14 @@ def main():
         return done, carrier.figures(run_folder) if done else None
 
     try:
-        # small signal of the core, both modes
+        # small signal, both modes
         simulate(folder / "sparam", "sparam", prepare(ROOT / "benches/sparam.sp", header, netlist))
         fits = {}
         for mode, name in MODE_FILES:
             frequency, s = sparam.read_sparameters(folder / "sparam" / name)
             fits[mode], band = fit(frequency, sparam.mixed_mode(frequency, s))
 
-        # carrier runs: references, the transmit power table, one receive point
+        # carrier runs
         runs = [("spot_tx", SPOT_HZ, SMALL_DBM, 1), ("spot_rx", SPOT_HZ, SMALL_DBM, 0),
                 ("small_tx", SWEEP_HZ, SMALL_DBM, 1), ("small_rx", SWEEP_HZ, SMALL_DBM, 0),
                 ("receive", SWEEP_HZ, RECEIVE_DBM, 0)]
@@ -365,7 +365,7 @@ def main():
         if len(table) < 2:
             raise PostError("no power run of the table finished")
 
-        # gate command to rf path
+        # switching delays
         simulate(folder / "switch", "switch",
                  prepare(ROOT / "benches/switch.sp", header, netlist, extra=[kit_cells], options=SWITCH_OPTIONS))
         delays = switch.figures(folder / "switch")

@@ -26,7 +26,7 @@ module notrsw_model (
   // network nodes
   localparam int node_ant = 0, node_tx = 1, node_rx = 2;
 
-  // elements: three series branches, then three shunts
+  // series branches, then shunts
   localparam int series_ant_tx = 0, series_ant_rx = 1, series_tx_rx = 2;
   localparam int shunt_ant = 3, shunt_tx = 4, shunt_rx = 5;
 
