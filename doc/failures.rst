@@ -88,3 +88,65 @@ Power table read as finished from the linearised grid
    and linearize fills the output grid up to the stop time whatever the
    run reached. Each power run now writes its own last time point before
    linearize, and the check reads that.
+
+Power table stalled at +19 dBm
+   In run S4 the +19 dBm power run at ss_85C_1v62 stopped at its budget
+   of 12000 time points at 7.04 ns of its 12.24 ns, while +20 dBm
+   finished. Hand runs of the prepared two-copy deck of commit 44d2a2a
+   (run D1, ngspice with the sign-off's start-up file) repeated the stop
+   exactly, at 7.04218 ns after 235 s of CPU, against 119 s for the whole
+   +20 dBm run. At the crest of the TX node the step fell from 2 ps to
+   4 fs and then to about 1e-20 s, and the last 7612 points advanced
+   0.25 fs while node voltages wandered in both copies, the -10 dBm
+   reference copy included (1.2 V summed on its TXN node). At such a step
+   the 1 nF fixture blocks have a companion conductance near 1e11 S
+   against the ports' 20 mS, so rounding noise set the truncation error
+   and the step never grew back. Raising the Newton limit (itl4 100)
+   stopped at the same 7.04218 ns, and 100 pF blocks (0.65 ohm at
+   2.45 GHz) finished +19 dBm in 59 s. The model bench now runs one copy
+   a point (the carrier deck) with 100 pF blocks. In that deck the driver
+   inputs first sat on voltage sources, and +19 dBm ended with its time
+   step too small at 2.5 ns, at the branch current of the receive
+   driver's input source, so the inputs are tied to the rails instead,
+   which finished +19 dBm in 28 s.
+
+Power runs stopped above +20 dBm
+   With the stall mended, every run from +20 to +26 dBm at ss_85C_1v62
+   and tt_27C_1v80 still ended with its time step too small near a
+   carrier crest (run D1 and the model bench of the working tree after
+   commit 97d7faa), the node named being the supply's branch or a gate
+   driver transistor's inner source. The wells were reverse-biased by at
+   least 0.58 V throughout (P-well to deep n-well, +22 dBm). No step,
+   method, Newton-limit, pivoting, shunt or reltol setting helped. A
+   diagnostic copy of the kit's P-well diode with its series resistance
+   removed finished +22 dBm in 6 s, and the same copy of the substrate
+   diode did not help. The kit gives the series resistance per area with
+   the same 1e-12 factor as the junction terms, so at the drawn well it
+   comes to about 9 pohm (a 104 um2 diode carries 20 A at 1.0 V forward
+   in ngspice), joining the floating P-well to the diode's inner node
+   with some 1e11 S. Rounding noise on the P-well became current noise
+   that the 1 pA absolute current test could not pass. The carrier and
+   switching runs and the power bench now use an absolute current
+   tolerance of 1 uA, far below every current that these runs measure,
+   and every point up to +26 dBm finishes at every corner.
+
+Compression read low at the default tolerance
+   At the default reltol of 1e-3 the +19 dBm transmit loss at
+   ss_85C_1v62 came out between 1.721 and 1.780 dB in runs that differed
+   only in their step history, and between 1.793 and 1.796 dB at 1e-4
+   (run D1). The power bench's +17 dBm compression at fs_85C_1v62 moved
+   from 0.199 to 0.215 dB. The carrier, switching and power runs now use
+   reltol 1e-4.
+
+Path resistance counted twice
+   The path resistors held the diffusion contacts and the diffusion of
+   every finger (about 0.85 ohm a port), which the kit model's default
+   nrd and nrs already give each extracted finger, and fixed nominal
+   metal values at every corner (found by the third design review, R23).
+   The paths now end at the first-metal contacts, and the metal and via
+   resistors take the corner's sheet resistances and the kit's
+   temperature coefficients. At tt_27C_1v80 a transmit path fell from
+   1.714 to 0.803 ohm and loss by 0.146 dB, and at ss_85C_1v62 to
+   1.092 ohm and loss by 0.090 dB (``signoff sim`` of the sparam bench
+   before and after, extracted core). The wells bench now fails if an
+   extracted device carries its own nrd or nrs.
