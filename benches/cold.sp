@@ -10,6 +10,10 @@ notrsw transmit leg opened under carrier power, +10 dBm and +17 dBm
 .param acold={sqrt(8*100*1e-3*pwr(10,pcold/10))/2}
 .param ahot={sqrt(8*100*1e-3*pwr(10,phot/10))/2}
 
+* abstol 1 uA lets the current test pass against the rounding noise of the kit well diodes'
+* picoohm series resistance, and reltol 1e-4 keeps the peaks as accurate as the power bench's
+.option reltol=1e-4 abstol=1e-6
+
 vdd vdd 0 {vdd}
 
 * driver inputs

@@ -128,7 +128,10 @@ Power runs stopped above +20 dBm
    that the 1 pA absolute current test could not pass. The carrier and
    switching runs and the power bench now use an absolute current
    tolerance of 1 uA, far below every current that these runs measure,
-   and every point up to +26 dBm finishes at every corner.
+   and every point up to +26 dBm finishes at every corner. The cold bench,
+   whose +17 dBm copy turns the transmit leg off under power, then ended
+   the same way at ss_85C_1v62 and 1.98 V in run S8, at the inner node of
+   a gate driver, and takes the same tolerances.
 
 Compression read low at the default tolerance
    At the default reltol of 1e-3 the +19 dBm transmit loss at
