@@ -37,9 +37,11 @@ GRID_TOLERANCE_HZ = 1e3
 CARRIER_OPTIONS = ("method=gear", "rshunt=1e12", "reltol=1e-4", "abstol=1e-6")
 SWITCH_OPTIONS = ("rshunt=1e12", "reltol=1e-4", "abstol=1e-6")
 
-# time-point budget of a carrier run
-CARRIER_STEPS = 20000
-WORKERS = 2
+# Time-point budget of a carrier run. The +26 dBm run at ss_85C_1v62 needs about 21000, since it
+# stopped at 11.75 of its 12.24 ns with 20000 in run S11.
+CARRIER_STEPS = 25000
+# Three runs at a time, the slowest (highest power) first, so that a corner's last runs are short.
+WORKERS = 3
 
 STOPPED = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small", re.MULTILINE)
 STOPPED_FOLLOW_ON = re.compile(r"^Error: incomplete or empty netlist\n\s+or no \".plot\", \".print\", or \".fourier\" lines in batch mode;\n",
@@ -354,8 +356,9 @@ def main():
                 ("small_tx", SWEEP_HZ, SMALL_DBM, 1), ("small_rx", SWEEP_HZ, SMALL_DBM, 0),
                 ("receive", SWEEP_HZ, RECEIVE_DBM, 0)]
         runs += [(f"power_{dbm}dbm", SWEEP_HZ, dbm, 1) for dbm in POWERS_DBM]
+        order = sorted(runs, key=lambda run: (run[3], run[2]), reverse=True)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            results = dict(zip((run[0] for run in runs), pool.map(lambda run: carrier_run(*run), runs)))
+            results = dict(zip((run[0] for run in order), pool.map(lambda run: carrier_run(*run), order)))
         for name, _, dbm, _ in runs[:5]:
             if not results[name][0]:
                 raise PostError(f"the {name} run at {dbm} dBm did not finish within {CARRIER_STEPS} time points")

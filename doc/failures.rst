@@ -128,7 +128,7 @@ Power runs stopped above +20 dBm
    that the 1 pA absolute current test could not pass. The carrier and
    switching runs and the power bench now use an absolute current
    tolerance of 1 uA, far below every current that these runs measure,
-   and every point up to +26 dBm finishes at every corner. The cold bench,
+   and no run up to +26 dBm stops on its time step. The cold bench,
    whose +17 dBm copy turns the transmit leg off under power, then ended
    the same way at ss_85C_1v62 and 1.98 V in run S8, at the inner node of
    a gate driver, and takes the same tolerances.
@@ -153,3 +153,12 @@ Path resistance counted twice
    1.092 ohm and loss by 0.090 dB (``signoff sim`` of the sparam bench
    before and after, extracted core). The wells bench now fails if an
    extracted device carries its own nrd or nrs.
+
+The +26 dBm point out of time points
+   In run S11 the +26 dBm carrier run at ss_85C_1v62 used up its budget
+   of 20000 time points at 11.75 of its 12.24 ns and was left out of the
+   corner's table, which then ended at +25 dBm. The highest powers take
+   the smallest steps, and this run needs about 21000 points. The budget
+   is now 25000, and the same prepared deck finished with it, at 1.29 dB
+   of compression (run D2, a hand run of that deck with the sign-off's
+   header, extracted core).
