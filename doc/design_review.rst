@@ -11,12 +11,14 @@ keeps both paths off for two clock cycles at every mode change. The core
 on its Magic extraction, with the series resistance of its drawn RF paths
 added by scripts/path_res.py.
 
-The plan was reviewed twice before design work, by reading and hand
-calculation from the kit's model cards: once before the circuit (R1 to
-R11), and once before the core was drawn, with one kit-generated device
-extracted as a probe (R12 to R17). The failing cases below are those
-readings' estimates unless a run is named. Every finding has been worked
-into the design.
+The design was reviewed three times: before the circuit (R1 to R11), by
+reading and hand calculation from the kit's model cards, before the core
+was drawn, with one kit-generated device extracted as a probe (R12 to
+R17), and once every row stood signed off on the extracted core (R18 to
+R23), with runs of the power, cold and S-parameter benches at the slow and
+fast hot corners and a mutation run of the measurement code. The failing
+cases of the first two rounds are those readings' estimates unless a run
+is named. Every finding has been worked into the design.
 
 Runs named here:
 
@@ -30,6 +32,26 @@ X3    ``make crossings`` and ``make startup`` (signoff 1.6c, 2026-12-22), see th
       crossings document
 S4    .ci/run on a fresh clone of commit 7ed3b30 with an empty HOME (signoff 1.6c,
       2026-12-22), both configurations SIGNOFF PASS
+D1    hand runs of the model bench's prepared power and carrier decks at ss_85C_1v62
+      with the sign-off's ngspice start-up file (2026-12-23), see the failure log
+X4    ``make crossings`` (signoff 1.6c, 2026-12-23), see the crossings document
+ST2   ``make stress``, the model bench at ff_85C_1v62 and 1.98 V (signoff 1.6c,
+      2026-12-23, commit db131ab), and the same bench at fs_85C_1v62 and 1.98 V
+S8    .ci/run on a fresh clone of commit 97f36e9 with an empty HOME (signoff 1.6c,
+      2026-12-23), at five corners, which ended SIGNOFF FAIL on the cold bench at
+      ss_85C_1v62 and 1.98 V (see the failure log)
+S9    .ci/run on a fresh clone of commit 6a892fd with an empty HOME (signoff 1.6c,
+      2026-12-23), cut off by a machine shutdown before it ended
+S10   the same command on the same commit, cut off by a machine shutdown before it
+      ended
+S11   .ci/run on a fresh clone of commit 6a892fd with an empty HOME (signoff 1.6c,
+      2026-12-23), at five corners, which ended SIGNOFF PASS on both configurations
+      in 2631 s with the +26 dBm run at ss_85C_1v62 out of its time points (see the
+      failure log)
+D2    a hand run of that +26 dBm deck from run S11 with a budget of 25000 time points
+      (2026-12-23)
+S12   .ci/run on a fresh clone of commit da8474d with an empty HOME (signoff 1.6c,
+      2026-12-23), at five corners
 ===== ==================================================================================
 
 Findings
@@ -143,7 +165,7 @@ Findings
        reach in from opposite sides and each covers 3 of the 5 um of its
        finger, so drain and source metal face each other over 1 um, and
        no metal is stacked over the fingers. The fingers are 5 um long
-       (32 of them, against the plan's 10 to 16), so the stretch that local
+       (32 of them, against 10 to 16 in the first estimate), so the stretch that local
        interconnect carries alone stays 2 um long. One leg was drawn and
        extracted against the kit device before the other three. The
        drawn leg carries 14.9 fF of wiring against the kit device's
@@ -190,21 +212,95 @@ Findings
      - medium
      - A model P1dB fitted to the one +17 dBm point lands past where the
        transistors fail.
-     - The model bench runs the power bench's transmit-path transient from
-       +14 to +22 dBm in 1 dB steps at each corner, the model interpolates
-       that table and reports P1dB only inside it, as a lower bound at the
-       table's top where compression stays under 1 dB. In run S4 compression stays under 0.38 dB up to each
-       table's top, which is +21, +20, +18 and +21 dBm at the four corners
-       because the next run did not finish within its 12000 time points.
-       The planted P-wells tied to ground give 15.8 dBm at ss_85C_1v62.
-       The shortfall stands in signoff/pending as model_power_table.
-     - model bench, model_p1db at every corner, fault pwell_tied_to_ground (S4)
+     - The model bench runs a transistor power table at each corner and
+       the model interpolates it. In run S4 the table ended at +21, +20,
+       +18 and +21 dBm with compression under 0.38 dB, so P1dB was a lower
+       bound. Replaced by R18.
+     - see R18
    * - R17
      - medium
      - Magic's devices carry no nrd or nrs, so on-resistance reads low.
-     - The path resistance includes the diffusion between contact and
-       gate that the schematic's nrd and nrs give (0.06 ohm a side).
-     - tests/test_path_res.py, loss rows (S2)
+     - The path resistance took in the diffusion between contact and
+       gate. Replaced by R23, which found the diffusion counted twice.
+     - see R23
+   * - R18
+     - high
+     - The P1dB row rested on a simulator stall. At ss_85C_1v62 the
+       +19 dBm power run stopped at its budget of time points while
+       +20 dBm finished, so the table ended at +18 dBm and the row printed
+       17.99 dBm as a lower bound (S4). No table reached 1 dB of
+       compression.
+     - Each point is its own one-copy carrier run with its own budget of
+       25000 time points, and a run that does not finish is printed and
+       left out while the table goes on above it, from +14 to +26 dBm.
+       The stall came from the 1 nF fixture blocks once a step was cut at
+       a carrier crest, and the runs above +20 dBm stopped on the picoohm
+       series resistance of the kit's P-well diode (failure log, D1). With
+       100 pF blocks, the driver inputs on the rails, reltol 1e-4 and
+       abstol 1 uA no run stops on its time step, and with 25000 points
+       the +26 dBm run at ss_85C_1v62, which needs about 21000 (S11, D2),
+       finishes as well. P1dB is the interpolated 1 dB crossing,
+       +24.40 to +24.68 dBm over the five corners (S12).
+     - model_p1db at every corner (S12), fault pwell_tied_to_ground (S12),
+       the finish pattern yes, yes, no, yes in tests/test_model.py
+   * - R19
+     - medium
+     - The model gave NaN above its table and outside its band, its
+       isolation did not depend on power, and the transmit path's
+       compression was applied to the receive path.
+     - A valid output falls outside the fitted band, above the table's
+       top and above +10 dBm in receive mode, and the outputs hold the
+       nearest modelled value. TX-to-RX isolation follows the leakage of
+       the same power runs, which at +26 dBm leaves it 6.6 to 10.0 dB
+       below its small-signal value at 2.45 GHz (S12). The receive path
+       is held at its small-signal loss to +10 dBm, where its own run
+       gives 0.028 to 0.059 dB of compression (S12).
+     - tests/test_model.py (the valid output, isolation against the
+       table), model bench (S12)
+   * - R20
+     - high
+     - A reset or SLEEP during a +17 dBm burst turns the transmit leg off
+       under full power, 2.385 V across an off gate at ss_85C_1v62 and
+       1.98 V, and nothing tells the power amplifier.
+     - Open. The power amplifier handshake (PA_EN) belongs with the
+       attenuated receive mode and stands in signoff/pending. Until then
+       the cold-switching rule of the datasheet covers reset and SLEEP.
+     - cold_switch_stress at +10 dBm (S12)
+   * - R21
+     - medium
+     - The model-agreement row was a fit residual, since the network was
+       fitted exactly at 5.9 GHz to the run whose 5.8 GHz loss it was
+       compared with, and no test caught a dropped absolute value.
+     - Each element is fitted by least squares over the S-parameter grid
+       less the 5.8 GHz point, weighted by its own impedance, and the
+       model's 5.8 GHz loss is compared with small-signal transients of
+       the extracted core at 5.8 GHz in both modes: 0.046 to 0.051 dB
+       (S12). The S-parameter and transient losses at 5.8 GHz agree to
+       about 0.01 dB at tt (D1).
+     - model_agreement at every corner (S12), tests/test_model.py (a wild
+       5.8 GHz point leaves the fit alone, a model 0.5 dB below the
+       transistors reads +0.5 dB, the receive error uses the receive
+       loss, the switching delays land under their keys)
+   * - R22
+     - low
+     - Isolation is lowest at slow n and fast p, 85 C, high passives,
+       which no corner held.
+     - fs_85C_1v62 (resistors and capacitors high) is the fifth locked
+       corner of both configurations. Isolation there is 19.87 dB.
+     - every row at five corners (S12)
+   * - R23
+     - low
+     - Path resistance counted the diffusion contacts and diffusion that
+       the kit's default nrd and nrs already give every extracted finger,
+       and its metal ignored the corner and the temperature. Loss read
+       0.06 to 0.14 dB high.
+     - The paths end at the first-metal contacts, and the metal and via
+       resistors take the corner's sheet resistances and the kit's
+       temperature coefficients (table below).
+     - tests/test_path_res.py (a path of known geometry simulated at
+       nominal and 27 C and at res high and 85 C), the wells bench's
+       check that no extracted device carries its own nrd or nrs, the
+       loss rows (S12)
 
 One leg
 -------
@@ -221,6 +317,11 @@ ss_85C_1v62    13.89     45.5
 ff_85C_1v62    12.39     40.1
 ============== ========= =========
 
+The drawn leg, one leg of the extracted core with its well diodes and path
+resistors (leg_sparam, run X4), has Ron of 10.25, 13.63, 16.68, 14.05 and
+16.29 ohm and Coff of 59.4, 61.9, 62.9, 57.5 and 65.1 fF at tt_27C_1v80,
+ss_m40C_1v62, ss_85C_1v62, ff_85C_1v62 and fs_85C_1v62.
+
 Margin of the off leg's gate below its threshold at the crest of +17 dBm at
 ff_85C_1v62 (leg_power, run L2):
 
@@ -236,7 +337,7 @@ VCM/VDD  Margin (V)
 Off capacitance
 ---------------
 
-The offcap bench at 5.8 GHz, run S2. The schematic device, the kit-generated
+The offcap bench at 5.8 GHz, run S12. The schematic device, the kit-generated
 device and the drawn leg sit in one fixture with the P-well at AC ground.
 Wiring is the extracted figure less the schematic device. The floating-well
 figure is the drawn leg with its wells on their resistors and the sw_wells
@@ -251,34 +352,39 @@ tt_27C_1v80    11.39       38.66      27.27      26.33      14.93      59.38    
 ss_m40C_1v62   10.78       37.95      27.17      25.64      14.86      61.95        24.0
 ss_85C_1v62    10.95       38.22      27.27      25.78      14.83      62.90        23.6
 ff_85C_1v62    11.96       39.42      27.46      26.94      14.98      57.42        26.1
+fs_85C_1v62    11.51       38.71      27.20      26.28      14.77      65.09        22.7
 ============== =========== ========== ========== ========== ========== ============ ============
 
 Path resistance
 ---------------
 
-scripts/path_res.py reads the cut counts from the GDS and the sheet and
-contact resistances from the kit's Magic technology file. The largest part
-is the diffusion contacts (185 ohm each, 14 on every strip). The kit's
-transistor model may already hold part of this in its source and drain
-resistance, so the figure errs towards more loss.
+scripts/path_res.py reads the cut counts from the GDS and writes each
+port's path as resistors per layer group. Their values take the corner's
+sheet and via resistances from the kit's parameters
+(sw_sky130_fd_pr__res_generic_m1_rs and the like) and the kit's temperature
+coefficients, referred to its 30 C. The diffusion contacts and the
+diffusion are left to the kit model's default nrd and nrs of every
+extracted finger. The figures below are the generator's terms, which
+tests/test_path_res.py checks in ngspice.
 
-=========================================== =============== ================
-Element                                     TXP, TXN, RXP,  ANTP, ANTN (ohm)
-                                            RXN (ohm)
-=========================================== =============== ================
-Third-metal strap to the edge and its vias  none            0.19
-Spine or antenna bus                        0.08            0.00
-First-metal fingers beyond the diffusion    0.12            0.12
-Combs and local interconnect on the strips  0.55            0.54
-Metal contacts                              0.07            0.07
-Diffusion contacts                          0.83            0.80
-Diffusion to the gate edge                  0.06            0.06
-Total                                       1.71            1.78
-=========================================== =============== ================
+=================================== ======== ======== ========= =========
+Element                             TXP tt   TXP ss   ANTP tt   ANTP ss
+                                    (ohm)    85 C     (ohm)     85 C
+                                             (ohm)              (ohm)
+=================================== ======== ======== ========= =========
+Third-metal strap                   none     none     0.158     0.218
+Second-to-third-metal vias          none     none     0.015     0.033
+First and second metal side by side 0.077    0.105    0.002     0.003
+First-to-second-metal vias          none     none     0.010     0.027
+First-metal fingers and combs       0.172    0.236    0.167     0.229
+Local interconnect on the strips    0.482    0.599    0.467     0.581
+Metal contacts                      0.072    0.152    0.070     0.147
+Total                               0.803    1.092    0.889     1.237
+=================================== ======== ======== ========= =========
 
 Run time
 --------
 
-The plan estimated 6 to 10 minutes a corner for the modes transient, with
-the corners in parallel. Run S2's spec check of signoff/notrsw.toml took
+The first review estimated 6 to 10 minutes a corner for the modes
+transient, with the corners in parallel. Run S2's spec check of signoff/notrsw.toml took
 218 s on 8 cores. The README gives the time of the whole CI run.
