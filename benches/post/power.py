@@ -63,10 +63,8 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def figures(folder):
-    info_path = folder / "power.info"
-    data_path = folder / "power.dat"
-    info = read_info(info_path, INFO)
+def read_run(info_path, data_path, info_names):
+    info = read_info(info_path, info_names)
     check_info(info, info_path)
     names, values = read_table(data_path)
 
@@ -77,30 +75,37 @@ def figures(folder):
     if len(time) < 3:
         raise PostError(f"{data_path} has fewer than 3 time points")
     check_time(time, info, data_path)
-    frequency = info["freq_hz"]
-    start = time[-1] - info["measured_cycles"] / frequency
+    start = time[-1] - info["measured_cycles"] / info["freq_hz"]
+    return info, get, time, start
+
+
+def delivered_dbm(time, positive, negative, info, start):
+    voltage = fundamental(time, positive - negative, info["freq_hz"], start)
+    return dbm(abs(voltage) ** 2 / (2 * info["load_ohm"]))
+
+
+# peak gate-source or gate-drain voltage, over the measured cycles and over the whole run
+def gate_stress(get, time, start):
+    stress = np.max([np.abs(get(gate) - get(end)) for gate, *ends in DEVICES for end in ends], axis=0)
+    measured = time >= start - STEP_TOLERANCE * (time[1] - time[0])
+    return float(np.max(stress[measured])), float(np.max(stress))
+
+
+def figures(folder):
+    info, get, time, start = read_run(folder / "power.info", folder / "power.dat", INFO)
 
     # loss of the large and small copies
     loss = {}
     for copy, suffix in (("large", ""), ("small", "_ref")):
-        voltage = fundamental(time, get("antp" + suffix) - get("antn" + suffix), frequency, start)
-        delivered = abs(voltage) ** 2 / (2 * info["load_ohm"])
-        loss[copy] = info[f"{copy}_dbm"] - dbm(delivered)
+        loss[copy] = info[f"{copy}_dbm"] - delivered_dbm(time, get("antp" + suffix), get("antn" + suffix), info, start)
 
-    # gate stress
-    stress = []
-    for gate, *ends in DEVICES:
-        for end in ends:
-            stress.append(np.abs(get(gate) - get(end)))
-    stress = np.max(stress, axis=0)
-    measured = time >= start - STEP_TOLERANCE * (time[1] - time[0])
-
+    measured_peak, whole_peak = gate_stress(get, time, start)
     return {
         "loss_large_db": loss["large"],
         "loss_small_db": loss["small"],
         "compression_db": loss["large"] - loss["small"],
-        "vg_peak_v": float(np.max(stress[measured])),
-        "vg_peak_all_v": float(np.max(stress)),
+        "vg_peak_v": measured_peak,
+        "vg_peak_all_v": whole_peak,
     }
 
 
