@@ -364,8 +364,8 @@ sheet and via resistances from the kit's parameters
 (sw_sky130_fd_pr__res_generic_m1_rs and the like) and the kit's temperature
 coefficients, referred to its 30 C. The diffusion contacts and the
 diffusion are left to the kit model's default nrd and nrs of every
-extracted finger. The figures below are the generator's terms, which
-tests/test_path_res.py checks in ngspice.
+extracted finger. The figures below are the generator's terms for the GDS
+built in run S12, which tests/test_path_res.py checks in ngspice.
 
 =================================== ======== ======== ========= =========
 Element                             TXP tt   TXP ss   ANTP tt   ANTP ss
@@ -386,5 +386,10 @@ Run time
 --------
 
 The first review estimated 6 to 10 minutes a corner for the modes
-transient, with the corners in parallel. Run S2's spec check of signoff/notrsw.toml took
-218 s on 8 cores. The README gives the time of the whole CI run.
+transient, with the corners in parallel. In run S11 each modes run took 14
+to 16 minutes beside the model bench. In run S12 the spec check of
+signoff/notrsw.toml took 1715 s and the whole CI run 2265 s on 8 cores,
+with 238 minutes of CPU time, so even a perfect spread over 8 cores would
+take 30 minutes, and the run stays above the specification's aim. From the
+run times of S11, about half of the CPU time is the model bench's carrier
+runs and about a quarter the modes bench.

@@ -137,9 +137,7 @@ Compression read low at the default tolerance
    At the default reltol of 1e-3 the +19 dBm transmit loss at
    ss_85C_1v62 came out between 1.721 and 1.780 dB in runs that differed
    only in their step history, and between 1.793 and 1.796 dB at 1e-4
-   (run D1). The power bench's +17 dBm compression at fs_85C_1v62 moved
-   from 0.199 to 0.215 dB. The carrier, switching and power runs now use
-   reltol 1e-4.
+   (run D1). The carrier, switching and power runs now use reltol 1e-4.
 
 Path resistance counted twice
    The path resistors held the diffusion contacts and the diffusion of
