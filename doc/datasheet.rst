@@ -8,7 +8,7 @@ RXN). Every RF node sits at VCM = 0.30 VDD from an on-chip divider, so every
 neighbour must be AC-coupled. A sequencer synthesised to sky130_fd_sc_hd
 cells turns the mode pins into gate commands, and a real-number
 SystemVerilog model (model/notrsw_model.sv) stands for the whole switch in
-chip-level simulation. Runs L2, D1, X4 and ST2 are named in the design
+chip-level simulation. Runs L2, D1, X4, ST2 and C1 are named in the design
 review and the crossings document. Every other figure here is from run S12,
 the CI script (.ci/run) on a fresh clone of commit da8474d with an empty
 HOME, signoff 1.6c, 2026-12-23.
@@ -72,7 +72,7 @@ TX, RX, SLEEP or RST_N that takes the switch out of transmit mode, and must
 stay below +10 dBm until 40 ns after the pins and reset select transmit
 mode again. A transmit leg turned off under +17 dBm lets its TX node swing
 towards the open-circuit peak of the source and puts more than 1.98 V across
-the off gate.
+the off gate (2.386 V at ss_85C_1v62 and 1.98 V, cold bench, run C1).
 
 Bias after power-up. VCM and the outside coupling capacitors charge through
 the divider and the 20 kohm feeds. With 10 pF of coupling on every RF port

@@ -52,6 +52,8 @@ D2    a hand run of that +26 dBm deck from run S11 with a budget of 25000 time p
       (2026-12-23)
 S12   .ci/run on a fresh clone of commit da8474d with an empty HOME (signoff 1.6c,
       2026-12-23), at five corners
+C1    ``signoff sim`` of the cold bench at ss_85C_1v62 and 1.98 V (signoff 1.6c,
+      2026-12-23, commit da8474d)
 ===== ==================================================================================
 
 Findings
@@ -260,8 +262,9 @@ Findings
    * - R20
      - high
      - A reset or SLEEP during a +17 dBm burst turns the transmit leg off
-       under full power, 2.385 V across an off gate at ss_85C_1v62 and
-       1.98 V, and nothing tells the power amplifier.
+       under full power, 2.386 V across an off gate at ss_85C_1v62 and
+       1.98 V (the cold bench's +17 dBm copy, C1), and nothing tells the
+       power amplifier.
      - Open. The power amplifier handshake (PA_EN) belongs with the
        attenuated receive mode and stands in signoff/pending. Until then
        the cold-switching rule of the datasheet covers reset and SLEEP.
