@@ -3,26 +3,42 @@ module trsw_seq (
   input  logic rst_n,
   input  logic tx,
   input  logic rx,
+  input  logic att,
   input  logic sleep,
   output logic tx_on,
-  output logic rx_on
+  output logic rx_on,
+  output logic att_on,
+  output logic sh_on,
+  output logic pa_en
 );
 
   typedef enum logic [1:0] {
-    off      = 2'd0,
-    transmit = 2'd1,
-    receive  = 2'd2,
-    asleep   = 2'd3
+    off        = 2'd0,
+    transmit   = 2'd1,
+    receive    = 2'd2,
+    attenuated = 2'd3
   } mode_t;
 
   logic tx_s1, tx_s2;
   logic rx_s1, rx_s2;
+  logic att_s1, att_s2;
   logic sleep_s1, sleep_s2;
-  mode_t target, mode_q;
+  mode_t target, ahead, mode_q;
   logic gap_q;
-  logic tx_path_q, rx_path_q;
-  logic want_tx, want_rx;
-  logic next_tx, next_rx;
+  logic change, receive_pair, rise;
+  logic want_tx, want_rx, want_att;
+  logic tx_next, rx_next, att_next;
+
+  function automatic mode_t decode(input logic tx_pin, input logic rx_pin,
+                                   input logic att_pin, input logic sleep_pin);
+    if (sleep_pin || tx_pin == rx_pin)
+      return off;
+    if (tx_pin)
+      return transmit;
+    if (att_pin)
+      return attenuated;
+    return receive;
+  endfunction
 
   // pin synchronisers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -31,6 +47,8 @@ module trsw_seq (
       tx_s2    <= 1'b0;
       rx_s1    <= 1'b0;
       rx_s2    <= 1'b0;
+      att_s1   <= 1'b0;
+      att_s2   <= 1'b0;
       sleep_s1 <= 1'b0;
       sleep_s2 <= 1'b0;
     end else begin
@@ -38,55 +56,52 @@ module trsw_seq (
       tx_s2    <= tx_s1;
       rx_s1    <= rx;
       rx_s2    <= rx_s1;
+      att_s1   <= att;
+      att_s2   <= att_s1;
       sleep_s1 <= sleep;
       sleep_s2 <= sleep_s1;
     end
   end
 
-  // target decode
-  always_comb begin
-    if (sleep_s2)
-      target = asleep;
-    else if (tx_s2 && !rx_s2)
-      target = transmit;
-    else if (rx_s2 && !tx_s2)
-      target = receive;
-    else
-      target = off;
-  end
+  // mode decode
+  // ahead is the first synchroniser stage: it leads target by one cycle, so pa_en falls
+  // a cycle before tx_on, and a path rises only while it is still wanted there
+  assign target = decode(tx_s2, rx_s2, att_s2, sleep_s2);
+  assign ahead  = decode(tx_s1, rx_s1, att_s1, sleep_s1);
 
-  assign want_tx = (target == transmit);
-  assign want_rx = (target == receive);
+  assign want_tx  = (target == transmit);
+  assign want_rx  = (target == receive);
+  assign want_att = (target == attenuated);
 
-  // decode one stage ahead
-  assign next_tx = !sleep_s1 && tx_s1 && !rx_s1;
-  assign next_rx = !sleep_s1 && rx_s1 && !tx_s1;
+  assign change = (target != mode_q);
+  assign receive_pair = (want_rx && mode_q == attenuated) || (want_att && mode_q == receive);
+  assign rise = !gap_q && !change && (ahead == target);
 
-  // mode and gap
-  // a path register is set only while the first synchroniser stage still wants its mode,
-  // because a register set on the edge at which the decode leaves the mode gives a
-  // zero-width pulse on the output
+  // path commands
+  // a receive path turns on at once while the other receive path is on, and the other
+  // turns off on the next edge, so the receive port is never left open between them
+  assign tx_next  = want_tx && (tx_on || rise);
+  assign rx_next  = (want_rx && (rx_on || att_on || rise)) || (want_att && rx_on && !att_on);
+  assign att_next = (want_att && (att_on || rx_on || rise)) || (want_rx && att_on && !rx_on);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mode_q    <= off;
-      gap_q     <= 1'b0;
-      tx_path_q <= 1'b0;
-      rx_path_q <= 1'b0;
-    end else if (target != mode_q) begin
-      mode_q    <= target;
-      gap_q     <= 1'b1;
-      tx_path_q <= 1'b0;
-      rx_path_q <= 1'b0;
-    end else if (gap_q) begin
-      gap_q <= 1'b0;
+      mode_q <= off;
+      gap_q  <= 1'b0;
+      tx_on  <= 1'b0;
+      rx_on  <= 1'b0;
+      att_on <= 1'b0;
+      sh_on  <= 1'b0;
+      pa_en  <= 1'b0;
     end else begin
-      tx_path_q <= (mode_q == transmit) && next_tx;
-      rx_path_q <= (mode_q == receive) && next_rx;
+      mode_q <= target;
+      gap_q  <= change && !receive_pair;
+      tx_on  <= tx_next;
+      rx_on  <= rx_next;
+      att_on <= att_next;
+      sh_on  <= tx_next || att_next;
+      pa_en  <= tx_on && want_tx && (ahead == transmit);
     end
   end
-
-  // a path turns off (gate low) on the decode itself, one cycle ahead of its register
-  assign tx_on = tx_path_q & want_tx;
-  assign rx_on = rx_path_q & want_rx;
 
 endmodule
