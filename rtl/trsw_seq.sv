@@ -29,17 +29,6 @@ module trsw_seq (
   logic want_tx, want_rx, want_att;
   logic tx_next, rx_next, att_next;
 
-  function automatic mode_t decode(input logic tx_pin, input logic rx_pin,
-                                   input logic att_pin, input logic sleep_pin);
-    if (sleep_pin || tx_pin == rx_pin)
-      return off;
-    if (tx_pin)
-      return transmit;
-    if (att_pin)
-      return attenuated;
-    return receive;
-  endfunction
-
   // pin synchronisers
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,8 +55,25 @@ module trsw_seq (
   // mode decode
   // ahead is the first synchroniser stage: it leads target by one cycle, so pa_en falls
   // a cycle before tx_on, and a path rises only while it is still wanted there
-  assign target = decode(tx_s2, rx_s2, att_s2, sleep_s2);
-  assign ahead  = decode(tx_s1, rx_s1, att_s1, sleep_s1);
+  always_comb begin
+    if (sleep_s2 || tx_s2 == rx_s2)
+      target = off;
+    else if (tx_s2)
+      target = transmit;
+    else if (att_s2)
+      target = attenuated;
+    else
+      target = receive;
+
+    if (sleep_s1 || tx_s1 == rx_s1)
+      ahead = off;
+    else if (tx_s1)
+      ahead = transmit;
+    else if (att_s1)
+      ahead = attenuated;
+    else
+      ahead = receive;
+  end
 
   assign want_tx  = (target == transmit);
   assign want_rx  = (target == receive);
