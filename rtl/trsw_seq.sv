@@ -25,7 +25,7 @@ module trsw_seq (
   logic sleep_s1, sleep_s2;
   mode_t target, ahead, mode_q;
   logic gap_q;
-  logic change, receive_pair, rise;
+  logic change, rise;
   logic want_tx, want_rx, want_att;
   logic tx_next, rx_next, att_next;
 
@@ -79,8 +79,8 @@ module trsw_seq (
   assign want_rx  = (target == receive);
   assign want_att = (target == attenuated);
 
+  // two-cycle gap after every change
   assign change = (target != mode_q);
-  assign receive_pair = (want_rx && mode_q == attenuated) || (want_att && mode_q == receive);
   assign rise = !gap_q && !change && (ahead == target);
 
   // path commands
@@ -101,7 +101,7 @@ module trsw_seq (
       pa_en  <= 1'b0;
     end else begin
       mode_q <= target;
-      gap_q  <= change && !receive_pair;
+      gap_q  <= change;
       tx_on  <= tx_next;
       rx_on  <= rx_next;
       att_on <= att_next;
