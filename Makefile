@@ -5,7 +5,7 @@ CROSSINGS := benches/crossings.toml
 TYPICAL := tt_27C_1v80
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-netlists := build/xschem/sw_leg.spice build/spice/trsw_seq.spice build/synth/trsw_seq.json
+netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trsw_seq.spice build/synth/trsw_seq.json
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -29,10 +29,10 @@ build/layout/trsw_paths.spice: build/layout/trsw_core.gds scripts/path_res.py
 	  --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_resistors.spice --out $@
 
 # xschem needs $HOME/.xschem to exist, so HOME points into the build
-build/xschem/sw_leg.spice: xschem/sw_leg.sch xschem/sw_leg.sym xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
-	grep -q '^\*\*\.subckt sw_leg ' $@
+	grep -q '^\*\*\.subckt $* ' $@
 
 # netlist for gate-level tests
 build/synth/trsw_seq.json: rtl/trsw_seq.sv scripts/synth_seq.tcl
@@ -53,7 +53,7 @@ build/flow/trsw_seq.json: build/flow/figures.txt flow/netlist.tcl
 
 build/spice/trsw_seq.spice: build/flow/trsw_seq.json scripts/seq_spice.py
 	mkdir -p build/spice
-	$(PYTHON) scripts/seq_spice.py --ports "clk rst_n tx rx sleep tx_on rx_on" $< $@
+	$(PYTHON) scripts/seq_spice.py --ports "clk rst_n tx rx att sleep tx_on rx_on att_on sh_on pa_en" $< $@
 
 # python packages
 deps: build/deps.stamp

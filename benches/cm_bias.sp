@@ -5,7 +5,7 @@ notrsw common-mode bias alone, ratio and settling after a supply ramp
 
 * the dc value sets the final operating point and the ramp drives the transient.
 vdd vdd 0 dc {vdd} pwl(0 0 10n 0 110n {vdd})
-xbias antp antn txp txn rxp rxn vcm vdd 0 cm_bias
+xbias antp antn txp txn rxp rxn centre vcm vdd 0 cm_bias
 
 * rf node terminations
 cblock_antp antp port_antp 1n

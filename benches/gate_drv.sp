@@ -13,10 +13,10 @@ xdrv cmd gate vdd 0 gate_drv
 * transmit pair and wells
 xtxp txp antp gate pw_txp dnw_txp vdd 0 sw_leg
 xtxn txn antn gate pw_txn dnw_txn vdd 0 sw_leg
-xwells pw_txp dnw_txp pw_txn dnw_txn 0 vdd 0 vdd 0 sw_wells linear_pw=0 linear_dnw=0
+xwells pw_txp dnw_txp pw_txn dnw_txn 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 sw_wells magic=0
 
 * rf nodes at vcm
-xbias antp antn txp txn rxp rxn vcm vdd 0 cm_bias
+xbias antp antn txp txn rxp rxn centre vcm vdd 0 cm_bias
 cblock_antp antp port_antp 1n
 cblock_antn antn port_antn 1n
 cblock_txp txp port_txp 1n

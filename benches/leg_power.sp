@@ -12,7 +12,7 @@ vcm vcm 0 {ratio*vdd}
 
 * large-signal leg
 xleg d s ctl pw dnw vdd 0 sw_leg
-xwells pw dnw pw_ref dnw_ref 0 vdd 0 vdd 0 sw_wells linear_pw=0 linear_dnw=0
+xwells pw dnw pw_ref dnw_ref 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 sw_wells magic=0
 vctl ctl 0 0
 xfeedd vcm d 0 sky130_fd_pr__res_high_po w=0.35 l=19.13
 xfeeds vcm s 0 sky130_fd_pr__res_high_po w=0.35 l=19.13

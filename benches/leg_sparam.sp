@@ -11,9 +11,9 @@ vgtx gtx 0 {gate*vdd}
 vgrx grx 0 0
 
 * transmit P leg of the drawn core between ANTP and TXP, receive legs off
-xcore antpc antnc txpc txnc rxpc rxnc gtx grx pw1 dnw1 pw2 dnw2 pw3 dnw3 pw4 dnw4 vdd 0 trsw_core
+xcore antpc antnc txpc txnc rxpc rxnc gtx grx 0 0 pw1 dnw1 pw2 dnw2 pw3 dnw3 pw4 dnw4 pw5 dnw5 pw6 dnw6 pw7 dnw7 pw8 dnw8 pw9 dnw9 pw10 dnw10 vdd 0 trsw_core
 xpaths antp antn txp txn rxp rxn antpc antnc txpc txnc rxpc rxnc trsw_paths
-xwells pw1 dnw1 pw2 dnw2 pw3 dnw3 pw4 dnw4 0 sw_wells
+xwells pw1 dnw1 pw2 dnw2 pw3 dnw3 pw4 dnw4 pw5 dnw5 pw6 dnw6 pw7 dnw7 pw8 dnw8 pw9 dnw9 pw10 dnw10 0 sw_wells
 
 * 50 ohm ports through fixture dc blocks
 c1 p1 antp 1n

@@ -21,7 +21,7 @@ vref_d ref_d 0 dc {vcm} ac 1
 vref_s ref_s 0 dc {vcm}
 
 * drawn transmit p leg, wells at the rails
-xcore ant_p ant_n tx_p tx_n rx_p rx_n 0 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 trsw_core
+xcore ant_p ant_n tx_p tx_n rx_p rx_n 0 0 0 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 trsw_core
 ctx tx_d tx_p 1n
 vtx tx_d 0 dc 0 ac 1
 cant ant_p ant_d 1n
@@ -32,8 +32,8 @@ cground_rx_p rx_p 0 1n
 cground_rx_n rx_n 0 1n
 
 * drawn transmit p leg, floating wells
-xfloat float_ant_p float_ant_n float_tx_p float_tx_n float_rx_p float_rx_n 0 0 float_pw1 float_dnw1 float_pw2 float_dnw2 float_pw3 float_dnw3 float_pw4 float_dnw4 vdd 0 trsw_core
-xfloat_wells float_pw1 float_dnw1 float_pw2 float_dnw2 float_pw3 float_dnw3 float_pw4 float_dnw4 0 sw_wells
+xfloat float_ant_p float_ant_n float_tx_p float_tx_n float_rx_p float_rx_n 0 0 0 0 float_pw1 float_dnw1 float_pw2 float_dnw2 float_pw3 float_dnw3 float_pw4 float_dnw4 float_pw5 float_dnw5 float_pw6 float_dnw6 float_pw7 float_dnw7 float_pw8 float_dnw8 float_pw9 float_dnw9 float_pw10 float_dnw10 vdd 0 trsw_core
+xfloat_wells float_pw1 float_dnw1 float_pw2 float_dnw2 float_pw3 float_dnw3 float_pw4 float_dnw4 float_pw5 float_dnw5 float_pw6 float_dnw6 float_pw7 float_dnw7 float_pw8 float_dnw8 float_pw9 float_dnw9 float_pw10 float_dnw10 0 sw_wells
 cfloat_tx float_tx_d float_tx_p 1n
 vfloat_tx float_tx_d 0 dc 0 ac 1
 cfloat_ant float_ant_p float_ant_d 1n

@@ -1,17 +1,19 @@
-notrsw six-port s-parameters, transmit and receive modes
+notrsw six-port s-parameters, transmit, receive and attenuated receive modes
 
 .include ../spice/trsw_rf.spice
 .include ../spice/trsw_core.spice
 .include ../build/layout/trsw_paths.spice
 
-.param txmode=1
+.param txmode=1 attmode=0
 
-* supply and driver inputs
+* supply and driver inputs, the inner shunts on in transmit and attenuated receive
 vdd vdd 0 {vdd}
 vtxon txon 0 {txmode*vdd}
-vrxon rxon 0 {(1-txmode)*vdd}
+vrxon rxon 0 {(1-txmode)*(1-attmode)*vdd}
+vatton atton 0 {attmode*vdd}
+vshon shon 0 {(txmode+attmode)*vdd}
 
-xdut antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
+xdut antp antn txp txn rxp rxn txon rxon atton shon vdd 0 trsw_rf
 
 * ports behind fixture dc blocks
 cblock_antp port_antp antp 1n
@@ -40,6 +42,11 @@ alterparam txmode=0
 reset
 sp lin 36 2.4e9 5.9e9 0
 wrdata sp_rx.dat s_1_1 s_1_2 s_1_3 s_1_4 s_1_5 s_1_6 s_2_1 s_2_2 s_2_3 s_2_4 s_2_5 s_2_6 s_3_1 s_3_2 s_3_3 s_3_4 s_3_5 s_3_6 s_4_1 s_4_2 s_4_3 s_4_4 s_4_5 s_4_6 s_5_1 s_5_2 s_5_3 s_5_4 s_5_5 s_5_6 s_6_1 s_6_2 s_6_3 s_6_4 s_6_5 s_6_6
+
+alterparam attmode=1
+reset
+sp lin 36 2.4e9 5.9e9 0
+wrdata sp_att.dat s_1_1 s_1_2 s_1_3 s_1_4 s_1_5 s_1_6 s_2_1 s_2_2 s_2_3 s_2_4 s_2_5 s_2_6 s_3_1 s_3_2 s_3_3 s_3_4 s_3_5 s_3_6 s_4_1 s_4_2 s_4_3 s_4_4 s_4_5 s_4_6 s_5_1 s_5_2 s_5_3 s_5_4 s_5_5 s_5_6 s_6_1 s_6_2 s_6_3 s_6_4 s_6_5 s_6_6
 .endc
 
 .end

@@ -14,7 +14,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 10n 0 110n {vdd})
 xinverter_tx 0 0 0 vdd vdd txon sky130_fd_sc_hd__inv_2
 xinverter_rx vdd 0 0 vdd vdd rxon sky130_fd_sc_hd__inv_2
 
-xdut antp antn txp txn rxp rxn txon rxon vdd 0 trsw_rf
+xdut antp antn txp txn rxp rxn txon rxon 0 txon vdd 0 trsw_rf
 
 * outside coupling and terminations
 cblock_antp antp port_antp 10p

@@ -12,7 +12,7 @@ notrsw path switching from the gate commands, 0 dBm carrier at ANT
 .csparam sourcebench={2*rsource}
 
 vdd vdd 0 {vdd}
-xdut antp antn txp txn rxp rxn tx_on rx_on vdd 0 trsw_rf
+xdut antp antn txp txn rxp rxn tx_on rx_on 0 tx_on vdd 0 trsw_rf
 
 * gate commands through kit inverters, like the sequencer's outputs
 * receive opens at 20 ns and transmit closes at 30 ns, then transmit opens at 60 ns and receive closes at 70 ns.

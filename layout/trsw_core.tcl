@@ -44,90 +44,105 @@ proc resistor {name l x y} {
     return [list [expr {$x + 0.175}] [expr {$y + 1.04}] [expr {$y + $l + 3.12}]]
 }
 
-# switch leg
-set nf 32
+# switch in its own pocket: nf fingers of 5 um, gate resistor of length lgate, p-well and
+# deep n-well resistors of 10 kohm beside the pocket, their far heads at the top
+proc switch_cell {cell nf lgate} {
+    set wf 5.0
+    set pitch 0.48
+    set cover 3.0
+    set finger 0.23
+    set xend [expr {0.31 + ($nf - 1) * $pitch + 0.46}]
+
+    load $cell -silent
+
+    # gates and their poly ladder
+    rect ndiff 0 0 $xend $wf
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {0.31 + $k * $pitch}]
+        rect poly $xg -0.48 [expr {$xg + 0.15}] [expr {$wf + 0.48}]
+    }
+    rect poly -0.9 -0.48 [expr {$xend + 0.3}] -0.18
+    rect poly -0.9 [expr {$wf + 0.18}] [expr {$xend + 0.3}] [expr {$wf + 0.48}]
+    rect poly -0.9 -0.48 -0.4 [expr {$wf + 0.48}]
+    rect polycont -0.735 -0.415 -0.565 -0.245
+    rect polycont -0.735 [expr {$wf + 0.245}] -0.565 [expr {$wf + 0.415}]
+    rect locali -0.735 -0.495 -0.565 [expr {$wf + 0.495}]
+
+    # contact columns, drain comb from the top, source comb from the bottom
+    # each first-metal finger covers 3 of the 5 um, so drain and source metal face each other over 1 um
+    set top [expr {$wf + 3.6}]
+    set bottom -3.6
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k == 0} {
+            set xc 0.155
+        } elseif {$k == $nf} {
+            set xc [expr {$xend - 0.155}]
+        } else {
+            set xc [expr {0.31 + $k * $pitch - 0.165}]
+        }
+        set x1 [expr {$xc - 0.085}]
+        set x2 [expr {$xc + 0.085}]
+        rect ndiffc $x1 0.06 $x2 [expr {$wf - 0.06}]
+        rect locali $x1 -0.02 $x2 [expr {$wf + 0.02}]
+        if {$k % 2} {
+            rect metal1 [expr {$xc - $finger / 2}] [expr {$wf - $cover}] [expr {$xc + $finger / 2}] $top
+            rect viali $x1 [expr {$wf - $cover + 0.06}] $x2 [expr {$wf - 0.06}]
+        } else {
+            rect metal1 [expr {$xc - $finger / 2}] $bottom [expr {$xc + $finger / 2}] $cover
+            rect viali $x1 0.06 $x2 [expr {$cover - 0.06}]
+        }
+    }
+
+    # spines, first and second metal, beyond the fingers
+    foreach {x1 x2 y1} [list 0.3 [expr {$xend - 0.3}] $top 0.04 [expr {$xend - 0.04}] [expr {$bottom - 1.0}]] {
+        rect metal1 $x1 $y1 $x2 [expr {$y1 + 1.0}]
+        rect metal2 $x1 $y1 $x2 [expr {$y1 + 1.0}]
+        rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y1 + 0.9}]
+    }
+
+    # p-well tap ring, deep n-well and its n-well ring
+    set px1 -1.4
+    set py1 -1.0
+    set px2 [expr {$xend + 0.8}]
+    set py2 [expr {$wf + 1.0}]
+    ring psubdiff psubdiffcont $px1 $py1 $px2 $py2
+    set nx1 [expr {$px1 - 2.2}]
+    set ny1 [expr {$py1 - 2.2}]
+    set nx2 [expr {$px2 + 2.2}]
+    set ny2 [expr {$py2 + 2.2}]
+    rect nwell $nx1 $ny1 $nx2 [expr {$ny1 + 1.6}]
+    rect nwell $nx1 [expr {$ny2 - 1.6}] $nx2 $ny2
+    rect nwell $nx1 $ny1 [expr {$nx1 + 1.6}] $ny2
+    rect nwell [expr {$nx2 - 1.6}] $ny1 $nx2 $ny2
+    rect dnwell [expr {$nx1 + 0.45}] [expr {$ny1 + 0.45}] [expr {$nx2 - 0.45}] [expr {$ny2 - 0.45}]
+    ring nsubdiff nsubdiffcont [expr {$nx1 + 0.6}] [expr {$ny1 + 0.6}] [expr {$nx2 - 0.6}] [expr {$ny2 - 0.6}]
+
+    # gate, p-well and deep n-well resistors beside the pocket, with their far heads at the top
+    set rgate [resistor rgate $lgate -5.4 1.46]
+    set rwell [resistor rpwell 9.08 -7.4 -0.24]
+    set rdeep [resistor rdnwell 9.08 -9.4 3.21]
+    pad -0.65 2.5
+    rect metal1 [lindex $rgate 0] 2.355 -0.65 2.645
+    pad [expr {$px1 + 0.085}] 0.8
+    rect metal1 [lindex $rwell 0] 0.655 [expr {$px1 + 0.085}] 0.945
+    pad [expr {$nx1 + 0.685}] 4.25
+    rect metal1 [lindex $rdeep 0] 4.105 [expr {$nx1 + 0.685}] 4.395
+
+    save $cell
+}
+
+switch_cell sw_leg 32 4.06
+switch_cell att_series 14 9.08
+switch_cell att_inner 16 9.08
+switch_cell att_outer 4 9.08
+
+# leg geometry for the path file below
 set wf 5.0
 set pitch 0.48
 set cover 3.0
 set finger 0.23
-set xend [expr {0.31 + ($nf - 1) * $pitch + 0.46}]
-
-load sw_leg -silent
-
-# gates and their poly ladder
-rect ndiff 0 0 $xend $wf
-for {set k 0} {$k < $nf} {incr k} {
-    set xg [expr {0.31 + $k * $pitch}]
-    rect poly $xg -0.48 [expr {$xg + 0.15}] [expr {$wf + 0.48}]
-}
-rect poly -0.9 -0.48 [expr {$xend + 0.3}] -0.18
-rect poly -0.9 [expr {$wf + 0.18}] [expr {$xend + 0.3}] [expr {$wf + 0.48}]
-rect poly -0.9 -0.48 -0.4 [expr {$wf + 0.48}]
-rect polycont -0.735 -0.415 -0.565 -0.245
-rect polycont -0.735 [expr {$wf + 0.245}] -0.565 [expr {$wf + 0.415}]
-rect locali -0.735 -0.495 -0.565 [expr {$wf + 0.495}]
-
-# contact columns, drain comb from the top, source comb from the bottom
-# each first-metal finger covers 3 of the 5 um, so drain and source metal face each other over 1 um
+set xend [expr {0.31 + 31 * $pitch + 0.46}]
 set top [expr {$wf + 3.6}]
-set bottom -3.6
-for {set k 0} {$k <= $nf} {incr k} {
-    if {$k == 0} {
-        set xc 0.155
-    } elseif {$k == $nf} {
-        set xc [expr {$xend - 0.155}]
-    } else {
-        set xc [expr {0.31 + $k * $pitch - 0.165}]
-    }
-    set x1 [expr {$xc - 0.085}]
-    set x2 [expr {$xc + 0.085}]
-    rect ndiffc $x1 0.06 $x2 [expr {$wf - 0.06}]
-    rect locali $x1 -0.02 $x2 [expr {$wf + 0.02}]
-    if {$k % 2} {
-        rect metal1 [expr {$xc - $finger / 2}] [expr {$wf - $cover}] [expr {$xc + $finger / 2}] $top
-        rect viali $x1 [expr {$wf - $cover + 0.06}] $x2 [expr {$wf - 0.06}]
-    } else {
-        rect metal1 [expr {$xc - $finger / 2}] $bottom [expr {$xc + $finger / 2}] $cover
-        rect viali $x1 0.06 $x2 [expr {$cover - 0.06}]
-    }
-}
-
-# spines, first and second metal, beyond the fingers
-foreach {x1 x2 y1} [list 0.3 [expr {$xend - 0.3}] $top 0.04 [expr {$xend - 0.04}] [expr {$bottom - 1.0}]] {
-    rect metal1 $x1 $y1 $x2 [expr {$y1 + 1.0}]
-    rect metal2 $x1 $y1 $x2 [expr {$y1 + 1.0}]
-    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y1 + 0.9}]
-}
-
-# p-well tap ring, deep n-well and its n-well ring
-set px1 -1.4
-set py1 -1.0
-set px2 [expr {$xend + 0.8}]
-set py2 [expr {$wf + 1.0}]
-ring psubdiff psubdiffcont $px1 $py1 $px2 $py2
-set nx1 [expr {$px1 - 2.2}]
-set ny1 [expr {$py1 - 2.2}]
-set nx2 [expr {$px2 + 2.2}]
-set ny2 [expr {$py2 + 2.2}]
-rect nwell $nx1 $ny1 $nx2 [expr {$ny1 + 1.6}]
-rect nwell $nx1 [expr {$ny2 - 1.6}] $nx2 $ny2
-rect nwell $nx1 $ny1 [expr {$nx1 + 1.6}] $ny2
-rect nwell [expr {$nx2 - 1.6}] $ny1 $nx2 $ny2
-rect dnwell [expr {$nx1 + 0.45}] [expr {$ny1 + 0.45}] [expr {$nx2 - 0.45}] [expr {$ny2 - 0.45}]
-ring nsubdiff nsubdiffcont [expr {$nx1 + 0.6}] [expr {$ny1 + 0.6}] [expr {$nx2 - 0.6}] [expr {$ny2 - 0.6}]
-
-# gate, p-well and deep n-well resistors beside the pocket, with their far heads at the top
-set rgate [resistor rgate 4.06 -5.4 1.46]
-set rwell [resistor rpwell 9.08 -7.4 -0.24]
-set rdeep [resistor rdnwell 9.08 -9.4 3.21]
-pad -0.65 2.5
-rect metal1 [lindex $rgate 0] 2.355 -0.65 2.645
-pad [expr {$px1 + 0.085}] 0.8
-rect metal1 [lindex $rwell 0] 0.655 [expr {$px1 + 0.085}] 0.945
-pad [expr {$nx1 + 0.685}] 4.25
-rect metal1 [lindex $rdeep 0] 4.105 [expr {$nx1 + 0.685}] 4.395
-
-save sw_leg
 
 # core: transmit legs above the antenna bus, receive legs below, P on the left mirrored to N
 load trsw_core -silent
@@ -328,6 +343,181 @@ foreach side {-1 1} suffix {p n} {
         jump metal1 [list $xr $ys] [list $xs $ys]
     }
 }
+
+# attenuator halves outward of the receive legs, drawn on the P side and mirrored to N: the
+# series switch under the antenna strap, then the inner shunt and the receive-end shunt, all
+# upside down like the receive legs. pockets 5 to 10 in the order series, inner, outer
+proc generic {name w l x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l guard 0
+    select cell $name
+    move to [expr {round($x * 200)}] [expr {round($y * 200)}]
+    select clear
+    flatten -doinplace $name
+}
+
+proc mirror {side x} {
+    return [expr {$side < 0 ? $x : -$x}]
+}
+
+proc prect {layer side x1 y1 x2 y2} {
+    set a [mirror $side $x1]
+    set b [mirror $side $x2]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+# via stack from first metal up to the given layer, at a P-side point
+proc stack {side x y top} {
+    set x [mirror $side $x]
+    via metal1 $x $y 0.4
+    via via1 $x $y 0.3
+    via metal2 $x $y 0.4
+    if {$top eq "metal2"} return
+    via via2 $x $y 0.3
+    via metal3 $x $y 0.45
+    if {$top eq "metal3"} return
+    via via3 $x $y 0.3
+    via metal4 $x $y 0.5
+    if {$top eq "metal4"} return
+    via via4 $x $y 0.8
+    via metal5 $x $y 1.0
+}
+
+# cell point to core point, flipped upside down about the receive legs' row
+proc pad_at {side ox lx ly} {
+    return [list [mirror $side [expr {$lx + $ox}]] [expr {-(6.5 + $ly)}]]
+}
+
+set padcells {att_series -70.5 5 att_inner -95.6 7 att_outer -114.9 9}
+foreach {cell ox number} $padcells {
+    load $cell -silent
+    select top cell
+    set bounds($cell) [box values]
+}
+load trsw_core -silent
+
+foreach side {-1 1} suffix {p n} {
+    foreach {cell ox number} $padcells {
+        lassign $bounds($cell) bx1 by1 bx2 by2
+        lassign [pad_at $side $ox [expr {$bx1 / 200.0}] [expr {$by1 / 200.0}]] xa ya
+        lassign [pad_at $side $ox [expr {$bx2 / 200.0}] [expr {$by2 / 200.0}]] xb yb
+        box values 0 0 0 0
+        getcell $cell
+        identify x${cell}_$suffix
+        if {$side > 0} {sideways}
+        upsidedown
+        move to [expr {round(min($xa, $xb) * 200)}] [expr {round(min($ya, $yb) * 200)}]
+        select clear
+        set pocket [expr {$number + ($side > 0)}]
+        label_at PW$pocket metal1 {*}[pad_at $side $ox -1.315 0.8]
+        label_at DNW$pocket metal1 {*}[pad_at $side $ox -2.915 4.25]
+
+        # gate, p-well and deep n-well heads down to their lines
+        set gate [expr {$cell eq "att_inner" ? -44.8 : -43.4}]
+        foreach {lx ly line} [list -5.225 13.66 $gate -7.225 11.96 -42.0 -9.225 15.41 -40.6] {
+            lassign [pad_at $side $ox $lx $ly] x y
+            via metal1 $x $y 0.25
+            via via1 $x $y
+            rect metal2 [expr {$x - 0.15}] [expr {$line - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+            via metal2 $x $line 0.3
+            via via2 $x $line
+        }
+    }
+
+    # antenna strap out over the series switch's source spine
+    prect metal3 $side -70.46 -1.5 -57.5 1.5
+    prect metal2 $side -70.0 -2.9 -64.0 0.5
+    prect via2 $side -69.8 -1.2 -64.2 0.2
+
+    # inner and series drains joined on third metal
+    prect metal3 $side -95.3 -16.1 -63.79 -15.1
+    prect via2 $side -95.1 -15.9 -88.1 -15.3
+    prect via2 $side -70.0 -15.9 -64.0 -15.3
+
+    # series poly from the drains down to the receive strap
+    generic rseries$suffix 6 4 [expr {$side < 0 ? -70.0 : 64.0}] -24.5
+    prect metal1 $side -70.2 -18.3 -63.79 -15.1
+    stack $side -67.0 -23.4 metal3
+    prect metal3 $side -67.5 -26.0 -66.5 -23.0
+
+    # receive strap from the receive leg's drain spine to the receive-end shunt
+    prect metal3 $side -114.6 -26.0 -45.2 -25.0
+    prect metal3 $side -46.2 -26.0 -45.2 -15.1
+    prect via2 $side -46.1 -15.9 -45.3 -15.3
+    prect metal3 $side -114.4 -26.0 -113.2 -15.1
+    prect via2 $side -114.3 -15.9 -113.3 -15.3
+
+    # inner poly above the inner shunt, its far head to the centre drop
+    generic rinner$suffix 12 2 [expr {$side < 0 ? -96.0 : 84.0}] -1.2
+    prect metal1 $side -95.4 -2.0 -87.8 -1.0
+    prect metal1 $side -108.3 3.3 -95.5 4.7
+    stack $side -107.4 4.0 metal5
+
+    # receive-end poly above its shunt
+    generic router$suffix 1 8.8 [expr {$side < 0 ? -114.3 : 113.3}] -1.2
+    prect metal1 $side -114.25 -2.0 -113.35 -1.0
+    prect metal1 $side -114.25 10.3 -106.5 11.3
+    stack $side -107.4 10.8 metal5
+
+    # centre drop on fifth metal
+    prect metal5 $side -108.6 -38.5 -106.2 12.0
+
+    # supply and ground from the core's rails down to the attenuator's lines
+    prect metal2 $side -60.8 -30.2 -57.5 -29.4
+    prect metal2 $side -60.8 -40.9 -60.2 -29.4
+    via via2 [mirror $side -60.5] -40.6
+    prect metal2 $side -58.6 -31.6 -57.5 -30.8
+    prect metal2 $side -58.6 -42.3 -58.0 -30.8
+    via via2 [mirror $side -58.3] -42.0
+
+    # probed nets
+    label_at xpad_gseries$suffix metal1 {*}[pad_at $side -70.5 -0.65 2.5]
+    label_at xpad_ginner$suffix metal1 {*}[pad_at $side -95.6 -0.65 2.5]
+    label_at xpad_gouter$suffix metal1 {*}[pad_at $side -114.9 -0.65 2.5]
+    label_at xpad_mid$suffix metal3 [mirror $side -80.0] -15.6
+    label_at xpad_inner$suffix metal1 [mirror $side -91.0] -1.5
+    label_at xpad_outer$suffix metal1 [mirror $side -113.8] -1.5
+}
+
+# the centre joins the halves under the core on fifth metal, the attenuator's supply, ground
+# and gate lines run below it
+rect metal5 -108.6 -38.5 108.6 -33.5
+rect metal3 -126.0 -41.0 126.0 -40.2
+rect metal3 -126.0 -42.4 126.0 -41.6
+rect metal3 -126.0 -43.8 126.0 -43.0
+rect metal3 -126.0 -45.2 126.0 -44.4
+label_at CENTRE metal5 0 -36.0
+label_at GATT metal3 -40 -43.4
+label_at GSH metal3 -40 -44.8
+
+# centre feed from vcm, across the bottom, its heads to the centre and to a vcm drop between
+# the lower decaps
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rfeedcentre w 0.35 l 19.13 guard 0
+select cell rfeedcentre
+clockwise 90
+move to [expr {round(-11.6 * 200)}] [expr {round(-48.0 * 200)}]
+select clear
+flatten -doinplace rfeedcentre
+set headleft [expr {-11.6 + 1.04}]
+set headright [expr {-11.6 + 19.13 + 3.12}]
+rect metal1 [expr {$headleft - 0.15}] -47.9 [expr {$headleft + 0.15}] -46.3
+stack -1 $headleft -46.3 metal5
+rect metal5 [expr {$headleft - 0.85}] -47.3 [expr {$headleft + 0.85}] -33.5
+rect metal1 [expr {$headright - 0.15}] -47.9 [expr {$headright + 0.15}] -46.3
+stack -1 $headright -46.3 metal4
+rect metal4 -1.9 -46.8 [expr {$headright + 0.5}] -45.8
+
+# the vcm drop runs on fifth metal past the decaps' bottom plates and drops to fourth metal
+# under the centre line
+via metal4 -1.5 0 0.7
+via via4 -1.5 0 0.8
+via metal5 -1.5 0 1.0
+rect metal5 -2.3 -30.8 -0.7 1.0
+via metal5 -1.5 -30.0 1.0
+via via4 -1.5 -30.0 0.8
+via metal4 -1.5 -30.0 1.0
+rect metal4 -1.9 -46.8 -1.1 -30.0
 
 # labels of the ports and of the nets that benches probe
 foreach {name side row number} {xtxp -1 1 1 xtxn 1 1 2 xrxp -1 -1 3 xrxn 1 -1 4} {

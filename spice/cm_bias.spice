@@ -1,4 +1,4 @@
-.subckt cm_bias ANTP ANTN TXP TXN RXP RXN VCM VDD VSS
+.subckt cm_bias ANTP ANTN TXP TXN RXP RXN CENTRE VCM VDD VSS
 
 * divider, 7 units over 3
 * every resistor is the same 20 kohm unit, so the ratio rests on matching and not on the sheet
@@ -28,5 +28,9 @@ xfeed3 VCM TXP VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xfeed4 VCM TXN VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xfeed5 VCM RXP VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xfeed6 VCM RXN VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
+
+* the attenuator's centre is a virtual ground only for the differential signal, so it takes its
+* dc level from a feed of its own
+xfeed7 VCM CENTRE VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 
 .ends cm_bias
