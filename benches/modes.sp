@@ -1,4 +1,4 @@
-notrsw whole circuit with its sequencer, transmit to receive and back
+notrsw whole circuit with its sequencer, every change between receive, attenuated receive and transmit
 
 .include ../spice/notrsw.spice
 .include ../spice/trsw_rf.spice
@@ -14,21 +14,28 @@ notrsw whole circuit with its sequencer, transmit to receive and back
 .csparam sourcebench={2*rsource}
 
 vdd vdd 0 {vdd}
-xdut antp antn txp txn rxp rxn tx rx sleep clk rst_n vdd 0 notrsw
+xdut antp antn txp txn rxp rxn tx rx att sleep clk rst_n pa_en vdd 0 notrsw
 
 * pins through kit inverters from their own supply, so idle current and edges stay real.
 * edges come just after a rising clock edge (every 5 ns).
 vpin_vdd pin_vdd 0 {vdd}
 vclk_n clk_n 0 pulse({vdd} 0 0 50p 50p 2.45n 5n)
 vrst rst 0 pwl(0 {vdd} 12.5n {vdd} 12.6n 0)
-vtx_n tx_n 0 pwl(0 0 80.25n 0 80.35n {vdd} 160.25n {vdd} 160.35n 0)
-vrx_n rx_n 0 pwl(0 {vdd} 80.25n {vdd} 80.35n 0 160.25n 0 160.35n {vdd})
+* receive, then attenuated at 50 ns, transmit at 95, receive at 140, transmit at 185, attenuated at
+* 230 and receive at 275
+vtx_n tx_n 0 pwl(0 {vdd} 95.25n {vdd} 95.35n 0 140.25n 0 140.35n {vdd} 185.25n {vdd} 185.35n 0 230.25n 0 230.35n {vdd})
+vrx_n rx_n 0 pwl(0 0 95.25n 0 95.35n {vdd} 140.25n {vdd} 140.35n 0 185.25n 0 185.35n {vdd} 230.25n {vdd} 230.35n 0)
+vatt_n att_n 0 pwl(0 {vdd} 50.25n {vdd} 50.35n 0 95.25n 0 95.35n {vdd} 230.25n {vdd} 230.35n 0 275.25n 0 275.35n {vdd})
 vsleep_n sleep_n 0 {vdd}
 xiclk clk_n 0 0 pin_vdd pin_vdd clk sky130_fd_sc_hd__inv_2
 xirst rst 0 0 pin_vdd pin_vdd rst_n sky130_fd_sc_hd__inv_2
 xitx tx_n 0 0 pin_vdd pin_vdd tx sky130_fd_sc_hd__inv_2
 xirx rx_n 0 0 pin_vdd pin_vdd rx sky130_fd_sc_hd__inv_2
+xiatt att_n 0 0 pin_vdd pin_vdd att sky130_fd_sc_hd__inv_2
 xisleep sleep_n 0 0 pin_vdd pin_vdd sleep sky130_fd_sc_hd__inv_2
+
+* the power amplifier's enable input
+xipa_en pa_en 0 0 pin_vdd pin_vdd pa_en_n sky130_fd_sc_hd__inv_2
 
 * 0 dBm carrier at ANT from 100 ohm differential, 50 ohm terminations through dc blocks
 vap sap 0 dc 0 sin(0 {acarrier} {freq})
@@ -61,13 +68,15 @@ echo "carrier_hz = $&freqbench" >> modes.info
 echo "carrier_dbm = $&pcarrierbench" >> modes.info
 echo "source_ohm = $&sourcebench" >> modes.info
 
-save clk tx rx sleep rst_n xdut.xrf.gtx xdut.xrf.grx txp txn rxp rxn xdut.xrf.xcore.vcm
-tran 10p 240n 0 10p
+save clk tx rx att sleep rst_n pa_en xdut.xrf.gtx xdut.xrf.grx xdut.xrf.gatt xdut.xrf.gsh txp txn rxp rxn xdut.xrf.xcore.vcm
+tran 10p 320n 0 10p
 linearize
 let gtx = v(xdut.xrf.gtx)
 let grx = v(xdut.xrf.grx)
+let gatt = v(xdut.xrf.gatt)
+let gsh = v(xdut.xrf.gsh)
 let vcm = v(xdut.xrf.xcore.vcm)
-wrdata modes.dat clk tx rx sleep rst_n gtx grx txp txn rxp rxn vcm
+wrdata modes.dat clk tx rx att sleep rst_n gtx grx gatt gsh pa_en txp txn rxp rxn vcm
 .endc
 
 .end

@@ -44,13 +44,16 @@ proc resistor {name l x y} {
     return [list [expr {$x + 0.175}] [expr {$y + 1.04}] [expr {$y + $l + 3.12}]]
 }
 
+# finger geometry of every switch
+set wf 5.0
+set pitch 0.48
+set cover 3.0
+set finger 0.23
+
 # switch in its own pocket: nf fingers of 5 um, gate resistor of length lgate, p-well and
 # deep n-well resistors of 10 kohm beside the pocket, their far heads at the top
 proc switch_cell {cell nf lgate} {
-    set wf 5.0
-    set pitch 0.48
-    set cover 3.0
-    set finger 0.23
+    global wf pitch cover finger
     set xend [expr {0.31 + ($nf - 1) * $pitch + 0.46}]
 
     load $cell -silent
@@ -137,10 +140,6 @@ switch_cell att_inner 16 9.08
 switch_cell att_outer 4 9.08
 
 # leg geometry for the path file below
-set wf 5.0
-set pitch 0.48
-set cover 3.0
-set finger 0.23
 set xend [expr {0.31 + 31 * $pitch + 0.46}]
 set top [expr {$wf + 3.6}]
 
