@@ -8,7 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 
 from rfdata import PostError, report  # noqa: E402
 
-POCKETS = (1, 2, 3, 4)
+# pockets of each drawn size, as sw_wells numbers them
+KINDS = {"leg": (1, 2, 3, 4), "series": (5, 6), "inner": (7, 8), "outer": (9, 10)}
+POCKETS = tuple(pocket for pockets in KINDS.values() for pocket in pockets)
+SIZES = ("area_pw", "perim_pw", "area_dnw", "perim_dnw")
 FREQUENCY = 1e6
 SUFFIX = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
@@ -20,7 +23,7 @@ def capacitance(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def linear_caps(netlist):
+def linear_caps(netlist, pockets=POCKETS):
     # magic's linear well capacitances of each pocket, summed over every element between the two nets
     path = Path(netlist)
     if not path.is_file():
@@ -33,7 +36,7 @@ def linear_caps(netlist):
         key = frozenset(word.upper() for word in words[1:3])
         pairs[key] = pairs.get(key, 0.0) + capacitance(words[3])
     found = {}
-    for pocket in POCKETS:
+    for pocket in pockets:
         for junction, nets in (("pw", (f"PW{pocket}", f"DNW{pocket}")), ("dnw", (f"DNW{pocket}", "VSS"))):
             key = frozenset(nets)
             if key not in pairs:
@@ -77,50 +80,71 @@ def own_series_resistance(netlist):
 
 def drawn_wells(wells):
     # areas and perimeters that sw_wells gives each pocket
-    text = Path(wells).read_text(errors="replace")
-    values = {}
-    for name in ("area_pw", "perim_pw", "area_dnw", "perim_dnw"):
-        match = re.search(rf"\b{name}=([0-9.]+)", text)
+    path = Path(wells)
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) < 5 or words[4].lower() != "sw_pocket":
+            continue
+        match = re.fullmatch(r"PW(\d+)", words[1], re.IGNORECASE)
         if not match:
-            raise PostError(f"{wells} gives no {name}")
-        values[name] = float(match.group(1))
-    return values
+            raise PostError(f"{path}: pocket instance {words[0]} does not start on a PW port")
+        pocket = int(match.group(1))
+        if pocket in found:
+            raise PostError(f"{path} gives pocket {pocket} twice")
+        values = {}
+        for name in SIZES:
+            value = re.search(rf"\b{name}=([0-9.]+)(?!\w)", line)
+            if not value:
+                raise PostError(f"{path} gives pocket {pocket} no {name}")
+            values[name] = float(value.group(1))
+        found[pocket] = values
+    missing = [pocket for pocket in POCKETS if pocket not in found]
+    if missing:
+        raise PostError(f"{path} has no pocket {', '.join(map(str, missing))}")
+    for pockets in KINDS.values():
+        if any(found[pocket] != found[pockets[0]] for pocket in pockets):
+            raise PostError(f"{path} gives pockets {pockets} of one drawn size different sizes")
+    return found
+
+
+def ports(driven, pw, dnw):
+    # every pocket's p-well at ground and deep n-well at the supply, but the driven one
+    words = []
+    for pocket in POCKETS:
+        words += [pw, dnw] if pocket == driven else ["0", "vdd"]
+    return " ".join(words)
 
 
 def deck(header, wells, sizes):
-    return f"""notrsw well diodes, remainder and full kit diode at the operating reverse bias
-.include {header}
-.include {wells}
-
-vdd vdd 0 {{vdd}}
-
-* remainder diodes: p-well driven with the deep n-well at the supply, then the deep n-well driven
-xpw pw vdd 0 vdd 0 vdd 0 vdd 0 sw_wells
-vpw pw 0 dc 0 ac 1
-xdnw 0 dnw 0 vdd 0 vdd 0 vdd 0 sw_wells
-vdnw dnw 0 dc {{vdd}} ac 1
-
-* full kit diodes of the drawn wells
-xfull_pw fpw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area={sizes['area_pw']} perim={sizes['perim_pw']}
-vfpw fpw 0 dc 0 ac 1
-xfull_dnw 0 fdnw sky130_fd_pr__model__parasitic__diode_ps2dn area={sizes['area_dnw']} perim={sizes['perim_dnw']}
-vfdnw fdnw 0 dc {{vdd}} ac 1
-
-.control
-set num_threads=1
-ac lin 1 {FREQUENCY} {FREQUENCY}
-let omega = 2*pi*frequency
-let pw_rest = -imag(i(vpw))/omega
-let both_rest = -imag(i(vdnw))/omega
-let pw_full = -imag(i(vfpw))/omega
-let dnw_full = -imag(i(vfdnw))/omega
-echo "pw_rest = $&pw_rest" > wells.out
-echo "both_rest = $&both_rest" >> wells.out
-echo "pw_full = $&pw_full" >> wells.out
-echo "dnw_full = $&dnw_full" >> wells.out
-.endc
-.end
-"""
+    lines = ["notrsw well diodes, remainder and full kit diode at the operating reverse bias",
+             f".include {header}", f".include {wells}", "", "vdd vdd 0 {vdd}"]
+    for kind, pockets in KINDS.items():
+        first = pockets[0]
+        size = sizes[first]
+        lines += ["", f"* {kind} pocket: remainder diodes, p-well driven with the deep n-well at the supply, then the",
+                  "* deep n-well driven, and the full kit diodes of the drawn wells",
+                  f"xpw_{kind} {ports(first, f'pw_{kind}', 'vdd')} 0 sw_wells",
+                  f"vpw_{kind} pw_{kind} 0 dc 0 ac 1",
+                  f"xdnw_{kind} {ports(first, '0', f'dnw_{kind}')} 0 sw_wells",
+                  f"vdnw_{kind} dnw_{kind} 0 dc {{vdd}} ac 1",
+                  f"xfull_pw_{kind} fpw_{kind} vdd sky130_fd_pr__model__parasitic__diode_pw2dn "
+                  f"area={size['area_pw']} perim={size['perim_pw']}",
+                  f"vfpw_{kind} fpw_{kind} 0 dc 0 ac 1",
+                  f"xfull_dnw_{kind} 0 fdnw_{kind} sky130_fd_pr__model__parasitic__diode_ps2dn "
+                  f"area={size['area_dnw']} perim={size['perim_dnw']}",
+                  f"vfdnw_{kind} fdnw_{kind} 0 dc {{vdd}} ac 1"]
+    lines += ["", ".control", "set num_threads=1", f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let omega = 2*pi*frequency"]
+    first = True
+    for kind in KINDS:
+        for name, source in (("pw_rest", "vpw"), ("both_rest", "vdnw"), ("pw_full", "vfpw"), ("dnw_full", "vfdnw")):
+            lines.append(f"let {name}_{kind} = -imag(i({source}_{kind}))/omega")
+            lines.append(f'echo "{name}_{kind} = ${name}_{kind}" {">" if first else ">>"} wells.out'.replace("$", "$&"))
+            first = False
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def read_results(path):
@@ -133,9 +157,10 @@ def read_results(path):
             values[name.strip()] = float(text)
         except ValueError:
             raise PostError(f"{path}: unreadable line {line!r}") from None
-    for name in ("pw_rest", "both_rest", "pw_full", "dnw_full"):
-        if name not in values:
-            raise PostError(f"{path} lacks {name}")
+    for kind in KINDS:
+        for name in ("pw_rest", "both_rest", "pw_full", "dnw_full"):
+            if f"{name}_{kind}" not in values:
+                raise PostError(f"{path} lacks {name}_{kind}")
     return values
 
 
@@ -154,23 +179,22 @@ def simulate(folder, header, wells, sizes):
 
 
 def figures(linear, results):
-    pw_rest = results["pw_rest"]
-    dnw_rest = results["both_rest"] - pw_rest
-    full = {"pw": results["pw_full"], "dnw": results["dnw_full"]}
-    rest = {"pw": pw_rest, "dnw": dnw_rest}
-    if min(full.values()) <= 0 or min(rest.values()) < 0:
-        raise PostError("a diode capacitance came out negative")
+    result = {}
     errors = {}
-    for (junction, pocket), magic in linear.items():
-        errors[junction, pocket] = 100 * (rest[junction] + magic - full[junction]) / full[junction]
-    result = {
-        "pw_full_ff": full["pw"] * 1e15,
-        "pw_rest_ff": rest["pw"] * 1e15,
-        "dnw_full_ff": full["dnw"] * 1e15,
-        "dnw_rest_ff": rest["dnw"] * 1e15,
-    }
+    for kind, pockets in KINDS.items():
+        pw_rest = results[f"pw_rest_{kind}"]
+        rest = {"pw": pw_rest, "dnw": results[f"both_rest_{kind}"] - pw_rest}
+        full = {"pw": results[f"pw_full_{kind}"], "dnw": results[f"dnw_full_{kind}"]}
+        if min(full.values()) <= 0 or min(rest.values()) < 0:
+            raise PostError(f"a diode capacitance of the {kind} pocket came out negative")
+        for junction in ("pw", "dnw"):
+            result[f"{kind}_{junction}_full_ff"] = full[junction] * 1e15
+            result[f"{kind}_{junction}_rest_ff"] = rest[junction] * 1e15
+            for pocket in pockets:
+                magic = linear[junction, pocket]
+                errors[junction, pocket] = 100 * (rest[junction] + magic - full[junction]) / full[junction]
+                result[f"{junction}{pocket}_magic_ff"] = magic * 1e15
     for (junction, pocket), value in sorted(errors.items()):
-        result[f"{junction}{pocket}_magic_ff"] = linear[junction, pocket] * 1e15
         result[f"{junction}{pocket}_error_pct"] = value
     result["well_sum_error_pct"] = max(abs(value) for value in errors.values())
     return result
