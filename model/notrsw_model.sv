@@ -5,13 +5,18 @@ module notrsw_model (
   input  logic rst_n,
   input  logic tx,
   input  logic rx,
+  input  logic att,
   input  logic sleep,
   input  real  freq_hz,
   input  real  pin_dbm,
   output logic tx_on,
   output logic rx_on,
+  output logic att_on,
+  output logic sh_on,
+  output logic pa_en,
   output logic tx_path,
   output logic rx_path,
+  output logic att_path,
   output real  ant_tx_db,
   output real  ant_rx_db,
   output real  tx_rx_db,
@@ -20,8 +25,10 @@ module notrsw_model (
 
   localparam real z0 = 100.0;
   localparam real pi = 3.14159265358979;
-  localparam int modes = 2, elements = 6, max_points = 32;
-  localparam int transmit = 0, receive = 1;
+  localparam int modes = 3, elements = 6, max_points = 32;
+
+  // fitted modes, which are also the paths
+  localparam int transmit = 0, receive = 1, attenuated = 2, none = -1;
 
   // network nodes
   localparam int node_ant = 0, node_tx = 1, node_rx = 2;
@@ -39,6 +46,9 @@ module notrsw_model (
   real compression_db [0:max_points-1];
   real leak_change_db [0:max_points-1];
   int points;
+  real attenuated_dbm [0:max_points-1];
+  real attenuated_compression_db [0:max_points-1];
+  int attenuated_points;
   real receive_max_dbm;
   real close_ns, open_ns;
   logic loaded = 1'b0;
@@ -54,33 +64,53 @@ module notrsw_model (
     .rst_n(rst_n),
     .tx(tx),
     .rx(rx),
+    .att(att),
     .sleep(sleep),
     .tx_on(tx_on),
-    .rx_on(rx_on)
+    .rx_on(rx_on),
+    .att_on(att_on),
+    .sh_on(sh_on),
+    .pa_en(pa_en)
   );
 
   // table reader
+  task automatic next_line(input int fd, output string line);
+    line = "";
+    while (line == "" || line.substr(0, 0) == "#" || line == "\n")
+      if ($fgets(line, fd) == 0) begin
+        line = "";
+        return;
+      end
+  endtask
+
   task automatic expect_value(input int fd, input string path, input string want, output real value);
     string line, name;
     int count;
-    line = "";
-    while (line == "" || line.substr(0, 0) == "#" || line == "\n") begin
-      if ($fgets(line, fd) == 0)
-        $fatal(1, "notrsw_model: %s ends before %s", path, want);
-    end
+    next_line(fd, line);
+    if (line == "")
+      $fatal(1, "notrsw_model: %s ends before %s", path, want);
     name = "";
     count = $sscanf(line, "%s %g", name, value);
     if (count != 2 || name != want)
       $fatal(1, "notrsw_model: %s: expected %s, read '%s' (%0d fields)", path, want, name, count);
   endtask
 
+  // a power table of rising points, its first at no compression
+  task automatic expect_count(input int fd, input string path, input string want, output int count);
+    real value;
+    expect_value(fd, path, want, value);
+    count = int'(value);
+    if (count < 2 || count > max_points || real'(count) != value)
+      $fatal(1, "notrsw_model: %s: %g points in %s", path, value, want);
+  endtask
+
   task automatic load_table(input string path);
     int fd;
     real value;
-    string prefix;
+    string prefix, line;
     string mode_names [0:modes-1];
     string element_names [0:elements-1];
-    mode_names = '{"tx", "rx"};
+    mode_names = '{"tx", "rx", "att"};
     element_names = '{"series_ant_tx", "series_ant_rx", "series_tx_rx", "shunt_ant", "shunt_tx", "shunt_rx"};
 
     fd = $fopen(path, "r");
@@ -102,10 +132,8 @@ module notrsw_model (
         expect_value(fd, path, {prefix, ".s"}, value);
         s[m*elements+e] = value;
       end
-    expect_value(fd, path, "power.points", value);
-    points = int'(value);
-    if (points < 2 || points > max_points || real'(points) != value)
-      $fatal(1, "notrsw_model: %s: %g power points", path, value);
+
+    expect_count(fd, path, "power.points", points);
     for (int k = 0; k < points; k++) begin
       expect_value(fd, path, $sformatf("power.dbm.%0d", k), value);
       power_dbm[k] = value;
@@ -116,11 +144,27 @@ module notrsw_model (
       if (k > 0 && power_dbm[k] <= power_dbm[k-1])
         $fatal(1, "notrsw_model: %s: power points do not rise at %0d", path, k);
     end
+
+    expect_count(fd, path, "att_power.points", attenuated_points);
+    for (int k = 0; k < attenuated_points; k++) begin
+      expect_value(fd, path, $sformatf("att_power.dbm.%0d", k), value);
+      attenuated_dbm[k] = value;
+      expect_value(fd, path, $sformatf("att_power.compression_db.%0d", k), value);
+      attenuated_compression_db[k] = value;
+      if (k > 0 && attenuated_dbm[k] <= attenuated_dbm[k-1])
+        $fatal(1, "notrsw_model: %s: att_power points do not rise at %0d", path, k);
+    end
+    if (attenuated_compression_db[0] != 0.0)
+      $fatal(1, "notrsw_model: %s: att_power.compression_db.0 is %g, expected 0", path, attenuated_compression_db[0]);
+
     expect_value(fd, path, "receive.max_dbm", receive_max_dbm);
     expect_value(fd, path, "switch.close_ns", close_ns);
     expect_value(fd, path, "switch.open_ns", open_ns);
     if (!(close_ns > 0.0 && open_ns > 0.0))
       $fatal(1, "notrsw_model: %s: switching delays %g and %g ns", path, close_ns, open_ns);
+    next_line(fd, line);
+    if (line != "")
+      $fatal(1, "notrsw_model: %s: unexpected line after switch.open_ns: %s", path, line);
     $fclose(fd);
     loaded = 1'b1;
   endtask
@@ -165,41 +209,47 @@ module notrsw_model (
     y_re[a][a] += re; y_im[a][a] += im;
   endtask
 
-  // each leg takes its elements from a mode in which it is in the same state. With both
-  // legs open, the antenna shunt and the TX-RX branch, which both modes share, are the
-  // mean of the two modes
-  task automatic assemble(input logic tx_closed, input logic rx_closed, input real f);
+  task automatic add_element(input int index, input real re, input real im);
+    case (index)
+      series_ant_tx: add_series(node_ant, node_tx, re, im);
+      series_ant_rx: add_series(node_ant, node_rx, re, im);
+      series_tx_rx: add_series(node_tx, node_rx, re, im);
+      shunt_ant: add_shunt(node_ant, re, im);
+      shunt_tx: add_shunt(node_tx, re, im);
+      default: add_shunt(node_rx, re, im);
+    endcase
+  endtask
+
+  // the network of the closed path's own mode. With every path open, each leg takes its
+  // elements from a mode in which it is open, and the antenna shunt and the TX-RX branch,
+  // which the transmit and receive modes share, are the mean of the two
+  task automatic assemble(input int path, input real f);
     real re, im, re2, im2;
-    int leg_tx, leg_rx;
     for (int i = 0; i < 3; i++)
       for (int j = 0; j < 3; j++) begin
         y_re[i][j] = 0.0;
         y_im[i][j] = 0.0;
       end
-    leg_tx = tx_closed ? transmit : receive;
-    leg_rx = rx_closed ? receive : transmit;
 
-    element(leg_tx, series_ant_tx, f, re, im);
-    add_series(node_ant, node_tx, re, im);
-    element(leg_rx, series_ant_rx, f, re, im);
-    add_series(node_ant, node_rx, re, im);
-    element(leg_tx, shunt_tx, f, re, im);
-    add_shunt(node_tx, re, im);
-    element(leg_rx, shunt_rx, f, re, im);
-    add_shunt(node_rx, re, im);
-
-    if (tx_closed || rx_closed) begin
-      element(tx_closed ? transmit : receive, series_tx_rx, f, re, im);
-      add_series(node_tx, node_rx, re, im);
-      element(tx_closed ? transmit : receive, shunt_ant, f, re, im);
-      add_shunt(node_ant, re, im);
+    if (path != none) begin
+      for (int e = 0; e < elements; e++) begin
+        element(path, e, f, re, im);
+        add_element(e, re, im);
+      end
     end else begin
-      element(transmit, series_tx_rx, f, re, im);
-      element(receive, series_tx_rx, f, re2, im2);
-      add_series(node_tx, node_rx, (re + re2) / 2.0, (im + im2) / 2.0);
-      element(transmit, shunt_ant, f, re, im);
-      element(receive, shunt_ant, f, re2, im2);
-      add_shunt(node_ant, (re + re2) / 2.0, (im + im2) / 2.0);
+      element(receive, series_ant_tx, f, re, im);
+      add_element(series_ant_tx, re, im);
+      element(receive, shunt_tx, f, re, im);
+      add_element(shunt_tx, re, im);
+      element(transmit, series_ant_rx, f, re, im);
+      add_element(series_ant_rx, re, im);
+      element(transmit, shunt_rx, f, re, im);
+      add_element(shunt_rx, re, im);
+      for (int e = series_tx_rx; e <= shunt_ant; e++) begin
+        element(transmit, e, f, re, im);
+        element(receive, e, f, re2, im2);
+        add_element(e, (re + re2) / 2.0, (im + im2) / 2.0);
+      end
     end
   endtask
 
@@ -242,8 +292,9 @@ module notrsw_model (
     return 10.0 * $log10(s_re * s_re + s_im * s_im);
   endfunction
 
-  // power table, linear in dBm between points, zero below the first and held at the top
-  function automatic real table_value(input real p, input logic leak);
+  // power tables, linear in dBm between points, zero below the first and held at the top,
+  // where a NaN power also lands
+  function automatic real transmit_table(input real p, input logic leak);
     real low, high;
     if (p <= power_dbm[0])
       return 0.0;
@@ -256,48 +307,64 @@ module notrsw_model (
     return leak ? leak_change_db[points-1] : compression_db[points-1];
   endfunction
 
+  function automatic real attenuated_table(input real p);
+    real low, high;
+    if (p <= attenuated_dbm[0])
+      return 0.0;
+    for (int k = 1; k < attenuated_points; k++)
+      if (p <= attenuated_dbm[k]) begin
+        low = attenuated_compression_db[k-1];
+        high = attenuated_compression_db[k];
+        return low + (high - low) * (p - attenuated_dbm[k-1]) / (attenuated_dbm[k] - attenuated_dbm[k-1]);
+      end
+    return attenuated_compression_db[attenuated_points-1];
+  endfunction
+
   // a path follows its gate command after close_ns or open_ns, and a command that
-  // changes back before then is never seen
-  int tx_change = 0, rx_change = 0;
+  // changes back before then is never seen. A path is unknown until its command is known.
+  logic closed [0:modes-1] = '{1'bx, 1'bx, 1'bx};
+  int changes [0:modes-1] = '{0, 0, 0};
 
-  task automatic follow_tx(input int stamp, input logic value);
+  task automatic follow(input int path, input int stamp, input logic value);
     #((value ? close_ns : open_ns) * 1ns);
-    if (tx_change == stamp)
-      tx_path = value;
+    if (changes[path] == stamp)
+      closed[path] = value;
   endtask
-
-  task automatic follow_rx(input int stamp, input logic value);
-    #((value ? close_ns : open_ns) * 1ns);
-    if (rx_change == stamp)
-      rx_path = value;
-  endtask
-
-  initial begin
-    tx_path = 1'b0;
-    rx_path = 1'b0;
-  end
 
   always @(tx_on) begin
-    tx_change++;
+    changes[transmit]++;
     fork
-      follow_tx(tx_change, tx_on);
+      follow(transmit, changes[transmit], tx_on);
     join_none
   end
 
   always @(rx_on) begin
-    rx_change++;
+    changes[receive]++;
     fork
-      follow_rx(rx_change, rx_on);
+      follow(receive, changes[receive], rx_on);
     join_none
   end
 
+  always @(att_on) begin
+    changes[attenuated]++;
+    fork
+      follow(attenuated, changes[attenuated], att_on);
+    join_none
+  end
+
+  assign tx_path = closed[transmit];
+  assign rx_path = closed[receive];
+  assign att_path = closed[attenuated];
+
   // outputs
-  // outside the fitted band, above the transmit power table or the receive range, with an
-  // unknown or a doubly closed path, the outputs hold the nearest modelled value and valid
+  // outside the fitted band, above a power table or the receive range, with an unknown
+  // power or path and with two paths closed at once (the make-before-break overlap of
+  // the receive paths among them), the outputs hold the nearest modelled value and valid
   // falls, so that no NaN reaches the arithmetic of the level above
-  always @(tx_path or rx_path or freq_hz or pin_dbm or loaded) begin : outputs
-    real f, p;
-    logic tx_closed, rx_closed;
+  always @(tx_path or rx_path or att_path or freq_hz or pin_dbm or loaded) begin : outputs
+    real f;
+    logic tx_closed, rx_closed, att_closed, known, in_band;
+    int path;
     if (!loaded) begin
       valid = 1'b0;
       ant_tx_db = 0.0;
@@ -306,18 +373,20 @@ module notrsw_model (
     end else begin
       tx_closed = tx_path === 1'b1;
       rx_closed = rx_path === 1'b1;
-      valid = (tx_path === 1'b0 || tx_path === 1'b1) && (rx_path === 1'b0 || rx_path === 1'b1)
-              && !(tx_closed && rx_closed)
-              && freq_hz >= fit_low_hz && freq_hz <= fit_high_hz
+      att_closed = att_path === 1'b1;
+      known = (tx_path === 1'b0 || tx_closed) && (rx_path === 1'b0 || rx_closed) && (att_path === 1'b0 || att_closed);
+      in_band = freq_hz >= fit_low_hz && freq_hz <= fit_high_hz;
+      valid = known && int'(tx_closed) + int'(rx_closed) + int'(att_closed) <= 1
+              && in_band && pin_dbm == pin_dbm
               && !(tx_closed && pin_dbm > power_dbm[points-1])
-              && !(rx_closed && pin_dbm > receive_max_dbm);
-      f = freq_hz >= fit_low_hz && freq_hz <= fit_high_hz ? freq_hz
-          : freq_hz > fit_high_hz ? fit_high_hz : fit_low_hz;
-      p = pin_dbm == pin_dbm ? pin_dbm : power_dbm[points-1];
-      assemble(tx_closed, rx_closed, f);
-      ant_tx_db = transmission_db(node_tx, node_ant) - (tx_closed ? table_value(p, 1'b0) : 0.0);
-      ant_rx_db = transmission_db(node_rx, node_ant);
-      tx_rx_db = transmission_db(node_rx, node_tx) + (tx_closed ? table_value(p, 1'b1) : 0.0);
+              && !(rx_closed && pin_dbm > receive_max_dbm)
+              && !(att_closed && pin_dbm > attenuated_dbm[attenuated_points-1]);
+      f = in_band ? freq_hz : freq_hz > fit_high_hz ? fit_high_hz : fit_low_hz;
+      path = tx_closed ? transmit : rx_closed ? receive : att_closed ? attenuated : none;
+      assemble(path, f);
+      ant_tx_db = transmission_db(node_tx, node_ant) - (path == transmit ? transmit_table(pin_dbm, 1'b0) : 0.0);
+      ant_rx_db = transmission_db(node_rx, node_ant) - (path == attenuated ? attenuated_table(pin_dbm) : 0.0);
+      tx_rx_db = transmission_db(node_rx, node_tx) + (path == transmit ? transmit_table(pin_dbm, 1'b1) : 0.0);
     end
   end
 

@@ -8,10 +8,11 @@ module notrsw_valid_tb;
   logic rst_n = 1'b0;
   logic tx = 1'b0;
   logic rx = 1'b0;
+  logic att = 1'b0;
   logic sleep = 1'b0;
   real freq_hz = 5.8e9;
   real pin_dbm = -30.0;
-  wire tx_on, rx_on, tx_path, rx_path, valid;
+  wire tx_on, rx_on, att_on, sh_on, pa_en, tx_path, rx_path, att_path, valid;
   real ant_tx_db, ant_rx_db, tx_rx_db;
 
   notrsw_model dut (
@@ -19,13 +20,18 @@ module notrsw_valid_tb;
     .rst_n(rst_n),
     .tx(tx),
     .rx(rx),
+    .att(att),
     .sleep(sleep),
     .freq_hz(freq_hz),
     .pin_dbm(pin_dbm),
     .tx_on(tx_on),
     .rx_on(rx_on),
+    .att_on(att_on),
+    .sh_on(sh_on),
+    .pa_en(pa_en),
     .tx_path(tx_path),
     .rx_path(rx_path),
+    .att_path(att_path),
     .ant_tx_db(ant_tx_db),
     .ant_rx_db(ant_rx_db),
     .tx_rx_db(tx_rx_db),
@@ -42,6 +48,9 @@ module notrsw_valid_tb;
     $display("%s ant_tx_db = %.6f", name, ant_tx_db);
     $display("%s ant_rx_db = %.6f", name, ant_rx_db);
     $display("%s tx_rx_db = %.6f", name, tx_rx_db);
+    $display("%s tx_path = %0d", name, tx_path);
+    $display("%s rx_path = %0d", name, rx_path);
+    $display("%s att_path = %0d", name, att_path);
   endtask
 
   // each case named by mode, frequency and power
@@ -62,6 +71,27 @@ module notrsw_valid_tb;
     repeat (12) @(posedge clk);
     show("rx_range", 2.45e9, 10.0);
     show("rx_above", 2.45e9, 12.0);
+    show("rx_nan_power", 2.45e9, $bitstoreal(64'h7ff8000000000000));
+
+    // the make-before-break overlap, then attenuated receive
+    att = 1'b1;
+    fork
+      wait (rx_path === 1'b1 && att_path === 1'b1);
+      #(20 * period);
+    join_any
+    disable fork;
+    show("overlap", 2.45e9, -30.0);
+    repeat (12) @(posedge clk);
+    show("att_band", 2.45e9, -30.0);
+    show("att_table", 2.45e9, 12.5);
+    show("att_top", 2.45e9, 15.0);
+    show("att_above", 2.45e9, 16.0);
+
+    // a gate command forced unknown
+    force dut.tx_on = 1'bx;
+    repeat (2) @(posedge clk);
+    show("unknown", 2.45e9, -30.0);
+    release dut.tx_on;
     $finish;
   end
 
