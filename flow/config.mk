@@ -16,7 +16,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# about 30 cells: a 60 um die with room for the met4 and met5 straps
+# about 45 cells: a 60 um die with room for the met4 and met5 straps
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 export PLACE_DENSITY = 0.5

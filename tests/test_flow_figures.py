@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -10,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "flow" / "figures.py"
 RUN = ROOT / "flow" / "run.sh"
+SDC = ROOT / "flow" / "constraint.sdc"
+RTL = ROOT / "rtl" / "trsw_seq.sv"
 
 spec = importlib.util.spec_from_file_location("figures", SCRIPT)
 figures = importlib.util.module_from_spec(spec)
@@ -171,6 +174,30 @@ class Failures(unittest.TestCase):
     def test_corner_timed_twice(self):
         sta, _, _ = case_args("flow_slow_worse", order=("slow", "slow"))
         self.check(r"a corner is timed twice", sta=sta)
+
+
+class Constraint(unittest.TestCase):
+    def ports(self, direction):
+        header = RTL.read_text().split(");", 1)[0]
+        return re.findall(rf"\b{direction}\s+logic\s+(\w+)", header)
+
+    def group(self, name):
+        found = re.findall(rf"^set {name} \[get_ports \{{([^}}]*)\}}\]$", SDC.read_text(), re.MULTILINE)
+        self.assertEqual(len(found), 1, name)
+        return found[0].split()
+
+    def test_every_pin_constrained(self):
+        inputs = self.ports("input")
+        self.assertEqual(inputs[0], "clk")
+        self.assertEqual(sorted(self.group("async_inputs")), sorted(inputs[1:]))
+        self.assertEqual(sorted(self.group("outputs")), sorted(self.ports("output")))
+        self.assertEqual(self.ports("output"), ["tx_on", "rx_on", "att_on", "sh_on", "pa_en"])
+
+    def test_clock_and_derate(self):
+        lines = SDC.read_text().splitlines()
+        for line in ("set period 5.0", "create_clock -name clk -period $period [get_ports clk]",
+                     "set_timing_derate -early 0.95", "set_timing_derate -late 1.05"):
+            self.assertIn(line, lines)
 
 
 class RunScript(unittest.TestCase):

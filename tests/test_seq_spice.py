@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,12 +14,20 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "seq_spice.py"
 CELLS = CASES / "seq_cells.spice"
 FINAL = ROOT / "build" / "flow" / "results" / "sky130hd" / "trsw_seq" / "base" / "6_final.v"
+BUILT = ROOT / "build" / "spice" / "trsw_seq.spice"
+PORTS = ["clk", "rst_n", "tx", "rx", "att", "sleep", "tx_on", "rx_on", "att_on", "sh_on", "pa_en"]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 
 spec = importlib.util.spec_from_file_location("seq_spice", SCRIPT)
 seq_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(seq_spice)
+
+
+def rtl_ports():
+    text = (ROOT / "rtl" / "trsw_seq.sv").read_text()
+    header = text[text.index("module trsw_seq"):text.index(");")]
+    return re.findall(r"\b(?:input|output)\s+logic\s+(\w+)", header)
 
 
 def run_script(*args):
@@ -117,6 +126,21 @@ class FinalNetlist(unittest.TestCase):
         seq_spice.write_spice(str(netlist), str(self.spice), str(CELLS))
         seq_spice.write_spice(str(CASES / "seq_final.json"), str(ours), str(CELLS))
         self.assertEqual(self.spice.read_text().splitlines()[1:], ours.read_text().splitlines()[1:])
+
+
+class PortOrder(unittest.TestCase):
+    """The order in which the benches and the top level connect the sequencer."""
+
+    def test_rtl(self):
+        self.assertEqual(rtl_ports(), PORTS)
+
+    def test_makefile(self):
+        found = re.findall(r'seq_spice\.py --ports "([^"]*)"', (ROOT / "Makefile").read_text())
+        self.assertEqual([ports.split() for ports in found], [PORTS])
+
+    def test_built_netlist(self):
+        lines = [line for line in BUILT.read_text().splitlines() if line.startswith(".subckt")]
+        self.assertEqual(lines, [".subckt trsw_seq " + " ".join(PORTS + ["VDD", "VSS"])])
 
 
 class CellPins(unittest.TestCase):
