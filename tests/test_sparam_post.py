@@ -113,15 +113,21 @@ def permute(s, first, second):
 
 
 class Case:
-    def __init__(self, tx, rx, frequency=GRID, rx_frequency=None):
+    # the attenuated mode is a 12 dB h pad from ANT to RX unless one is given
+    def __init__(self, tx, rx, frequency=GRID, rx_frequency=None, att=None, att_frequency=None):
         self.tx = tx
         self.rx = rx
         self.frequency = frequency
         self.rx_frequency = frequency if rx_frequency is None else rx_frequency
+        self.att_frequency = frequency if att_frequency is None else att_frequency
+        if att is None:
+            att = solve(h_pad((ANTP, ANTN), (RXP, RXN), 12.0, (6, 7)), self.att_frequency)
+        self.att = att
 
     def write(self, folder, row_outer=False):
         write_sparameters(Path(folder) / "sp_tx.dat", self.frequency, self.tx, row_outer)
         write_sparameters(Path(folder) / "sp_rx.dat", self.rx_frequency, self.rx, row_outer)
+        write_sparameters(Path(folder) / "sp_att.dat", self.att_frequency, self.att, row_outer)
 
 
 def pads_case():
@@ -212,6 +218,23 @@ def directional_case(frequency=GRID, **values):
     return Case(tx, rx, frequency)
 
 
+def attenuated_network(frequency=GRID, forward=0.25, reverse=0.25, ant_reflect=0.05, ant_across=0.0,
+                       rx_reflect=0.05, rx_across=0.0, leak=0.01):
+    # uncoupled legs, so Sdd from ANT to RX is the leg's transmission and Sdd at a port is reflect - across
+    pairs = {
+        (RXP, ANTP): forward, (RXN, ANTN): forward, (ANTP, RXP): reverse, (ANTN, RXN): reverse,
+        (ANTP, ANTP): ant_reflect, (ANTN, ANTN): ant_reflect, (ANTP, ANTN): ant_across, (ANTN, ANTP): ant_across,
+        (RXP, RXP): rx_reflect, (RXN, RXN): rx_reflect, (RXP, RXN): rx_across, (RXN, RXP): rx_across,
+        (TXP, ANTP): leak, (TXN, ANTN): leak, (ANTP, TXP): leak, (ANTN, TXN): leak,
+    }
+    return through(frequency, pairs)
+
+
+def attenuated_case(frequency=GRID, **values):
+    case = directional_case(frequency)
+    return Case(case.tx, case.rx, frequency, att=attenuated_network(frequency, **values))
+
+
 def run_case(case, row_outer=False):
     with tempfile.TemporaryDirectory() as folder:
         case.write(folder, row_outer)
@@ -236,6 +259,37 @@ class KnownAnswers(unittest.TestCase):
         self.assertFigure(figures, "il_rx_db", 2.0)
         self.assertLess(figures["rl_ant_db"], -100)
         self.assertGreater(figures["iso_db"], 100)
+        self.assertFigure(figures, "att_min_db", 12.0)
+        self.assertFigure(figures, "att_max_db", 12.0)
+        self.assertLess(figures["rl_att_ant_db"], -100)
+        self.assertLess(figures["rl_att_rx_db"], -100)
+
+    def test_attenuated_pad(self):
+        case = pads_case()
+        for loss in (6.0, 12.0):
+            with self.subTest(loss=loss):
+                att = solve(h_pad((ANTP, ANTN), (RXP, RXN), loss, (6, 7)), GRID)
+                figures = run_case(Case(case.tx, case.rx, att=att))
+                self.assertFigure(figures, "att_min_db", loss)
+                self.assertFigure(figures, "att_max_db", loss)
+                self.assertFigure(figures, "il_rx_db", 2.0)
+
+    def test_attenuated_series_resistors(self):
+        # 100 ohm in each leg from ANT to RX: 2 x 50 / 200 through, 100 / 200 reflected at both ends
+        legs = [(ANTP, RXP, resistor(100.0)), (ANTN, RXN, resistor(100.0))]
+        case = series_case((5.0, 5.0), (5.0, 5.0))
+        figures = run_case(Case(case.tx, case.rx, att=solve(legs, GRID)))
+        self.assertFigure(figures, "att_min_db", -db(0.5))
+        self.assertFigure(figures, "att_max_db", -db(0.5))
+        self.assertFigure(figures, "rl_att_ant_db", db(0.5))
+        self.assertFigure(figures, "rl_att_rx_db", db(0.5))
+
+    def test_attenuated_mode_leaves_other_figures(self):
+        case = series_case((2.0, 12.0), (5.0, 5.0))
+        plain = run_case(case)
+        other = run_case(Case(case.tx, case.rx, att=attenuated_network(forward=0.9, leak=0.5, ant_reflect=0.4)))
+        for name in ("il_tx_db", "il_rx_db", "iso_db", "rl_ant_db", "scd_db"):
+            self.assertEqual(plain[name], other[name], name)
 
     def test_either_column_order(self):
         case = directional_case(tx_forward=0.7, tx_skew_forward=0.03)
@@ -261,6 +315,11 @@ class KnownAnswers(unittest.TestCase):
         self.assertFigure(figures, "il_rx_db", rx["il"])
         self.assertFigure(figures, "rl_ant_db", rx["rl"])
         self.assertFigure(figures, "scd_db", rx["scd"])
+
+    def test_figure_names(self):
+        figures = run_case(pads_case())
+        self.assertEqual(list(figures), ["il_tx_db", "il_rx_db", "iso_db", "rl_ant_db", "scd_db",
+                                         "att_min_db", "att_max_db", "rl_att_ant_db", "rl_att_rx_db"])
 
     def test_printed_lines(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -341,6 +400,61 @@ class WorstOf(unittest.TestCase):
         self.assertAlmostEqual(figures["scd_db"], db(0.04), delta=TOLERANCE_DB)
 
 
+class AttenuatedWorstOf(unittest.TestCase):
+    def assertFigure(self, figures, name, expected):
+        self.assertAlmostEqual(figures[name], expected, delta=TOLERANCE_DB, msg=name)
+
+    def test_both_directions(self):
+        # the stronger direction sets the least attenuation and the weaker the most
+        for forward, reverse in ((0.25, 0.2), (0.2, 0.25)):
+            with self.subTest(forward=forward, reverse=reverse):
+                figures = run_case(attenuated_case(forward=forward, reverse=reverse))
+                self.assertFigure(figures, "att_min_db", -db(0.25))
+                self.assertFigure(figures, "att_max_db", -db(0.2))
+
+    def test_both_band_edges(self):
+        # attenuation rising or falling with frequency, held at both ends of the band
+        rising = np.linspace(0.3, 0.2, len(GRID))
+        for forward in (rising, rising[::-1]):
+            with self.subTest(first=forward[0]):
+                figures = run_case(attenuated_case(forward=forward, reverse=forward))
+                self.assertFigure(figures, "att_min_db", -db(0.3))
+                self.assertFigure(figures, "att_max_db", -db(0.2))
+
+    def test_outside_band_ignored(self):
+        frequency = np.linspace(2.0e9, 6.5e9, 46)
+        outside = (frequency < 2.35e9) | (frequency > 5.95e9)
+        forward = np.where(outside, 0.9, 0.25)
+        figures = run_case(attenuated_case(frequency, forward=forward, reverse=np.where(outside, 0.01, 0.25)))
+        self.assertFigure(figures, "att_min_db", -db(0.25))
+        self.assertFigure(figures, "att_max_db", -db(0.25))
+
+    def test_reflection_at_each_port(self):
+        # the across term separates Sdd (reflect - across) from Scc (reflect + across)
+        cases = (
+            (dict(ant_reflect=0.2, ant_across=-0.1, rx_reflect=0.05), 0.3, 0.05),
+            (dict(ant_reflect=0.05, rx_reflect=0.1, rx_across=-0.15), 0.05, 0.25),
+            (dict(ant_reflect=0.2, ant_across=0.15, rx_reflect=0.05, rx_across=0.1), 0.05, 0.05),
+        )
+        for values, ant, rx in cases:
+            with self.subTest(values=values):
+                figures = run_case(attenuated_case(**values))
+                self.assertFigure(figures, "rl_att_ant_db", db(ant))
+                self.assertFigure(figures, "rl_att_rx_db", db(rx))
+
+    def test_reflection_worst_frequency(self):
+        peak = 0.05 + 0.25 * np.exp(-(((GRID - 5.9e9) / 0.5e9) ** 2))
+        for name, values in (("rl_att_ant_db", dict(ant_reflect=peak)), ("rl_att_rx_db", dict(rx_reflect=peak[::-1]))):
+            with self.subTest(name=name):
+                self.assertFigure(run_case(attenuated_case(**values)), name, db(0.3))
+
+    def test_transmit_port_not_read(self):
+        # a pair mix-up that reads TX in place of RX sees the 0.01 leak, 40 dB
+        figures = run_case(attenuated_case(forward=0.25, leak=0.01))
+        self.assertFigure(figures, "att_min_db", -db(0.25))
+        self.assertGreater(abs(-db(0.01) - figures["att_max_db"]), 20)
+
+
 class Mapping(unittest.TestCase):
     def expected(self):
         return {"il_tx_db": 1.5, "il_rx_db": 2.0}
@@ -405,8 +519,27 @@ class Faults(unittest.TestCase):
         path.write_text("\n".join(change(lines)) + "\n")
 
     def test_missing_file(self):
-        (self.folder / "sp_rx.dat").unlink()
-        self.assertFails("sp_rx.dat is missing")
+        for name in ("sp_rx.dat", "sp_att.dat"):
+            with self.subTest(name=name):
+                series_case((2.0, 12.0), (5.0, 5.0)).write(self.folder)
+                (self.folder / name).unlink()
+                self.assertFails(f"{name} is missing")
+
+    def test_attenuated_grid(self):
+        case = series_case((2.0, 12.0), (5.0, 5.0))
+        keep = GRID <= 5.8e9 + 1e3
+        att = solve(h_pad((ANTP, ANTN), (RXP, RXN), 12.0, (6, 7)), GRID[keep])
+        Case(case.tx, case.rx, att=att, att_frequency=GRID[keep]).write(self.folder)
+        self.assertFails("sp_att.dat has no point at 5.9 GHz")
+
+    def test_attenuated_garbled(self):
+        def garble(lines):
+            fields = lines[3].split()
+            fields[5] = "0.2x"
+            return lines[:3] + [" ".join(fields)] + lines[4:]
+
+        self.edit("sp_att.dat", garble)
+        self.assertFails("sp_att.dat line 4 has a garbled number '0.2x'")
 
     def test_missing_folder(self):
         with self.assertRaisesRegex(PostError, "does not exist"):
@@ -512,7 +645,7 @@ class CommandLine(unittest.TestCase):
             result = self.run_script([], folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = result.stdout.splitlines()
-        self.assertEqual(len(lines), 5)
+        self.assertEqual(len(lines), 9)
         for line in lines:
             self.assertRegex(line, r"^[a-z_]+ = -?[0-9.]+(e[+-]?[0-9]+)?$")
 

@@ -105,9 +105,24 @@ def figures(tx_frequency, tx_mode, rx_frequency, rx_mode):
     }
 
 
+def attenuated_figures(frequency, mode):
+    band = mode[in_band(frequency)]
+
+    # the stronger direction gives the least attenuation and the weaker the most, so each limit
+    # of the row sees its own worse direction
+    forward, reverse = np.abs(band[:, RX, ANT]), np.abs(band[:, ANT, RX])
+    return {
+        "att_min_db": -db(np.max(np.maximum(forward, reverse))),
+        "att_max_db": -db(np.min(np.minimum(forward, reverse))),
+        "rl_att_ant_db": db(np.max(np.abs(band[:, ANT, ANT]))),
+        "rl_att_rx_db": db(np.max(np.abs(band[:, RX, RX]))),
+    }
+
+
 def main(folder=None):
     folder = run_folder(folder)
     result = figures(*load(folder, "sp_tx.dat"), *load(folder, "sp_rx.dat"))
+    result.update(attenuated_figures(*load(folder, "sp_att.dat")))
     report(result)
     return result
 

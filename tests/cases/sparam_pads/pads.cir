@@ -1,7 +1,7 @@
 * h pads matched to 100 ohm differential for the sparam reader tests
-* generates sp_tx.dat and sp_rx.dat in this folder: ngspice -b pads.cir
-* the tx path loses 1.5 dB and the rx path 2.0 dB, and the path that is off
-* is opened with 1 Tohm resistors at the antenna
+* generates sp_tx.dat, sp_rx.dat and sp_att.dat in this folder: ngspice -b pads.cir
+* the tx path loses 1.5 dB, the rx path 2.0 dB and the attenuated rx path 12 dB,
+* and the path that is off is opened with 1 Tohm resistors at the antenna
 
 .param losstx = 1.5
 .param lossrx = 2.0
@@ -11,6 +11,10 @@
 .param seriesrx = {50 * (krx - 1) / (krx + 1)}
 .param acrosstx = {4 * 50 * ktx / (ktx * ktx - 1)}
 .param acrossrx = {4 * 50 * krx / (krx * krx - 1)}
+.param lossatt = 12.0
+.param katt = {pow(10, lossatt / 20)}
+.csparam seriesatt = {50 * (katt - 1) / (katt + 1)}
+.csparam acrossatt = {4 * 50 * katt / (katt * katt - 1)}
 
 v1 antp 0 dc 0 ac 1 portnum 1 z0 50
 v2 antn 0 dc 0 ac 1 portnum 2 z0 50
@@ -34,6 +38,7 @@ rrxn2 rmn rxn {seriesrx}
 rrxa rmp rmn {acrossrx}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 sp lin 36 2.4g 5.9g
@@ -48,5 +53,14 @@ alter rtxn1 = 1e12
 sp lin 36 2.4g 5.9g
 wrdata sp_rx.dat s_1_1 s_2_1 s_3_1 s_4_1 s_5_1 s_6_1 s_1_2 s_2_2 s_3_2 s_4_2 s_5_2 s_6_2 s_1_3 s_2_3 s_3_3 s_4_3 s_5_3 s_6_3 s_1_4 s_2_4 s_3_4 s_4_4 s_5_4 s_6_4 s_1_5 s_2_5 s_3_5 s_4_5 s_5_5 s_6_5 s_1_6 s_2_6 s_3_6 s_4_6 s_5_6 s_6_6
 print @rrxp1[resistance] @rtxp1[resistance] @rrxa[resistance] @rtxa[resistance]
+
+* attenuated rx mode
+alter rrxp1 = $&seriesatt
+alter rrxp2 = $&seriesatt
+alter rrxn1 = $&seriesatt
+alter rrxn2 = $&seriesatt
+alter rrxa = $&acrossatt
+sp lin 36 2.4g 5.9g
+wrdata sp_att.dat s_1_1 s_2_1 s_3_1 s_4_1 s_5_1 s_6_1 s_1_2 s_2_2 s_3_2 s_4_2 s_5_2 s_6_2 s_1_3 s_2_3 s_3_3 s_4_3 s_5_3 s_6_3 s_1_4 s_2_4 s_3_4 s_4_4 s_5_4 s_6_4 s_1_5 s_2_5 s_3_5 s_4_5 s_5_5 s_6_5 s_1_6 s_2_6 s_3_6 s_4_6 s_5_6 s_6_6
 .endc
 .end
