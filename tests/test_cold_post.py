@@ -12,7 +12,8 @@ specification = importlib.util.spec_from_file_location("cold_post", ROOT / "benc
 cold = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(cold)
 
-DEVICES = ("txp", "txn", "rxp", "rxn")
+from tests.test_power_post import DEVICES, ORDER  # noqa: E402
+
 FLAT = {device: 1.0 for device in DEVICES}
 
 
@@ -23,20 +24,20 @@ def write(folder, peaks, hot_peaks, switching=True, drop=None, swing=None):
     bump = np.sin(np.linspace(0, np.pi, time.size))
     crest = np.cos(2 * np.pi * time / 2e-9)
     for suffix, table in (("", peaks), ("_hot", hot_peaks)):
-        for side in "pn":
-            wave[f"channel_ant{side}{suffix}"] = np.full_like(time, 0.5)
+        fixed = {}
         if swing and not suffix:
-            # asymmetric swing on one device, whose antenna end the other device on that side follows
+            # asymmetric swing on one device, whose antenna end the other devices on that side follow
             device, gate, bias = swing
-            wave[f"channel_ant{device[-1]}"] = bias + 1.0 * crest
-        for device in DEVICES:
-            antenna = wave[f"channel_ant{device[-1]}{suffix}"]
-            wave[f"gate_{device}{suffix}"] = antenna.copy()
-            wave[f"channel_{device}{suffix}"] = antenna - table[device] * bump
-    if swing:
-        device, gate, bias = swing
-        wave[f"gate_{device}"] = np.full_like(time, gate)
-        wave[f"channel_{device}"] = bias - 1.0 * crest
+            free = next(free for name, _, free in ORDER if name == device)
+            fixed = {f"gate_{device}": np.full_like(time, gate), f"channel_ant{device[-1]}": bias + 1.0 * crest,
+                     f"channel_{free}": bias - 1.0 * crest}
+        copy = {f"channel_ant{side}": fixed.get(f"channel_ant{side}", np.full_like(time, 0.5)) for side in "pn"}
+
+        # each gate follows the end it is built on, and its other end moves away by the device's peak
+        for device, anchor, free in ORDER:
+            copy[f"gate_{device}"] = fixed.get(f"gate_{device}", copy[f"channel_{anchor}"].copy())
+            copy[f"channel_{free}"] = fixed.get(f"channel_{free}", copy[f"channel_{anchor}"] - table[device] * bump)
+        wave.update({name + suffix: values for name, values in copy.items()})
     if drop:
         del wave[drop]
     rows = np.column_stack(list(wave.values()))
@@ -58,10 +59,18 @@ class ColdTest(unittest.TestCase):
         self.assertAlmostEqual(self.figures(dict(FLAT, txp=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
         self.assertAlmostEqual(self.figures(dict(FLAT, rxn=1.7), FLAT)["vg_peak_v"], 1.7, places=6)
 
+    def test_every_device_counts(self):
+        # each of the ten devices sets the peak alone, in either copy
+        for device in DEVICES:
+            with self.subTest(device=device):
+                found = self.figures(dict(FLAT, **{device: 1.7}), dict(FLAT, **{device: 2.1}))
+                self.assertAlmostEqual(found["vg_peak_v"], 1.7, places=6)
+                self.assertAlmostEqual(found["vg_peak_17dbm_v"], 2.1, places=6)
+
     def test_asymmetric_gate_swing(self):
         # a bias 0.54 V from the gate gives 1.54 V on one side and 0.46 V on the other
         low = {device: 0.3 for device in DEVICES}
-        for device in ("txp", "rxn"):
+        for device in ("txp", "rxn", "seriesn"):
             for gate, bias in ((0.0, 0.54), (1.8, 1.26)):
                 with self.subTest(device=device, gate=gate):
                     found = self.figures(low, FLAT, swing=(device, gate, bias))
@@ -75,6 +84,10 @@ class ColdTest(unittest.TestCase):
     def test_missing_column_and_file_fail(self):
         with self.assertRaisesRegex(cold.PostError, "gate_rxn"):
             self.figures(FLAT, FLAT, drop="gate_rxn")
+        with self.assertRaisesRegex(cold.PostError, "channel_outern_hot"):
+            self.figures(FLAT, FLAT, drop="channel_outern_hot")
+        with self.assertRaisesRegex(cold.PostError, "gate_seriesp"):
+            self.figures(FLAT, FLAT, drop="gate_seriesp")
         with self.assertRaisesRegex(cold.PostError, "channel_antp_hot"):
             self.figures(FLAT, FLAT, drop="channel_antp_hot")
         with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(cold.PostError, "missing"):

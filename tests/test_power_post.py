@@ -19,7 +19,16 @@ from rfdata import PostError  # noqa: E402
 
 FREQUENCY = 2.45e9
 PERIOD = 1 / FREQUENCY
-DEVICES = ("txp", "txn", "rxp", "rxn")
+# each device: its name, the end that its gate is built on, and the end built from its gate,
+# so that every device's gate-source and gate-drain swings are set exactly, shared ends and all
+ORDER = (
+    ("txp", "antp", "txp"), ("txn", "antn", "txn"),
+    ("rxp", "antp", "rxp"), ("rxn", "antn", "rxn"),
+    ("seriesp", "antp", "midp"), ("seriesn", "antn", "midn"),
+    ("innerp", "midp", "innerp"), ("innern", "midn", "innern"),
+    ("outerp", "rxp", "outerp"), ("outern", "rxn", "outern"),
+)
+DEVICES = tuple(device for device, _, _ in ORDER)
 TOLERANCE_DB = 0.01
 
 
@@ -29,6 +38,9 @@ def amplitude(available_dbm, loss_db, load_ohm=100.0):
 
 
 class Bench:
+    stem = "power"
+    output = "ant"
+
     def __init__(self, loss_large=1.3, loss_small=0.8, large_dbm=17.0, small_dbm=-10.0, load_ohm=100.0,
                  cycles=30, measured=10, steps_per_period=200, start=0.0, stress=None, spike=0.0):
         self.info = {
@@ -49,7 +61,9 @@ class Bench:
         count = int(math.floor((end - self.start) / step + 1e-9)) + 1
         return end - step * np.arange(count)[::-1]
 
-    def columns(self):
+    def columns(self, fixed=None):
+        # FIXED gives columns that replace what the devices would build
+        fixed = fixed or {}
         time = self.time()
         omega = 2 * math.pi * FREQUENCY
         columns = {"time": time}
@@ -70,30 +84,25 @@ class Bench:
             # that only a wrong window or a summed pair would pick up
             differential = differential + np.where(time < window_start - PERIOD, 0.3 * peak * np.sin(omega * time), 0)
             common = 0.3 + 0.35 * peak * np.cos(omega * time + 0.3) + 0.2 * peak * np.cos(2 * omega * time)
-            columns["antp" + suffix] = common + differential / 2
-            columns["antn" + suffix] = common - differential / 2
+            columns[self.output + "p" + suffix] = common + differential / 2
+            columns[self.output + "n" + suffix] = common - differential / 2
 
-        # the antenna end is each device's source, shared by the transmit and receive devices of a side
+        # the antenna end is shared by the transmit, receive and series devices of a side
         for index, side in enumerate("pn"):
-            columns["channel_ant" + side] = 0.9 + 0.1 * index + 0.2 * np.sin(omega * time)
-        for device in DEVICES:
-            self.device_columns(columns, device)
+            columns["channel_ant" + side] = fixed.get("channel_ant" + side, 0.9 + 0.1 * index + 0.2 * np.sin(omega * time))
+        for number, (device, anchor, free) in enumerate(ORDER):
+            # crests fall on samples because the period is a whole number of steps
+            crest = np.cos(omega * (time - time[0]))
+            gate_source, gate_drain = self.stress[device]
+            gate = fixed.get("gate_" + device, columns["channel_" + anchor] + gate_source * crest)
+            drain = gate - gate_drain * np.cos(omega * (time - time[0]) + math.pi * (number % 2))
+            columns["gate_" + device] = gate
+            columns["channel_" + free] = fixed.get("channel_" + free, drain)
         if self.spike:
             early = len(time) // 10
             columns["gate_txp"][early] = columns["channel_antp"][early] + self.spike
             columns["channel_txp"][early] = columns["gate_txp"][early]
         return columns
-
-    def device_columns(self, columns, device):
-        # crests fall on samples because the period is a whole number of steps
-        time = columns["time"]
-        omega = 2 * math.pi * FREQUENCY
-        crest = np.cos(omega * (time - time[0]))
-        gate_source, gate_drain = self.stress[device]
-        gate = columns["channel_ant" + device[-1]] + gate_source * crest
-        drain = gate - gate_drain * np.cos(omega * (time - time[0]) + math.pi * (DEVICES.index(device) % 2))
-        columns["gate_" + device] = gate
-        columns["channel_" + device] = drain
 
     def write(self, folder, columns=None, names=None):
         columns = columns or self.columns()
@@ -101,9 +110,9 @@ class Bench:
         lines = [" " + "".join(f"{name:<16}" for name in names)]
         for row in range(len(columns["time"])):
             lines.append(" " + " ".join(f"{columns[name][row]: .8e}" for name in names))
-        Path(folder, "power.dat").write_text("\n".join(lines) + "\n")
+        Path(folder, f"{self.stem}.dat").write_text("\n".join(lines) + "\n")
         info = "".join(f"{name} = {value:g}\n" for name, value in self.info.items())
-        Path(folder, "power.info").write_text(info)
+        Path(folder, f"{self.stem}.info").write_text(info)
 
 
 def run_bench(bench, columns=None):
@@ -111,6 +120,11 @@ def run_bench(bench, columns=None):
         bench.write(folder, columns)
         with contextlib.redirect_stdout(io.StringIO()):
             return power.main(folder)
+
+
+def stress(peaks, low=(0.5, 0.4)):
+    # every device at LOW but those given
+    return {device: peaks.get(device, low) for device in DEVICES}
 
 
 class KnownAnswers(unittest.TestCase):
@@ -142,30 +156,39 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["loss_large_db"], 1.3, delta=TOLERANCE_DB)
 
     def test_gate_source_peak(self):
-        stress = {"txp": (1.7, 0.5), "txn": (1.2, 0.4), "rxp": (0.9, 1.1), "rxn": (0.3, 0.6)}
-        figures = run_bench(Bench(stress=stress))
+        peaks = {"txp": (1.7, 0.5), "txn": (1.2, 0.4), "rxp": (0.9, 1.1), "rxn": (0.3, 0.6)}
+        figures = run_bench(Bench(stress=stress(peaks)))
         self.assertAlmostEqual(figures["vg_peak_v"], 1.7, delta=1e-6)
         self.assertAlmostEqual(figures["vg_peak_all_v"], 1.7, delta=1e-6)
 
     def test_gate_drain_peak(self):
-        stress = {"txp": (0.4, 0.5), "txn": (1.2, 0.4), "rxp": (0.9, 1.1), "rxn": (0.3, 1.8)}
-        figures = run_bench(Bench(stress=stress))
+        peaks = {"txp": (0.4, 0.5), "txn": (1.2, 0.4), "rxp": (0.9, 1.1), "rxn": (0.3, 1.8)}
+        figures = run_bench(Bench(stress=stress(peaks)))
         self.assertAlmostEqual(figures["vg_peak_v"], 1.8, delta=1e-6)
 
+    def test_every_device_counts(self):
+        # each of the ten devices sets the peak alone, on either of its channel ends
+        for device in DEVICES:
+            for peak in ((1.9, 0.3), (0.3, 1.9)):
+                with self.subTest(device=device, peak=peak):
+                    figures = run_bench(Bench(stress=stress({device: peak}), cycles=12, measured=4, steps_per_period=50))
+                    self.assertAlmostEqual(figures["vg_peak_v"], 1.9, delta=1e-6)
+
+    def test_device_ends(self):
+        ends = {gate: set(channels) for gate, *channels in power.DEVICES}
+        self.assertEqual(ends, {"gate_" + device: {"channel_" + anchor, "channel_" + free} for device, anchor, free in ORDER})
+
     def test_asymmetric_gate_swing(self):
-        # a bias 0.54 V from the gate gives 1.54 V on one side and 0.46 V on the other
-        # the other device on the same antenna end follows it, with its own small swing
+        # a bias 0.54 V from the gate gives 1.54 V on one side and 0.46 V on the other,
+        # and the devices that share the fixed end follow it with their own small swing
         bench = Bench(stress={device: (0.3, 0.2) for device in DEVICES})
-        for device, partner in (("txp", "rxp"), ("rxn", "txn")):
+        crest = np.cos(2 * math.pi * FREQUENCY * (bench.time() - bench.time()[0]))
+        for device, anchor, free in (("txp", "antp", "txp"), ("outern", "rxn", "outern"), ("innerp", "midp", "innerp")):
             for gate, bias in ((0.0, 0.54), (1.8, 1.26)):
                 with self.subTest(device=device, gate=gate):
-                    columns = bench.columns()
-                    crest = np.cos(2 * math.pi * FREQUENCY * (columns["time"] - columns["time"][0]))
-                    columns["gate_" + device] = np.full_like(crest, gate)
-                    columns["channel_ant" + device[-1]] = bias + 1.0 * crest
-                    columns["channel_" + device] = bias - 1.0 * crest
-                    bench.device_columns(columns, partner)
-                    figures = run_bench(bench, columns)
+                    fixed = {"gate_" + device: np.full_like(crest, gate), "channel_" + anchor: bias + 1.0 * crest,
+                             "channel_" + free: bias - 1.0 * crest}
+                    figures = run_bench(bench, bench.columns(fixed))
                     self.assertAlmostEqual(figures["vg_peak_v"], 1.54, delta=1e-6)
                     self.assertAlmostEqual(figures["vg_peak_all_v"], 1.54, delta=1e-6)
 
@@ -241,10 +264,12 @@ class Faults(unittest.TestCase):
         self.assertFails("garbled value '17dBm' for large_dbm")
 
     def test_missing_column(self):
-        columns = self.bench.columns()
-        del columns["channel_antn"]
-        self.bench.write(self.folder, columns)
-        self.assertFails("0 columns named channel_antn")
+        for name in ("channel_antn", "gate_seriesp", "channel_midn", "gate_innern", "channel_outerp"):
+            with self.subTest(name=name):
+                columns = self.bench.columns()
+                del columns[name]
+                self.bench.write(self.folder, columns)
+                self.assertFails(f"0 columns named {name}")
 
     def test_garbled_number(self):
         self.replace_field(20, 2, "0.1.2")

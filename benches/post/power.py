@@ -11,6 +11,12 @@ DEVICES = (
     ("gate_txn", "channel_txn", "channel_antn"),
     ("gate_rxp", "channel_rxp", "channel_antp"),
     ("gate_rxn", "channel_rxn", "channel_antn"),
+    ("gate_seriesp", "channel_antp", "channel_midp"),
+    ("gate_seriesn", "channel_antn", "channel_midn"),
+    ("gate_innerp", "channel_midp", "channel_innerp"),
+    ("gate_innern", "channel_midn", "channel_innern"),
+    ("gate_outerp", "channel_rxp", "channel_outerp"),
+    ("gate_outern", "channel_rxn", "channel_outern"),
 )
 STEP_TOLERANCE = 1e-3
 
@@ -84,20 +90,26 @@ def delivered_dbm(time, positive, negative, info, start):
     return dbm(abs(voltage) ** 2 / (2 * info["load_ohm"]))
 
 
-# peak gate-source or gate-drain voltage, over the measured cycles and over the whole run
+# gate-source or gate-drain voltage of the worst device at each time point
+def stress_wave(get):
+    return np.max([np.abs(get(gate) - get(end)) for gate, *ends in DEVICES for end in ends], axis=0)
+
+
+# peak stress over the measured cycles and over the whole run
 def gate_stress(get, time, start):
-    stress = np.max([np.abs(get(gate) - get(end)) for gate, *ends in DEVICES for end in ends], axis=0)
+    stress = stress_wave(get)
     measured = time >= start - STEP_TOLERANCE * (time[1] - time[0])
     return float(np.max(stress[measured])), float(np.max(stress))
 
 
-def figures(folder):
-    info, get, time, start = read_run(folder / "power.info", folder / "power.dat", INFO)
+def large_and_small(folder, stem, output):
+    # loss of the large and small copies into the OUTPUT pair, and the large copy's gate stress
+    info, get, time, start = read_run(folder / f"{stem}.info", folder / f"{stem}.dat", INFO)
 
-    # loss of the large and small copies
     loss = {}
     for copy, suffix in (("large", ""), ("small", "_ref")):
-        loss[copy] = info[f"{copy}_dbm"] - delivered_dbm(time, get("antp" + suffix), get("antn" + suffix), info, start)
+        delivered = delivered_dbm(time, get(output + "p" + suffix), get(output + "n" + suffix), info, start)
+        loss[copy] = info[f"{copy}_dbm"] - delivered
 
     measured_peak, whole_peak = gate_stress(get, time, start)
     return {
@@ -107,6 +119,10 @@ def figures(folder):
         "vg_peak_v": measured_peak,
         "vg_peak_all_v": whole_peak,
     }
+
+
+def figures(folder):
+    return large_and_small(folder, "power", "ant")
 
 
 def main(folder=None):
