@@ -11,13 +11,21 @@ specification = importlib.util.spec_from_file_location("idle_post", ROOT / "benc
 idle = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(idle)
 
-GATES = {"transmit": (1.8, 0.0), "receive": (0.0, 1.8), "off": (0.0, 0.0), "sleep": (0.0, 0.0)}
+GATES = {
+    "transmit": (1.8, 0.0, 0.0, 1.8),
+    "receive": (0.0, 1.8, 0.0, 0.0),
+    "attenuated": (0.0, 0.0, 1.8, 1.8),
+    "off": (0.0, 0.0, 0.0, 0.0),
+    "sleep": (0.0, 0.0, 0.0, 0.0),
+}
+QUIET = {"transmit": -9e-6, "receive": -10e-6, "attenuated": -11e-6, "off": -8e-6, "sleep": -7e-6}
 
 
 def info(currents, gates=GATES, vdd=1.8, extra=""):
     lines = [f"vdd = {vdd}"]
     for mode, current in currents.items():
-        lines += [f"idd_{mode}_a = {current}", f"gtx_{mode}_v = {gates[mode][0]}", f"grx_{mode}_v = {gates[mode][1]}"]
+        lines.append(f"idd_{mode}_a = {current}")
+        lines += [f"{gate}_{mode}_v = {level}" for gate, level in zip(("gtx", "grx", "gatt", "gsh"), gates[mode])]
     return "\n".join(lines) + "\n" + extra
 
 
@@ -29,35 +37,58 @@ class IdleTest(unittest.TestCase):
             return idle.figures(folder)
 
     def test_known_currents(self):
-        found = self.run_on(info({"transmit": -9e-6, "receive": -10e-6, "off": -8e-6, "sleep": -7e-6}))
+        found = self.run_on(info(QUIET))
+        self.assertEqual(list(found), ["idd_transmit_ua", "idd_receive_ua", "idd_attenuated_ua", "idd_off_ua",
+                                       "idd_sleep_ua", "idd_ua"])
         self.assertAlmostEqual(found["idd_transmit_ua"], 9.0, places=9)
-        self.assertAlmostEqual(found["idd_ua"], 10.0, places=9)
+        self.assertAlmostEqual(found["idd_attenuated_ua"], 11.0, places=9)
+        self.assertAlmostEqual(found["idd_ua"], 11.0, places=9)
 
     def test_worst_in_either_place(self):
-        first = self.run_on(info({"transmit": -30e-6, "receive": -10e-6, "off": -8e-6, "sleep": -7e-6}))
-        last = self.run_on(info({"transmit": -7e-6, "receive": -10e-6, "off": -8e-6, "sleep": -30e-6}))
-        self.assertAlmostEqual(first["idd_ua"], 30.0, places=9)
-        self.assertAlmostEqual(last["idd_ua"], 30.0, places=9)
+        for mode in ("transmit", "attenuated", "sleep"):
+            with self.subTest(mode=mode):
+                found = self.run_on(info(dict(QUIET, **{mode: -30e-6})))
+                self.assertAlmostEqual(found["idd_ua"], 30.0, places=9)
+
+    def test_attenuated_against_receive(self):
+        # unequal in both orders, so neither mode's current stands in for the other
+        first = self.run_on(info(dict(QUIET, receive=-20e-6, attenuated=-25e-6)))
+        last = self.run_on(info(dict(QUIET, receive=-25e-6, attenuated=-20e-6)))
+        self.assertAlmostEqual(first["idd_ua"], 25.0, places=9)
+        self.assertAlmostEqual(first["idd_receive_ua"], 20.0, places=9)
+        self.assertAlmostEqual(last["idd_ua"], 25.0, places=9)
+        self.assertAlmostEqual(last["idd_attenuated_ua"], 20.0, places=9)
 
     def test_sign_follows_the_source(self):
-        found = self.run_on(info({"transmit": 9e-6, "receive": 9e-6, "off": 9e-6, "sleep": 9e-6}))
+        found = self.run_on(info({mode: 9e-6 for mode in GATES}))
         self.assertLess(found["idd_ua"], 0)
 
     def test_mode_not_reached_fails(self):
-        wrong = dict(GATES, receive=(1.8, 0.0))
-        with self.assertRaisesRegex(idle.PostError, "receive"):
-            self.run_on(info({"transmit": -9e-6, "receive": -9e-6, "off": -9e-6, "sleep": -9e-6}, wrong))
+        cases = (("receive", (1.8, 0.0, 0.0, 0.0)), ("attenuated", (0.0, 1.8, 0.0, 0.0)),
+                 ("attenuated", (0.0, 0.0, 1.8, 0.0)), ("transmit", (1.8, 0.0, 0.0, 0.0)),
+                 ("receive", (0.0, 1.8, 0.0, 1.8)), ("sleep", (0.0, 0.0, 1.8, 1.8)))
+        for mode, levels in cases:
+            with self.subTest(mode=mode, levels=levels):
+                with self.assertRaisesRegex(idle.PostError, f"^{mode}: "):
+                    self.run_on(info(QUIET, dict(GATES, **{mode: levels})))
 
     def test_missing_file_fails(self):
         with self.assertRaisesRegex(idle.PostError, "missing"):
             self.run_on(None)
 
     def test_missing_mode_fails(self):
-        with self.assertRaisesRegex(idle.PostError, "sleep"):
-            self.run_on(info({"transmit": -9e-6, "receive": -9e-6, "off": -9e-6}))
+        for mode in ("sleep", "attenuated"):
+            with self.subTest(mode=mode):
+                with self.assertRaisesRegex(idle.PostError, f"idd_{mode}_a"):
+                    self.run_on(info({name: current for name, current in QUIET.items() if name != mode}))
+
+    def test_missing_gate_level_fails(self):
+        text = "".join(line + "\n" for line in info(QUIET).splitlines() if not line.startswith("gsh_receive"))
+        with self.assertRaisesRegex(idle.PostError, "gsh_receive_v"):
+            self.run_on(text)
 
     def test_garbled_and_nan_fail(self):
-        currents = {"transmit": -9e-6, "receive": -9e-6, "off": -9e-6, "sleep": -9e-6}
+        currents = QUIET
         for extra in ("idd_extra_a = 1.2.3\n", "idd_extra_a = nan\n", "no equals sign here\n"):
             with self.subTest(extra=extra), self.assertRaises(idle.PostError):
                 self.run_on(info(currents, extra=extra))
