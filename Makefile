@@ -9,7 +9,7 @@ netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trs
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg signoff plots crossings startup stress clean
+.PHONY: all deps test sparam leg pad signoff plots crossings startup stress alloff clean
 
 all: $(netlists) $(layouts)
 
@@ -77,6 +77,12 @@ leg: $(netlists) $(layouts) deps
 	done
 	signoff sim $(CROSSINGS) leg_power --corner ff_85C_1v62 --samples 0 --out build/leg/power
 
+# the attenuator on the schematic core at the hot slow corners, before its layout
+pad: $(netlists) $(layouts) deps
+	for corner in ss_85C_1v62 fs_85C_1v62; do \
+	  signoff sim $(CONFIG) sparam --corner $$corner --samples 0 --schematic --out build/pad/$$corner || exit 1; \
+	done
+
 signoff: all deps
 	signoff run signoff/trsw_core.toml
 	signoff run $(CONFIG)
@@ -105,6 +111,15 @@ startup: all deps
 # worst-case gate stress
 stress: all deps
 	signoff sim $(CONFIG) model --corner ff_85C_1v62 --at vdd=1.98 --samples 0 -j 1 --out build/stress
+
+# received power at ANT against gate stress in the all-off states, 1.98 V, three runs at a time
+alloff_powers := 13 14 15 16 17
+alloff_corners := tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62 fs_85C_1v62
+
+alloff: all deps
+	for corner in $(alloff_corners); do \
+	  for power in $(alloff_powers); do echo $$corner $$power; done; \
+	done | xargs -P 3 -n 2 sh -c 'signoff sim $(CONFIG) cold_antenna --corner $$0 --at vdd=1.98 --at pant=$$1 --samples 0 -j 1 --out build/alloff/$$0_$$1'
 
 clean:
 	rm -rf build

@@ -260,9 +260,11 @@ foreach {name xc y} [list rfeedantp -1.25 $ytop rfeedantn 1.25 $ytop rfeedtxp -3
                           rfeedrxp -1.25 $ybottom rfeedrxn 1.25 $ybottom] {
     set heads($name) [resistor $name $unit [expr {$xc - 0.175}] $y]
 }
-for {set k 1} {$k <= 5} {incr k} {
+for {set k 1} {$k <= 6} {incr k} {
     set xc [expr {1.25 + 2.5 * $k}]
-    set heads(rdivl$k) [resistor rdivl$k $unit [expr {-$xc - 0.175}] $ybottom]
+    if {$k < 6} {
+        set heads(rdivl$k) [resistor rdivl$k $unit [expr {-$xc - 0.175}] $ybottom]
+    }
     set heads(rdivr$k) [resistor rdivr$k $unit [expr {$xc - 0.175}] $ybottom]
 }
 
@@ -285,7 +287,7 @@ proc drop {point} {
     via metal2 $x $y 0.25
 }
 
-# divider chain, seven units from the supply to vcm and three to ground
+# divider chain, eight units from the supply to vcm and three to ground
 jump metal1 [head rdivl5 bottom] [head rdivl4 bottom]
 jump metal1 [head rdivl4 top] [head rdivl3 top]
 jump metal1 [head rdivl3 bottom] [head rdivl2 bottom]
@@ -297,6 +299,7 @@ jump metal1 [head rdivr1 top] [head rdivr2 top]
 jump metal1 [head rdivr2 bottom] [head rdivr3 bottom]
 jump metal1 [head rdivr3 top] [head rdivr4 top]
 jump metal1 [head rdivr4 bottom] [head rdivr5 bottom]
+jump metal1 [head rdivr5 top] [head rdivr6 top]
 
 # vcm spine with the feeds' bias ends, the divider tap and the decap
 lassign [head rfeedantn top] xf yf
@@ -305,11 +308,11 @@ foreach {feed end} {rfeedantp top rfeedantn top rfeedtxp bottom rfeedtxn bottom 
     jump metal2 [head $feed $end] [list 0 [lindex [head $feed $end] 1]]
     drop [head $feed $end]
 }
-lassign [head rdivr2 bottom] x2 y2
-lassign [head rdivr3 bottom] x3
-set xtap [expr {($x2 + $x3) / 2}]
-drop [list $xtap $y2]
-jump metal2 [list $xtap $y2] [list $xtap -1.0]
+lassign [head rdivr3 top] x3 y3
+lassign [head rdivr4 top] x4
+set xtap [expr {($x3 + $x4) / 2}]
+drop [list $xtap $y3]
+jump metal2 [list $xtap $y3] [list $xtap -1.0]
 jump metal2 [list $xtap -1.0] [list 0 -1.0]
 
 # supply and ground down the sides of the bias block
@@ -322,8 +325,8 @@ foreach row {1 -1} {
 }
 jump metal1 [head rdivl5 top] [list -27.2 [lindex [head rdivl5 top] 1]]
 drop [list -27.2 [lindex [head rdivl5 top] 1]]
-jump metal1 [head rdivr5 top] [list 27.2 [lindex [head rdivr5 top] 1]]
-drop [list 27.2 [lindex [head rdivr5 top] 1]]
+jump metal1 [head rdivr6 bottom] [list 27.2 [lindex [head rdivr6 bottom] 1]]
+drop [list 27.2 [lindex [head rdivr6 bottom] 1]]
 
 # feeds' far ends to their rf nodes on first metal
 foreach side {-1 1} suffix {p n} {
@@ -428,8 +431,9 @@ foreach side {-1 1} suffix {p n} {
     prect metal2 $side -70.0 -2.9 -64.0 0.5
     prect via2 $side -69.8 -1.2 -64.2 0.2
 
-    # inner and series drains joined on third metal
-    prect metal3 $side -95.3 -16.1 -63.79 -15.1
+    # inner and series drains joined on third metal, 3 um wide to keep the inner shunt arm's metal
+    # small against its poly
+    prect metal3 $side -95.3 -17.1 -63.79 -14.1
     prect via2 $side -95.1 -15.9 -88.1 -15.3
     prect via2 $side -70.0 -15.9 -64.0 -15.3
 
@@ -459,7 +463,7 @@ foreach side {-1 1} suffix {p n} {
     stack $side -107.4 10.8 metal5
 
     # centre drop on fifth metal
-    prect metal5 $side -108.6 -38.5 -106.2 12.0
+    prect metal5 $side -109.0 -41.5 -105.8 12.0
 
     # supply and ground from the core's rails down to the attenuator's lines
     prect metal2 $side -60.8 -30.2 -57.5 -29.4
@@ -480,12 +484,12 @@ foreach side {-1 1} suffix {p n} {
 
 # the centre joins the halves under the core on fifth metal, the attenuator's supply, ground
 # and gate lines run below it
-rect metal5 -108.6 -38.5 108.6 -33.5
+rect metal5 -109.0 -41.5 109.0 -33.5
 rect metal3 -126.0 -41.0 126.0 -40.2
 rect metal3 -126.0 -42.4 126.0 -41.6
 rect metal3 -126.0 -43.8 126.0 -43.0
 rect metal3 -126.0 -45.2 126.0 -44.4
-label_at CENTRE metal5 0 -36.0
+label_at CENTRE metal5 0 -37.5
 label_at GATT metal3 -40 -43.4
 label_at GSH metal3 -40 -44.8
 

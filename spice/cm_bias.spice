@@ -1,16 +1,19 @@
 .subckt cm_bias ANTP ANTN TXP TXN RXP RXN CENTRE VCM VDD VSS
 
-* divider, 7 units over 3
+* divider, 8 units over 3
 * every resistor is the same 20 kohm unit, so the ratio rests on matching and not on the sheet
-* resistance. 0.30 vdd is the lowest of the ratios run in the leg_power bench that keeps an off
-* leg's gate 0.1 V below its threshold at the crest of +17 dBm at ff, 85 C, 1.62 V.
+* resistance. 3/11 vdd keeps every off gate within 1.98 V at 1.98 V supply with +15 dBm arriving
+* at an antenna that no path terminates (sleep, off and the gaps). it is below the 0.30 vdd at which
+* one leg's +17 dBm run at ff, 85 C, 1.62 V kept 0.1 V of margin to the off leg's threshold, but
+* the transmit path's compression there still falls, since the on legs gain overdrive.
 xtop1 VDD t1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xtop2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xtop3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xtop4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xtop5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xtop6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
-xtop7 t6 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
+xtop7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
+xtop8 t7 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xbottom1 VCM b1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xbottom2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
 xbottom3 b2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.13
