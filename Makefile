@@ -90,6 +90,7 @@ signoff: all deps
 # datasheet curves and layout
 plots: deps build/layout/trsw_core.gds
 	$(PYTHON) scripts/plot_sparam.py build/signoff/notrsw/spec/sparam doc/sparam.png
+	$(PYTHON) scripts/plot_attenuation.py build/signoff/notrsw/spec/sparam doc/attenuation.png
 	$(PYTHON) scripts/plot_power.py build/signoff/notrsw/spec/model doc/compression.png
 	$(PYTHON) scripts/plot_modes.py build/signoff/notrsw/spec/modes/tt_27C_1v80 doc/modes.png
 	$(PYTHON) scripts/plot_layout.py build/layout/trsw_core.gds doc/layout.png
