@@ -160,3 +160,31 @@ The +26 dBm point out of time points
    is now 25000, and the same prepared deck finished with it, at 1.29 dB
    of compression (run D2, a hand run of that deck with the sign-off's
    header, extracted core).
+
+Gate overstress in sleep with a strong signal at the antenna
+   With every path off, nothing terminates the antenna, and a signal
+   arriving there swings the node to its source's open-circuit peak. The
+   cold_antenna bench (+15 dBm at ANT, 1.98 V, through receive, attenuated
+   receive and sleep) gave 2.002 to 2.014 V across the off legs and the
+   attenuator's series switches in sleep at the five corners, with the
+   bias at 0.30 VDD (run C2, extracted core). The stress in that state is
+   about VCM plus half the antenna's peak, so the divider now gives
+   3/11 VDD (eight units over three). On the schematic core at
+   ss_85C_1v62 the sleep peak fell from 2.020 to 1.960 V, and the
+   transmit path's +17 dBm compression at ff_85C_1v62 and 1.62 V fell from
+   0.144 to 0.115 dB, since the on legs gain overdrive (run C3). On the
+   extracted core the sleep peak is 1.961 V at ss_85C_1v62 (run C4).
+
+VCM shorted to ground through a decap's bottom-plate strip
+   The first drawn attenuator took VCM to its centre feed on fourth metal
+   down the gap between the lower decaps. The decap generator draws a
+   fourth-metal strip on each capacitor's bottom plate there, and LVS
+   found VCM merged with VSS and every MIM capacitor shorted. The drop now
+   runs on fifth metal past the decaps and changes to fourth metal below
+   the rails.
+
+Sequencer decode refused by the flow's Verilog reader
+   A function that returned the mode enum passed Icarus but the flow's
+   Yosys reader refused it (syntax error, unexpected TOK_ID), and Icarus
+   refused an enum chosen by a ternary without a cast. The mode decode is
+   a combinational block.
