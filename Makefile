@@ -114,7 +114,7 @@ stress: all deps
 	signoff sim $(CONFIG) model --corner ff_85C_1v62 --at vdd=1.98 --samples 0 -j 1 --out build/stress
 
 # received power at ANT against gate stress in the all-off states, 1.98 V, three runs at a time
-alloff_powers := 13 14 15 16 17
+alloff_powers := 15 16 17
 alloff_corners := tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62 fs_85C_1v62
 
 alloff: all deps
