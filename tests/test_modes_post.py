@@ -548,6 +548,21 @@ class Sequence(unittest.TestCase):
                 self.assertEqual(results["faults_gap"], 1)
                 self.assertEqual(results["mode_faults"], 1)
 
+    def test_gap_short_of_two_periods_by_driver_skew(self):
+        # gatt falls 14 ps later after edge 3 than gtx rises after edge 5 (2), a gap of 9.986 ns
+        # that still holds two clock edges, as the drawn drivers give; one cycle less is a fault
+        walk = Walk()
+        walk.move("gatt", 2, time=walk.at(2, 3, RISE + 0.014e-9))
+        results = walk.measure()
+        self.assertAlmostEqual(results["gap2_ns"], 9.986, delta=0.002)
+        self.assertEqual(results["gap2_cycles"], 2)
+        self.assertEqual(results["faults_gap"], 0)
+        walk = Walk()
+        walk.move("gatt", 2, time=walk.at(2, 4, RISE + 0.014e-9))
+        results = walk.measure()
+        self.assertEqual(results["gap2_cycles"], 1)
+        self.assertEqual(results["faults_gap"], 1)
+
     def test_glitch_in_gap(self):
         # grx pulses in the gap of transmit to attenuated (5), so the gap runs from its fall
         walk = Walk()

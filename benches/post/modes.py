@@ -149,7 +149,7 @@ def events(mask):
     return int(np.count_nonzero(mask[1:] & ~mask[:-1]) + mask[0])
 
 
-def gap_time(time, table, level, old, new, edge, stop):
+def gap_span(time, table, level, old, new, edge, stop):
     # from the last path gate falling before the new path's gate rises; a gate that
     # falls after the rise gives a negative gap
     rise = first_after(crossings(time, table[PATH_GATES[new]], level, 1), edge, stop)
@@ -161,9 +161,9 @@ def gap_time(time, table, level, old, new, edge, stop):
         falls.extend(found[(found >= edge) & (found <= stop)])
     before = [fall for fall in falls if fall <= rise]
     if before:
-        return rise - max(before)
+        return max(before), rise
     old_fall = first_after(crossings(time, table[PATH_GATES[old]], level, -1), edge, stop)
-    return None if old_fall is None else rise - old_fall
+    return None if old_fall is None else (old_fall, rise)
 
 
 def pa_en_order(time, table, level, period):
@@ -287,12 +287,16 @@ def measure(table, info):
 
         # both paths off for two cycles at a change to or from transmit
         if TRANSMIT in (old, new) and {old, new} & {RECEIVE, ATTENUATED}:
-            gap = gap_time(time, table, level, old, new, edge, stop)
-            if gap is None:
+            # the gap is counted in rising clock edges between the fall and the rise, as the
+            # sequencer makes it, since the drivers' rise and fall delays differ by some 10 ps
+            ends = gap_span(time, table, level, old, new, edge, stop)
+            if ends is None:
                 gap_faults += 1
             else:
-                figures[f"gap{number}_ns"] = gap * 1e9
-                gap_faults += gap < GAP_CYCLES * period
+                fall, rise = ends
+                figures[f"gap{number}_ns"] = (rise - fall) * 1e9
+                figures[f"gap{number}_cycles"] = int(np.count_nonzero((clock_edges > fall) & (clock_edges < rise)))
+                gap_faults += figures[f"gap{number}_cycles"] < GAP_CYCLES
 
         # make before break between the receive paths
         if {old, new} == {RECEIVE, ATTENUATED}:
