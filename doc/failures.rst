@@ -188,3 +188,13 @@ Sequencer decode refused by the flow's Verilog reader
    Yosys reader refused it (syntax error, unexpected TOK_ID), and Icarus
    refused an enum chosen by a ternary without a cast. The mode decode is
    a combinational block.
+
+Transmit gap read 14 ps short of two cycles
+   With the gap cut from three cycles to two, the modes bench at
+   tt_27C_1v80 read 9.986 ns from GATT falling to GTX rising and
+   9.990 ns from GRX falling to GTX rising, against a check of two clock
+   periods (run M1). The sequencer's outputs change on clock edges exactly
+   two cycles apart, and the drivers' rise and fall delays into their
+   loads differ by 10 to 14 ps. The check now counts the rising clock
+   edges between the fall and the rise, which must be at least two, as the
+   sequencer's crossing bench does.
