@@ -113,14 +113,17 @@ startup: all deps
 stress: all deps
 	signoff sim $(CONFIG) model --corner ff_85C_1v62 --at vdd=1.98 --samples 0 -j 1 --out build/stress
 
-# received power at ANT against gate stress in the all-off states, 1.98 V, three runs at a time
+# received power at ANT against gate stress in the all-off states, 1.98 V, three runs at a time. a
+# run over the limit misses the bench's row, which is the figure sought, so the runs go on and the
+# limit script fails on a run that left no figures
 alloff_powers := 15 16 17
 alloff_corners := tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62 fs_85C_1v62
 
 alloff: all deps
 	for corner in $(alloff_corners); do \
 	  for power in $(alloff_powers); do echo $$corner $$power; done; \
-	done | xargs -P 3 -n 2 sh -c 'signoff sim $(CONFIG) cold_antenna --corner $$0 --at vdd=1.98 --at pant=$$1 --samples 0 -j 1 --out build/alloff/$$0_$$1'
+	done | xargs -P 3 -n 2 sh -c 'signoff sim $(CONFIG) cold_antenna --corner $$0 --at vdd=1.98 --at pant=$$1 --samples 0 -j 1 --out build/alloff/$$0_$$1 || true'
+	$(PYTHON) scripts/alloff_limit.py $(foreach corner,$(alloff_corners),$(foreach power,$(alloff_powers),build/alloff/$(corner)_$(power)))
 
 clean:
 	rm -rf build
