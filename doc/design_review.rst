@@ -4,21 +4,27 @@ Design review
 notrsw connects a differential antenna pair to a transmit or a receive pair
 through four series nfet_01v8 legs (W 160 um in 32 fingers of 5 um, L
 0.15 um), each in its own deep n-well pocket with its P-well, deep n-well
-and gate floating on res_high_po resistors. A resistor divider holds every
-RF node at 0.30 VDD, two inverter chains drive the gates, and a sequencer
-keeps both paths off for two clock cycles at every mode change. The core
-(four legs, bias and decap) is drawn by layout/trsw_core.tcl and signed off
-on its Magic extraction, with the series resistance of its drawn RF paths
-added by scripts/path_res.py.
+and gate floating on res_high_po resistors, and the antenna pair to the
+receive pair through a switched 12 dB pad (att_pad) of six more such
+switches and generic poly resistors. A resistor divider holds every RF node
+and the pad's centre at 3/11 VDD, four inverter chains drive the gates, and
+a sequencer keeps every path off for two clock cycles at each change to or
+from transmit, changes between the two receive paths make-before-break, and
+leads the transmit path's turn-off with PA_EN. The core (legs, pad, bias and
+decap) is drawn by layout/trsw_core.tcl and signed off on its Magic
+extraction, with the series resistance of its drawn RF ports' paths added by
+scripts/path_res.py.
 
-The design was reviewed three times: before the circuit (R1 to R11), by
+The design was reviewed four times: before the circuit (R1 to R11), by
 reading and hand calculation from the kit's model cards, before the core
 was drawn, with one kit-generated device extracted as a probe (R12 to
 R17), and once every row stood signed off on the extracted core (R18 to
 R23), with runs of the power, cold and S-parameter benches at the slow and
-fast hot corners and a mutation run of the measurement code. The failing
-cases of the first two rounds are those readings' estimates unless a run
-is named. Every finding has been worked into the design.
+fast hot corners and a mutation run of the measurement code, and once more
+on the plan for the attenuated receive path and PA_EN (R24 to R27), by
+reading and hand calculation. The failing cases of the first two rounds
+and of the fourth are those readings' estimates unless a run is named.
+Every finding has been worked into the design.
 
 Runs named here:
 
@@ -54,6 +60,26 @@ S12   .ci/run on a fresh clone of commit da8474d with an empty HOME (signoff 1.6
       2026-12-23), at five corners
 C1    ``signoff sim`` of the cold bench at ss_85C_1v62 and 1.98 V (signoff 1.6c,
       2026-12-23, commit da8474d)
+P0    hand sweeps of the pad's sizes at five corners before its layout: a trial pad
+      of ideal and then kit resistors beside the extracted legs, three modes
+      of S-parameters, and one +15 dBm attenuated copy at ss_85C_1v62 and
+      ff_85C_1v62, 1.98 V (2026-12-23)
+C2    ``signoff sim`` of the cold_antenna bench at the five corners and 1.98 V,
+      extracted core with the bias at 0.30 VDD (2026-12-23, commit 9ce1153)
+C3    ``signoff sim`` of the cold_antenna bench at ss_85C_1v62 and of the power
+      bench at ff_85C_1v62, schematic core, bias at 0.30 VDD and at 3/11 VDD
+      (2026-12-23)
+C4    ``signoff sim`` of the cold_antenna bench at ss_85C_1v62 and 1.98 V,
+      extracted core, bias at 3/11 VDD (2026-12-23, commit 7afb662)
+P1    ``make pad``, the sparam bench on the schematic core at ss_85C_1v62 and
+      fs_85C_1v62 (2026-12-23, commit 7afb662)
+M1    ``signoff sim`` of the modes bench at tt_27C_1v80 (2026-12-23, commit
+      7afb662)
+M2    ``signoff sim`` of the sparam bench at tt_27C_1v80, ss_85C_1v62 and
+      ff_85C_1v62 on the schematic core, with and without resistors for the
+      pad's own metal estimated from the drawn geometry (2026-12-23)
+A1    ``make alloff``, the cold_antenna bench at +15, +16 and +17 dBm at the
+      five corners and 1.98 V (2026-12-23, commit 64f60c5)
 ===== ==================================================================================
 
 Findings
@@ -265,10 +291,16 @@ Findings
        under full power, 2.386 V across an off gate at ss_85C_1v62 and
        1.98 V (the cold bench's +17 dBm copy, C1), and nothing tells the
        power amplifier.
-     - Open. The power amplifier handshake (PA_EN) belongs with the
-       attenuated receive mode and stands in signoff/pending. Until then
-       the cold-switching rule of the datasheet covers reset and SLEEP.
-     - cold_switch_stress at +10 dBm (S12)
+     - PA_EN, the power amplifier's handshake, rises one clock cycle after
+       the transmit gate command and falls on the edge at which the
+       sequencer decides to leave transmit mode, one cycle before the
+       command falls, on every exit by pin or by SLEEP. RST_N clears it
+       with everything else (R27), so a reset gives no lead and stays under
+       the cold-switching rule, which the datasheet keeps for every exit.
+     - cold_switch_stress at +10 dBm (S14), the logic testbench's PA_EN
+       checks, the modes bench's PA_EN fault count on transistors (S14),
+       the sequencer's crossing bench (pa_en 4.9 ns after tx_on, 5.0 ns
+       ahead of it)
    * - R21
      - medium
      - The model-agreement row was a fit residual, since the network was
@@ -304,6 +336,56 @@ Findings
        nominal and 27 C and at res high and 85 C), the wells bench's
        check that no extracted device carries its own nrd or nrs, the
        loss rows (S12)
+
+   * - R24
+     - high
+     - Receive with +15 dBm at ANT when ATT is raised, ss, 85 C, 1.98 V:
+       during a two-cycle all-off gap the antenna carries only off
+       devices and swings to its source's open-circuit peak, about 2.05 V
+       across an off gate (estimate). Sleep, off and the gaps to and from
+       transmit do the same while the signal lasts.
+     - Make-before-break between receive and attenuated receive, the new
+       path on one cycle before the old one turns off. The settled sleep
+       state still gave 2.002 to 2.014 V at +15 dBm with the bias at
+       0.30 VDD (C2), about VCM plus half the antenna's peak, so the
+       divider now gives 3/11 VDD (C3, C4). The datasheet states the
+       received-power limit of the all-off states from make alloff (A1).
+     - cold_antenna_stress at every corner (S14), make alloff (A1), the
+       logic testbench's make-before-break checks, the modes bench's
+       break count (S14)
+   * - R25
+     - medium
+     - The textbook pi values put behind a series switch give 67 ohm per
+       side at tt and 96 ohm at ss and fs, 85 C (return loss about
+       -10 dB), and 30 um shunt switches spread by 31 ohm.
+     - Values derived for the drawn topology, a T with the series switch
+       as its first arm: series switch W 70 um, inner shunt W 80 um with
+       8 ohm of generic poly, 32 ohm of series poly and a receive-end shunt
+       of W 20 um with 0.45 kohm (sweeps in the table below, P0). On the
+       schematic core the pad gives 12.08 to 12.17 dB, and return loss of
+       -19.6 dB or better, at ss_85C_1v62 and fs_85C_1v62 (P1).
+     - attenuation_low, attenuation_high and the two attenuated return-loss
+       rows at every corner (S14)
+   * - R26
+     - medium
+     - With only GATT, the inner shunt is off in transmit and the series
+       switch's off capacitance leaks through the series poly to RX,
+       17.0 to 17.4 dB of isolation. Left on in receive it hangs about
+       156 ohm on each RX node.
+     - GSH, a fourth gate command from its own driver, holds the inner
+       shunts on in transmit and attenuated receive and off in receive.
+     - isolation_with_pad (at least 17 dB) and il_ant_rx at every corner
+       (S14), fault shunt_driver_from_tx_on (S14)
+   * - R27
+     - medium
+     - Power-up with RST_N low before the clock runs: path registers
+       cleared only through a reset synchroniser keep their power-up state,
+       so the transmit, receive and attenuated commands can all be high at
+       once.
+     - Every register is cleared asynchronously by RST_N, so every gate
+       command and PA_EN is low from power-up with the clock stopped.
+     - logic_reset (the reset test with the clock stopped, RTL and routed
+       netlist, S14)
 
 One leg
 -------
@@ -384,6 +466,44 @@ Local interconnect on the strips    0.482    0.599    0.467     0.581
 Metal contacts                      0.072    0.152    0.070     0.147
 Total                               0.803    1.092    0.889     1.237
 =================================== ======== ======== ========= =========
+
+Attenuator
+----------
+
+The pad is a T whose first series arm is the series switch's on-resistance,
+about 23 to 38 ohm over the corners at W 70 um (the drawn legs' figures of
+run X4 scaled by width). The inner shunt arm is its
+switch and a generic poly resistor, and the receive-end arm, 0.45 kohm of
+poly on a W 20 um switch, trims the match at RX. Generic poly (48 ohm/sq)
+keeps the resistors short and wide for the +15 dBm current, at most about
+1.1 mA rms per um of width in the inner shunt. The sweeps of run P0 set the
+values on a trial pad beside the extracted legs, worst over the five
+corners:
+
+================================== ============== ========== ==========
+Series W, inner W, inner R,        Attenuation    Return     Return
+series R, receive-end R            (dB)           loss ANT   loss RX
+                                                  (dB)       (dB)
+================================== ============== ========== ==========
+60, 60, 5, 40, 400 ohm (ideal)     11.93 to 12.79 -13.7      -18.0
+70, 80, 8, 40, 400 ohm (ideal)     12.29 to 13.08 -15.3      -19.5
+70, 80, 8, 40, 10 kohm (ideal)     11.85 to 12.62 -15.4      -16.4
+70, 80, 8.1, 32.4, 449 ohm (kit)   11.69 to 12.40 -14.9      -18.7
+================================== ============== ========== ==========
+
+The last row is the drawn pad. In the same runs its series switch, off in
+transmit, cost 0.03 to 0.06 dB of transmit loss and its receive-end switch
+about 0.1 dB of receive loss, and the inner shunt held on in transmit raised
+isolation by about 3 dB.
+
+The capacitance-only extraction gives the pad's own metal no resistance,
+and only the core's RF ports' paths enter as resistors. Estimated from the
+drawn geometry, the series switch's antenna-side comb and strap carry about
+2.6 ohm, its drain comb 1.7 ohm, the drain strap and the inner switch's
+combs 1.8 ohm each and the receive strap 1.0 ohm. Added to the schematic
+core, they moved the attenuation by -0.20 dB at tt_27C_1v80, -0.01 dB at
+ss_85C_1v62 and -0.04 dB at ff_85C_1v62, and its return loss stayed at
+-16.1 dB or better (M2). This stays in signoff/pending.
 
 Run time
 --------

@@ -8,29 +8,37 @@ n-well of every switch float through res_high_po resistors, so that gate,
 body and wells follow the signal and no junction clips it (double-well
 resistive body floating, with the PDK's well diodes). The drain and source
 metal of every switch is spread apart so that the device, not the wiring,
-sets the off capacitance. A resistor divider biases every RF node at
-0.30 VDD, two inverter chains drive the gates, and a SystemVerilog sequencer
-synthesised to sky130_fd_sc_hd cells turns mode pins into gate commands with
-two clock cycles of both paths off between modes. A real-number model stands
-for the switch in chip-level simulation.
+sets the off capacitance. A third path, the attenuated receive path, takes
+the antenna to the receive pair through a switched 12 dB resistive pad for
+signals too strong for the low-noise amplifier. A resistor divider biases
+every RF node at 3/11 VDD, four inverter chains drive the gates, and a
+SystemVerilog sequencer synthesised to sky130_fd_sc_hd cells turns mode pins
+into gate commands, with two clock cycles of every path off at each change to
+or from transmit and make-before-break between the two receive paths. Its
+PA_EN output orders the power amplifier against the transmit path. A
+real-number model stands for the switch in chip-level simulation.
 
 The architecture is the one of "CMOS T/R Switch Design: Towards
 Ultra-Wideband and Higher Frequency" (Li and Zhang, Sections III and IV),
-carried from 0.13 um CMOS at 1.2 V to SKY130 at 1.8 V. The datasheet
+carried from 0.13 um CMOS at 1.2 V to SKY130 at 1.8 V. The attenuated
+receive path follows the receive bypass attenuators of a production SOI SP5T
+switch-LNA for dual-band WLAN front ends (the paper's Section II.B, "Dual-band
+LNA with Bypass Attenuators", whose copy carries no title line). The datasheet
 (doc/datasheet.rst) gives the operating conditions, the model, the curves and
 the porting note, and doc/design_review.rst the review findings.
 
 ```
- TX RX SLEEP CLK RST_N
-        |
-   trsw_seq (sky130_fd_sc_hd cells)                      VDD
-        | tx_on  rx_on                                    |
-   gate_drv x2                                          cm_bias (divider, MIM decap, feeds)
-        | GTX    GRX                                      | VCM to all six RF nodes
-   +----+----------------- trsw_core ---------------------+--------+
-   |  TXP --[sw_leg]-- ANTP --[sw_leg]-- RXP                       |
-   |  TXN --[sw_leg]-- ANTN --[sw_leg]-- RXN                       |
-   +---- P-well and deep n-well of each leg: sw_wells (diodes) ----+
+ TX RX ATT SLEEP CLK RST_N                               PA_EN
+        |                                                  ^
+   trsw_seq (sky130_fd_sc_hd cells) -----------------------+      VDD
+        | tx_on  rx_on  att_on  sh_on                              |
+   gate_drv x4                                           cm_bias (divider, MIM decap, feeds)
+        | GTX    GRX    GATT    GSH                                | VCM to the RF nodes and the pad's centre
+   +----+----------------- trsw_core ------------------------------+--------+
+   |  TXP --[sw_leg]-- ANTP --[sw_leg]-- RXP                                |
+   |  TXN --[sw_leg]-- ANTN --[sw_leg]-- RXN                                |
+   |                   ANTP/N --[att_pad: switched 12 dB pad]-- RXP/N       |
+   +---- P-well and deep n-well of each switch: sw_wells (diodes) ----------+
 ```
 
 ## Results
