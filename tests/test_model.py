@@ -32,6 +32,12 @@ KNOWN["rx"] = {
     "series_tx_rx": KNOWN["tx"]["series_tx_rx"], "shunt_ant": KNOWN["tx"]["shunt_ant"],
     "shunt_tx": KNOWN["tx"]["shunt_rx"], "shunt_rx": KNOWN["tx"]["shunt_tx"],
 }
+# a 12 dB pi pad of 186.5 ohm and two 167.1 ohm shunts, less lossy by the off legs around it
+KNOWN["att"] = {
+    "series_ant_tx": KNOWN["tx"]["series_ant_rx"], "series_ant_rx": (186.5, 1e-19, 0.0, 1 / 40e-15),
+    "series_tx_rx": KNOWN["tx"]["series_tx_rx"], "shunt_ant": (167.1, 0.0, 0.0, 1 / 500e-15),
+    "shunt_tx": KNOWN["tx"]["shunt_rx"], "shunt_rx": (167.1, 0.0, 10e-12, 0.0),
+}
 
 
 def network(laws, frequency):
@@ -62,8 +68,8 @@ FREQUENCY = np.linspace(2.4e9, 5.9e9, 36)
 
 
 class Fit(unittest.TestCase):
-    def check_laws(self, found):
-        for name, law in KNOWN["tx"].items():
+    def check_laws(self, found, mode="tx"):
+        for name, law in KNOWN[mode].items():
             for got, want, scale in zip(found[name], law, (1.0, 1e-20, 1e-12, 1e12)):
                 self.assertAlmostEqual(got / scale, want / scale, delta=1e-6 * max(1.0, abs(want / scale)), msg=name)
 
@@ -71,6 +77,10 @@ class Fit(unittest.TestCase):
         found, band = model.fit(FREQUENCY, mixed_of(KNOWN["tx"], FREQUENCY))
         self.check_laws(found)
         self.assertEqual(band, (2.4e9, 5.9e9))
+
+    def test_recovers_the_pad(self):
+        found, _ = model.fit(FREQUENCY, mixed_of(KNOWN["att"], FREQUENCY))
+        self.check_laws(found, "att")
 
     def test_spot_is_not_fitted(self):
         # a wild 5.8 GHz point leaves the fit untouched, so the fit never sees the compared spot
@@ -88,7 +98,8 @@ class Fit(unittest.TestCase):
 
 class Figures(unittest.TestCase):
     MODEL = {"il_tx_db": 1.0, "il_rx_db": 1.4, "iso_db": 20.0, "iso_sweep_db": 21.0, "iso_top_db": 19.5, "settle_tx_ns": 27.0,
-             "settle_rx_ns": 28.0, "small_loss_db": 1.1, "p1db_dbm": 24.2, "p1db_above_table": 0}
+             "settle_rx_ns": 28.0, "settle_att_ns": 26.5, "small_loss_db": 1.1, "p1db_dbm": 24.2, "p1db_above_table": 0,
+             "il_att_db": 12.3, "att_top_dbm": 15.0, "att_compression_top_db": 0.4}
 
     def test_model_below_the_transistors_reads_positive(self):
         figures = model.agreement(self.MODEL, {"loss_db": 0.5}, {"loss_db": 1.4})
@@ -114,6 +125,56 @@ class Figures(unittest.TestCase):
         for name, value in delays.items():
             self.assertEqual(figures[name], value, msg=name)
         self.assertEqual(figures["model_settle_ns"], 28.0)
+
+    def test_settle_is_the_slowest_path(self):
+        delays = {"tx_close_ns": 2.1, "rx_close_ns": 2.9, "tx_open_ns": 0.4, "rx_open_ns": 0.6,
+                  "close_ns": 2.9, "open_ns": 0.6}
+        for settle in ("settle_tx_ns", "settle_rx_ns", "settle_att_ns"):
+            with self.subTest(slowest=settle):
+                figures = model.switch_figures(delays, dict(self.MODEL, **{settle: 31.0}))
+                self.assertEqual(figures["model_settle_ns"], 31.0)
+
+    def test_attenuated_loss_against_the_transistors(self):
+        # model 12.3 dB against 12.0 and 12.6 dB: the error keeps its sign
+        small = {"loss_db": 12.0, "leak_db": 30.0}
+        rows = [(-10, 0.0), (15, 0.4)]
+        points = [(15, True, {"loss_db": 12.4, "leak_db": 29.0, "vg_peak_v": 1.2})]
+        below = model.attenuated_figures(self.MODEL, rows, points, small)
+        self.assertAlmostEqual(below["il_att_error_db"], 0.3)
+        self.assertEqual(below["model_il_att_db"], 12.3)
+        self.assertEqual(below["transistor_il_att_db"], 12.0)
+        above = model.attenuated_figures(self.MODEL, rows, points, dict(small, loss_db=12.6))
+        self.assertAlmostEqual(above["il_att_error_db"], -0.3)
+        self.assertAlmostEqual(below["att_compression_15dbm_db"], 0.4)
+        self.assertEqual(below["model_att_top_dbm"], 15.0)
+        self.assertEqual(below["model_att_compression_top_db"], 0.4)
+
+    def test_unfinished_attenuated_run_keeps_the_table_going(self):
+        # finish pattern yes, no, yes: +10 dBm is dropped, +15 dBm stays the top
+        small = {"loss_db": 12.0, "leak_db": 30.0}
+        points = [(5, True, {"loss_db": 12.05, "leak_db": 30.0, "vg_peak_v": 1.0}),
+                  (10, False, None),
+                  (15, True, {"loss_db": 12.9, "leak_db": 29.0, "vg_peak_v": 1.5})]
+        rows = model.attenuated_rows(small, points)
+        self.assertEqual([row[0] for row in rows], [-10, 5, 15])
+        self.assertAlmostEqual(rows[1][1], 0.05)
+        self.assertAlmostEqual(rows[2][1], 0.9)
+        figures = model.attenuated_figures(self.MODEL, rows, points, small)
+        self.assertEqual(figures["att_table_top_dbm"], 15)
+        self.assertEqual(figures["att_runs_unfinished"], 1)
+        self.assertEqual(figures["att_power_10dbm_finished"], 0)
+        self.assertEqual(figures["att_power_15dbm_finished"], 1)
+        self.assertNotIn("att_compression_10dbm_db", figures)
+        self.assertAlmostEqual(figures["att_compression_15dbm_db"], 0.9)
+
+    def test_top_run_unfinished(self):
+        small = {"loss_db": 12.0, "leak_db": 30.0}
+        points = [(5, True, {"loss_db": 12.05, "leak_db": 30.0, "vg_peak_v": 1.0}), (15, False, None)]
+        rows = model.attenuated_rows(small, points)
+        figures = model.attenuated_figures(self.MODEL, rows, points, small)
+        self.assertEqual(figures["att_table_top_dbm"], 5)
+        self.assertNotIn("att_compression_15dbm_db", figures)
+
 
     def test_unfinished_run_keeps_the_table_going(self):
         # finish pattern yes, yes, no, yes: the fourth point stays, the third is dropped
@@ -149,9 +210,53 @@ class Figures(unittest.TestCase):
         self.assertEqual(above["p1db_lower_bound_dbm"], 14.0)
 
 
+class Runs(unittest.TestCase):
+    RUNS = [("small_tx", 2.45e9, -10, 1, 0), ("att_15dbm", 2.45e9, 15, 0, 1), ("power_16dbm", 2.45e9, 16, 1, 0),
+            ("small_att", 2.45e9, -10, 0, 1), ("power_14dbm", 2.45e9, 14, 1, 0), ("receive", 2.45e9, 10, 0, 0),
+            ("att_10dbm", 2.45e9, 10, 0, 1)]
+
+    def test_highest_power_first_in_either_order(self):
+        want = ["power_16dbm", "att_15dbm", "power_14dbm", "receive", "att_10dbm", "small_tx", "small_att"]
+        for runs in (self.RUNS, self.RUNS[::-1]):
+            order = [run[0] for run in model.run_order(runs)]
+            self.assertEqual(order[:3], want[:3])
+            self.assertEqual(set(order[3:5]), set(want[3:5]))
+            self.assertEqual(order[5:], want[5:])
+
+    def write(self, folder, text):
+        (folder / "carrier.info").write_text(text)
+
+    INFO = "freq_hz = 2450000000\npin_dbm = 15\ntxmode = 0\nattmode = 1\nload_ohm = 100\ncycles = 30\nmeasured_cycles = 10\n"
+
+    def test_run_as_asked(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), self.INFO)
+            model.check_run(Path(name), 2.45e9, 15, 0, 1)
+
+    def test_other_mode_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), self.INFO)
+            with self.assertRaisesRegex(PostError, "attmode 1, expected .* attmode 0"):
+                model.check_run(Path(name), 2.45e9, 15, 0, 0)
+            self.write(Path(name), self.INFO.replace("attmode = 1", "attmode = 0"))
+            with self.assertRaisesRegex(PostError, "attmode 0, expected .* attmode 1"):
+                model.check_run(Path(name), 2.45e9, 15, 0, 1)
+
+    def test_other_power_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), self.INFO)
+            with self.assertRaisesRegex(PostError, "15 dBm"):
+                model.check_run(Path(name), 2.45e9, 10, 0, 1)
+
+    def test_deck_without_the_mode_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write(Path(name), self.INFO.replace("attmode = 1\n", ""))
+            with self.assertRaisesRegex(PostError, "lacks attmode"):
+                model.check_run(Path(name), 2.45e9, 15, 0, 1)
+
 class Finished(unittest.TestCase):
     def write(self, folder, end):
-        (folder / "carrier.info").write_text("freq_hz = 1e9\npin_dbm = 17\ntxmode = 1\nload_ohm = 100\n"
+        (folder / "carrier.info").write_text("freq_hz = 1e9\npin_dbm = 17\ntxmode = 1\nattmode = 0\nload_ohm = 100\n"
                                              "cycles = 30\nmeasured_cycles = 10\n")
         (folder / "tran_end.txt").write_text(f"{end}\n")
 
@@ -297,10 +402,23 @@ class Model(unittest.TestCase):
     def run_table(self, table):
         return model.run_model(self.folder, table, 2.45e9)
 
-    def known_table(self, power_table, name="known.table"):
+    def known_table(self, power_table, attenuated_table=((-10, 0.0), (15, 0.5)), name="known.table"):
         table = self.folder / name
-        model.write_table(table, "test", KNOWN, (2.4e9, 5.9e9), power_table, 10.0, 2.0, 0.5)
+        model.write_table(table, "test", KNOWN, (2.4e9, 5.9e9), power_table, attenuated_table, 10.0, 2.0, 0.5)
         return table
+
+    def edited_table(self, old, new):
+        # the series case with one line changed
+        text = (CASES / "model_series" / "table.txt").read_text()
+        self.assertEqual(text.count(old), 1, msg=old)
+        table = self.folder / "edited.table"
+        table.write_text(text.replace(old, new))
+        return table
+
+    def assert_refused(self, table, message):
+        with self.assertRaisesRegex(PostError, "model run failed"):
+            self.run_table(table)
+        self.assertIn(message, (self.folder / "model.log").read_text())
 
     def test_series_resistor_known_answer(self):
         # 10 ohm between two 100 ohm ports: |S21| = 200 / 210
@@ -313,6 +431,11 @@ class Model(unittest.TestCase):
         self.assertEqual(values["p1db_above_table"], 0)
         # five clock cycles of sequencer, less the 0.1 ns offset, plus the 3 ns close
         self.assertAlmostEqual(values["settle_tx_ns"], 27.9, places=3)
+        self.assertAlmostEqual(values["settle_att_ns"], 27.9, places=3)
+        # an exact 12 dB pi pad for 100 ohm, and its table's 0.8 dB at +15 dBm
+        self.assertAlmostEqual(values["il_att_db"], 12.0, places=5)
+        self.assertEqual(values["att_top_dbm"], 15.0)
+        self.assertAlmostEqual(values["att_compression_top_db"], 0.8, places=5)
 
     def test_equations_against_numpy(self):
         values = self.run_table(self.known_table([(-10, 0.0, 0.0), (14, 0.1, 0.0), (22, 0.4, 0.0)]))
@@ -321,6 +444,13 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(values["iso_db"], -20 * math.log10(abs(spot[2, 1])), places=4)
         spot = network(KNOWN["rx"], 5.8e9)
         self.assertAlmostEqual(values["il_rx_db"], -20 * math.log10(abs(spot[2, 0])), places=4)
+        sweep = network(KNOWN["att"], 2.45e9)
+        self.assertAlmostEqual(values["il_att_db"], -20 * math.log10(abs(sweep[2, 0])), places=4)
+
+    def test_attenuated_sweep_stops_at_its_own_top(self):
+        values = self.run_table(self.known_table([(-10, 0.0, 0.0), (22, 0.4, 0.0)], [(-10, 0.0), (5, 0.2), (8, 1.1)]))
+        self.assertEqual(values["att_top_dbm"], 8.0)
+        self.assertAlmostEqual(values["att_compression_top_db"], 1.1, places=5)
 
     def test_isolation_follows_the_power_table(self):
         # 1.5 dB more leakage at the table's top
@@ -344,6 +474,32 @@ class Model(unittest.TestCase):
         with self.assertRaisesRegex(PostError, "model run failed"):
             self.run_table(self.folder / "absent.table")
 
+    def test_table_without_the_attenuated_mode_fails(self):
+        text = (CASES / "model_series" / "table.txt").read_text()
+        table = self.folder / "old.table"
+        table.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("att")))
+        self.assert_refused(table, "expected att.series_ant_tx.r0, read 'power.points'")
+
+    def test_garbled_attenuated_table_fails(self):
+        self.assert_refused(self.edited_table("att_power.dbm.2 10", "att_power.dbm.2 ten"),
+                            "expected att_power.dbm.2, read 'att_power.dbm.2' (1 fields)")
+
+    def test_attenuated_points_must_rise(self):
+        self.assert_refused(self.edited_table("att_power.dbm.2 10", "att_power.dbm.2 5"),
+                            "att_power points do not rise at 2")
+
+    def test_attenuated_table_starts_uncompressed(self):
+        self.assert_refused(self.edited_table("att_power.compression_db.0 0", "att_power.compression_db.0 0.1"),
+                            "att_power.compression_db.0 is 0.1, expected 0")
+
+    def test_attenuated_point_count(self):
+        self.assert_refused(self.edited_table("att_power.points 4", "att_power.points 1"),
+                            "1 points in att_power.points")
+
+    def test_line_after_the_end_fails(self):
+        self.assert_refused(self.edited_table("switch.open_ns 1\n", "switch.open_ns 1\natt_power.dbm.4 20\n"),
+                            "unexpected line after switch.open_ns")
+
 
 class Valid(unittest.TestCase):
     """Outside the band, above the table and above the receive range the outputs stay
@@ -356,26 +512,57 @@ class Valid(unittest.TestCase):
         binary = compile_bench(cls.folder, "valid", sources, ROOT)
         table = cls.folder / "valid.table"
         model.write_table(table, "test", KNOWN, (2.4e9, 5.9e9), [(-10, 0.0, 0.0), (14, 0.1, 0.2), (22, 0.7, 1.0)],
-                          10.0, 2.0, 0.5)
+                          [(-10, 0.0), (5, 0.1), (10, 0.3), (15, 0.8)], 10.0, 2.0, 0.5)
         text = run_bench(cls.folder, "valid", binary, [f"+model_table={table}"])
         cls.values = {}
         for line in text.splitlines():
             words = line.split()
             if len(words) == 4 and words[2] == "=":
-                cls.values[words[0], words[1]] = float(words[3])
+                cls.values[words[0], words[1]] = words[3]
 
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.folder)
 
     def value(self, case, name):
-        value = self.values[case, name]
+        value = float(self.values[case, name])
         self.assertTrue(math.isfinite(value), msg=f"{case} {name}")
         return value
 
     def test_valid_inside(self):
-        for case in ("tx_band", "tx_table", "tx_top", "rx_range"):
+        for case in ("tx_band", "tx_table", "tx_top", "rx_range", "att_band", "att_table", "att_top"):
             self.assertEqual(self.value(case, "valid"), 1, msg=case)
+
+    def test_attenuated_path(self):
+        pad = network(KNOWN["att"], 2.45e9)
+        self.assertAlmostEqual(self.value("att_band", "ant_rx_db"), 20 * math.log10(abs(pad[2, 0])), places=4)
+        self.assertAlmostEqual(self.value("att_band", "ant_tx_db"), 20 * math.log10(abs(pad[1, 0])), places=4)
+        # 0.3 dB at +10 dBm rising to 0.8 dB at +15 dBm gives 0.55 dB at +12.5 dBm
+        drop = self.value("att_band", "ant_rx_db") - self.value("att_table", "ant_rx_db")
+        self.assertAlmostEqual(drop, 0.55, delta=1e-4)
+        self.assertAlmostEqual(self.value("att_table", "ant_tx_db"), self.value("att_band", "ant_tx_db"), places=6)
+
+    def test_above_the_attenuated_table_holds_its_top(self):
+        self.assertEqual(self.value("att_above", "valid"), 0)
+        self.assertAlmostEqual(self.value("att_above", "ant_rx_db"), self.value("att_top", "ant_rx_db"), places=6)
+        drop = self.value("att_band", "ant_rx_db") - self.value("att_top", "ant_rx_db")
+        self.assertAlmostEqual(drop, 0.8, delta=1e-4)
+
+    def test_overlap_of_the_receive_paths(self):
+        self.assertEqual((self.values["overlap", "rx_path"], self.values["overlap", "att_path"]), ("1", "1"))
+        self.assertEqual(self.value("overlap", "valid"), 0)
+        for name in ("ant_tx_db", "ant_rx_db", "tx_rx_db"):
+            self.value("overlap", name)
+
+    def test_unknown_path(self):
+        self.assertEqual(self.values["unknown", "tx_path"], "x")
+        self.assertEqual(self.value("unknown", "valid"), 0)
+        for name in ("ant_tx_db", "ant_rx_db", "tx_rx_db"):
+            self.value("unknown", name)
+
+    def test_unknown_power(self):
+        self.assertEqual(self.value("rx_nan_power", "valid"), 0)
+        self.assertAlmostEqual(self.value("rx_nan_power", "ant_rx_db"), self.value("rx_range", "ant_rx_db"), places=6)
 
     def test_interpolated_compression(self):
         # 0.1 dB at 14 dBm rising to 0.7 dB at 22 dBm gives 0.55 dB at 20 dBm
