@@ -15,6 +15,9 @@ specification = importlib.util.spec_from_file_location("logic_bench", BENCH)
 logic = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(logic)
 
+from icarus import compile_bench  # noqa: E402
+from icarus import run_bench as icarus_run  # noqa: E402
+
 
 def log(*lines):
     return "".join(line + "\n" for line in lines)
@@ -76,6 +79,18 @@ class ResetLog(unittest.TestCase):
             logic.reset_unknowns(log("samples = 0", "reset_unknowns = 0"))
 
 
+def named(text):
+    # kind and output of every line that reports one
+    return {(line.split()[0], line.split()[5]) for line in text.splitlines() if line.startswith(("UNKNOWN", "HIGH"))}
+
+
+def run_reset(folder, netlist):
+    # the reset test alone on a case netlist with the kit's cell models
+    binary = compile_bench(folder, "reset_case", (logic.RESET_BENCH, logic.MODEL, netlist, *logic.kit_cells()), ROOT,
+                           logic.CELL_DEFINES)
+    return icarus_run(folder, "reset_case", binary, [f"+model_table={logic.TABLE}"])
+
+
 def run_bench(folder, *arguments):
     return subprocess.run(
         [sys.executable, str(BENCH), *map(str, arguments)],
@@ -97,17 +112,30 @@ class Bench(unittest.TestCase):
         self.assertEqual(result.stdout.splitlines(), ["failures = 0", "reset_unknowns = 0"], "\n".join(failed[:10]))
 
     def test_flop_without_reset_is_seen_at_gate_level(self):
-        # the case's tx_on comes from a flop with no reset and rx_on from one with a reset
+        # the case's tx_on comes from a flop with no reset and the other commands from flops with one
         found = logic.figures(self.folder, CASES / "no_reset_netlist.v")
         rtl = (self.folder / "reset_rtl.log").read_text()
         gates = (self.folder / "reset_gates.log").read_text()
         self.assertEqual(logic.reset_unknowns(rtl), 0)
 
-        # every tx_on sample of 4 units over 64 cycles at 4 samples a cycle
-        self.assertEqual(logic.reset_unknowns(gates), 1024)
-        named = {line.split()[5] for line in gates.splitlines() if line.startswith("UNKNOWN")}
-        self.assertEqual(named, {"tx_on"})
-        self.assertEqual(found, {"failures": 0, "reset_unknowns": 1024})
+        # every tx_on and tx_path sample of 4 units over 4 cycles with the clock stopped and
+        # 64 cycles after reset, at 4 samples a cycle
+        self.assertEqual(logic.reset_unknowns(gates), 2176)
+        self.assertEqual(named(gates), {("UNKNOWN", "tx_on"), ("UNKNOWN", "tx_path")})
+        self.assertEqual(found, {"failures": 0, "reset_unknowns": 2176})
+
+    def test_reset_through_the_clock_is_seen_with_the_clock_stopped(self):
+        # tx_on is cleared through its data input, so it stays unknown until the clock starts:
+        # tx_on and tx_path of 4 units over 4 cycles at 4 samples a cycle
+        text = run_reset(self.folder, CASES / "sync_reset_netlist.v")
+        self.assertEqual(logic.reset_unknowns(text), 128)
+        self.assertEqual(named(text), {("UNKNOWN", "tx_on"), ("UNKNOWN", "tx_path")})
+
+    def test_command_set_by_reset(self):
+        # pa_en's flop is set by reset: high in every sample of the stopped clock, low after
+        text = run_reset(self.folder, CASES / "set_in_reset_netlist.v")
+        self.assertEqual(logic.reset_unknowns(text), 64)
+        self.assertEqual(named(text), {("HIGH", "pa_en")})
 
     def test_missing_netlist(self):
         result = run_bench(self.folder, "--netlist", CASES / "absent.v")

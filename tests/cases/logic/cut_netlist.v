@@ -1,4 +1,4 @@
-module trsw_seq(clk, rst_n, tx, rx, sleep, tx_on, rx_on);
+module trsw_seq(clk, rst_n, tx, rx, att, sleep, tx_on, rx_on, att_on, sh_on, pa_en);
   input clk;
   wire clk;
   input rst_n;

@@ -1,0 +1,51 @@
+module trsw_seq (clk,
+    rst_n,
+    att,
+    att_on,
+    pa_en,
+    rx,
+    rx_on,
+    sh_on,
+    sleep,
+    tx,
+    tx_on);
+ input clk;
+ input rst_n;
+ input att;
+ output att_on;
+ output pa_en;
+ input rx;
+ output rx_on;
+ output sh_on;
+ input sleep;
+ input tx;
+ output tx_on;
+
+ wire low;
+ wire tx_path_q;
+
+ // pa_en's flop is set by reset in place of cleared
+ sky130_fd_sc_hd__conb_1 tie (.LO(low));
+ sky130_fd_sc_hd__dfrtp_1 \tx_path_q$_DFF_PN0_  (.D(low),
+    .Q(tx_path_q),
+    .RESET_B(rst_n),
+    .CLK(clk));
+ sky130_fd_sc_hd__dfrtp_1 \rx_on$_DFF_PN0_  (.D(low),
+    .Q(rx_on),
+    .RESET_B(rst_n),
+    .CLK(clk));
+ sky130_fd_sc_hd__dfrtp_1 \att_on$_DFF_PN0_  (.D(low),
+    .Q(att_on),
+    .RESET_B(rst_n),
+    .CLK(clk));
+ sky130_fd_sc_hd__dfrtp_1 \sh_on$_DFF_PN0_  (.D(low),
+    .Q(sh_on),
+    .RESET_B(rst_n),
+    .CLK(clk));
+ sky130_fd_sc_hd__dfstp_1 \pa_en$_DFF_PN1_  (.D(low),
+    .Q(pa_en),
+    .SET_B(rst_n),
+    .CLK(clk));
+ sky130_fd_sc_hd__buf_1 output1 (.A(tx_path_q),
+    .X(tx_on));
+endmodule
