@@ -1,5 +1,7 @@
 import importlib.util
 import os
+import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -8,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/logic"
+SLIPS = ROOT / "tests/cases/logic_slips"
 BENCH = ROOT / "benches/logic.py"
 NETLIST = ROOT / "build/flow/results/sky130hd/trsw_seq/base/6_final.v"
 sys.path.insert(0, str(ROOT / "benches/post"))
@@ -154,6 +157,36 @@ class Bench(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
         self.assertRegex(result.stderr, r"^error: run folder .*absent does not exist")
+
+
+class Slips(unittest.TestCase):
+    """Each deliberate slip of the sequencer, applied to a copy, fails the testbench by the rule it breaks."""
+
+    def run_slip(self, name):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        copy = Path(folder.name)
+        (copy / "rtl").mkdir()
+        shutil.copy(logic.RTL, copy / "rtl")
+        applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(SLIPS / f"{name}.patch")],
+                                 capture_output=True, text=True)
+        self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)
+        binary = compile_bench(copy, "logic", (logic.LOGIC_BENCH, logic.MODEL, copy / "rtl" / "trsw_seq.sv"), ROOT)
+        text = icarus_run(copy, "logic", binary, [f"+model_table={logic.TABLE}"])
+        self.assertGreater(logic.logic_failures(text), 0)
+        return [line for line in text.splitlines() if line.startswith("FAIL ")]
+
+    def test_break_before_make_between_the_receive_paths(self):
+        failed = self.run_slip("break_before_make")
+        self.assertTrue(any("both receive paths low" in line for line in failed))
+
+    def test_pa_en_without_its_lead(self):
+        failed = self.run_slip("late_pa_en")
+        self.assertTrue(any(re.search(r"tx_on fell 0\.000 ns after pa_en fell", line) for line in failed))
+
+    def test_shunt_command_missing_in_transmit(self):
+        failed = self.run_slip("shunt_from_att")
+        self.assertTrue(any("sh_on 0 with tx_on 1 and att_on 0" in line for line in failed))
 
 
 if __name__ == "__main__":
