@@ -69,7 +69,9 @@ echo "carrier_dbm = $&pcarrierbench" >> modes.info
 echo "source_ohm = $&sourcebench" >> modes.info
 
 save clk tx rx att sleep rst_n pa_en xdut.xrf.gtx xdut.xrf.grx xdut.xrf.gatt xdut.xrf.gsh txp txn rxp rxn xdut.xrf.xcore.vcm
-tran 10p 320n 0 10p
+* a 20 ps step, twenty points in a carrier period, took 631 s against 1115 s at 10 ps at tt
+* and moved the settling times by at most 0.03 ns and the amplitudes by 0.2%
+tran 20p 320n 0 20p
 linearize
 let gtx = v(xdut.xrf.gtx)
 let grx = v(xdut.xrf.grx)

@@ -198,3 +198,20 @@ Transmit gap read 14 ps short of two cycles
    loads differ by 10 to 14 ps. The check now counts the rising clock
    edges between the fall and the rise, which must be at least two, as the
    sequencer's crossing bench does.
+
+Bias slower to settle with the larger divider
+   The eighth divider unit of the 3/11 VDD bias raised the divider to
+   220 kohm, and the bias at the slowest crossing (fast devices with high
+   resistors) took 17.5 us to settle within 1% after power-up (run U2),
+   past the 17 us that the datasheet asked the first transmission to wait.
+   The datasheet now asks for 18 us.
+
+Modes bench past its time-out
+   With all six changes between receive, attenuated receive and transmit
+   the modes bench runs 320 ns of the whole circuit, and at a 10 ps step
+   it took 1115 s of one core at tt_27C_1v80 on an idle machine. In run
+   S14 every corner's run was stopped by the sign-off's 30-minute
+   time-out while the other benches shared the machine. At a 20 ps step,
+   twenty points in a carrier period, the same run took 631 s and moved
+   the settling times by at most 0.03 ns and the amplitudes by 0.2%
+   (run M3), and the bench's time-out is now 60 minutes.
