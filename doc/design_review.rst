@@ -80,6 +80,20 @@ M2    ``signoff sim`` of the sparam bench at tt_27C_1v80, ss_85C_1v62 and
       pad's own metal estimated from the drawn geometry (2026-12-23)
 A1    ``make alloff``, the cold_antenna bench at +15, +16 and +17 dBm at the
       five corners and 1.98 V (2026-12-23, commit 64f60c5)
+A2    ``signoff sim`` of the cold_antenna bench at +17 dBm, ss_85C_1v62 and
+      1.98 V, extracted core (2026-12-23, commit 52ebf0d)
+U1    ``signoff sim`` of the startup bench at ff_85C_1v62, extracted core, bias at
+      3/11 VDD (the command of ``make startup``, 2026-12-23, commit 7afb662)
+U2    ``signoff sim`` of the crossings' startup bench at ff_85C_1v62_rc_high and
+      fs_85C_1v62, extracted core, bias at 3/11 VDD (2026-12-23, commit 60cc9fd)
+S14   .ci/run on a fresh clone of commit 60cc9fd with an empty HOME (signoff
+      1.6c, 2026-12-23), stopped after the spec check of signoff/notrsw.toml
+      ended in error: every modes run hit the 30-minute time-out (failure
+      log), every other row was met
+M3    ``signoff sim`` of the modes bench at tt_27C_1v80 at a 10 ps and a 20 ps
+      step, on an idle machine (2026-12-23, commit 60cc9fd)
+S15   .ci/run on a fresh clone of commit 52ebf0d with an empty HOME (signoff
+      1.6c, 2026-12-23), SIGNOFF PASS on both configurations in 2486 s
 ===== ==================================================================================
 
 Findings
@@ -149,6 +163,8 @@ Findings
      - The first transmission waits for the bias. With 10 pF on every RF
        port the bias is ready 12.4 us after the supply starts to rise at
        ff_85C_1v62 on the extracted core (X3), and the datasheet states it.
+       With the divider of 220 kohm at 3/11 VDD the worst crossing takes
+       17.5 us (U2), and the datasheet asks for 18 us.
      - ``make startup`` (X3)
    * - R8
      - medium
@@ -161,9 +177,13 @@ Findings
      - stretch
      - Return loss at ANT at ss, 85 C, estimated at -14.1 to -14.5 dB
        against -15 dB.
-     - None needed, the row is a stretch goal. The extracted core meets it
-       at every corner, by 0.07 dB at ss_85C_1v62 (S2).
-     - return_loss at every corner (S2)
+     - None needed, the row is a stretch goal. The extracted core met it
+       at every corner, by 0.07 dB at ss_85C_1v62 (S2) and by 0.30 dB at
+       fs_85C_1v62 (S12). With the attenuator drawn and the bias at
+       3/11 VDD it is missed at every corner, -13.65 to -15.03 dB (S15),
+       and printed as it stands; no run has separated the attenuator's
+       share from the bias change's.
+     - return_loss at every corner (S2, S12, S15)
    * - R10
      - medium
      - Magic's capacitance-only extraction writes no wire or contact
@@ -297,8 +317,8 @@ Findings
        command falls, on every exit by pin or by SLEEP. RST_N clears it
        with everything else (R27), so a reset gives no lead and stays under
        the cold-switching rule, which the datasheet keeps for every exit.
-     - cold_switch_stress at +10 dBm (S14), the logic testbench's PA_EN
-       checks, the modes bench's PA_EN fault count on transistors (S14),
+     - cold_switch_stress at +10 dBm (S15), the logic testbench's PA_EN
+       checks, the modes bench's PA_EN fault count on transistors (S15),
        the sequencer's crossing bench (pa_en 4.9 ns after tx_on, 5.0 ns
        ahead of it)
    * - R21
@@ -350,9 +370,9 @@ Findings
        0.30 VDD (C2), about VCM plus half the antenna's peak, so the
        divider now gives 3/11 VDD (C3, C4). The datasheet states the
        received-power limit of the all-off states from make alloff (A1).
-     - cold_antenna_stress at every corner (S14), make alloff (A1), the
+     - cold_antenna_stress at every corner (S15), make alloff (A1), the
        logic testbench's make-before-break checks, the modes bench's
-       break count (S14)
+       break count (S15)
    * - R25
      - medium
      - The textbook pi values put behind a series switch give 67 ohm per
@@ -365,7 +385,7 @@ Findings
        schematic core the pad gives 12.08 to 12.17 dB, and return loss of
        -19.6 dB or better, at ss_85C_1v62 and fs_85C_1v62 (P1).
      - attenuation_low, attenuation_high and the two attenuated return-loss
-       rows at every corner (S14)
+       rows at every corner (S15)
    * - R26
      - medium
      - With only GATT, the inner shunt is off in transmit and the series
@@ -375,7 +395,7 @@ Findings
      - GSH, a fourth gate command from its own driver, holds the inner
        shunts on in transmit and attenuated receive and off in receive.
      - isolation_with_pad (at least 17 dB) and il_ant_rx at every corner
-       (S14), fault shunt_driver_from_tx_on (S14)
+       (S15), fault shunt_driver_from_tx_on (S15)
    * - R27
      - medium
      - Power-up with RST_N low before the clock runs: path registers
@@ -385,7 +405,7 @@ Findings
      - Every register is cleared asynchronously by RST_N, so every gate
        command and PA_EN is low from power-up with the clock stopped.
      - logic_reset (the reset test with the clock stopped, RTL and routed
-       netlist, S14)
+       netlist, S15)
 
 One leg
 -------
@@ -516,3 +536,15 @@ with 238 minutes of CPU time, so even a perfect spread over 8 cores would
 take 30 minutes, and the run stays above the specification's aim. From the
 run times of S11, about half of the CPU time is the model bench's carrier
 runs and about a quarter the modes bench.
+
+With the attenuated path the spec check of signoff/notrsw.toml took 1931 s,
+its faults 318 s and the whole CI run 2486 s on 8 cores (S15), which is
+still above the specification's aim of about 30 minutes. Summed from the
+start and end times of each run's command and log in S15's build folder,
+the modes runs took 66.6 minutes (15.3 minutes the longest), the model
+bench's commands 66.5 minutes of wall time (18.3 the longest, each running
+its own pool of carrier runs, so its CPU time is higher), att_power 48.0,
+power 25.5, cold 15.6, cold_antenna 11.6 and idle 6.2 minutes, and every
+other bench less than 3 minutes. These are wall times on a shared machine,
+not CPU times. The landing check of commit 52ebf0d reported 5306 s on its
+own machine.

@@ -43,36 +43,48 @@ the porting note, and doc/design_review.rst the review findings.
 
 ## Results
 
-Run S12 (.ci/run on a fresh clone with an empty HOME, described in the
-datasheet), which ended SIGNOFF PASS on both configurations. The RF rows come
-from the drawn core's Magic extraction with the series resistance of its
-drawn paths, and the model rows compare the real-number model with those
-transistors. signoff/pending lists the attenuated receive path and the power
-amplifier handshake, which are not built yet.
+Run S15 (.ci/run on a fresh clone of commit 52ebf0d with an empty HOME, in
+2486 s on 8 cores, described in the datasheet), which ended SIGNOFF PASS on
+both configurations. The RF rows come from the drawn core's Magic
+extraction, attenuator included, with the series resistance of its drawn
+port paths, and the model rows compare the real-number model with those
+transistors. Rows marked (own) are the project's, beyond the
+specification's. The return-loss stretch row is missed at every corner and
+gates nothing. signoff/pending lists what is not simulated or not built yet:
+the attenuator's own metal resistance, the drawn gate drivers, the macro, the
+integrator's views, the mismatch rating and the remaining ratings.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_85C_1v62 | ff_85C_1v62 | fs_85C_1v62 | Source |
 |---|---|---|---|---|---|---|---|
-| Insertion loss ANT to TX, 2.4 to 5.9 GHz | at most 2.2 dB | 1.067 | 1.346 | 1.579 | 1.371 | 1.559 | extracted core |
-| Insertion loss ANT to RX, 2.4 to 5.9 GHz | at most 2.2 dB | 1.067 | 1.344 | 1.580 | 1.372 | 1.558 | extracted core |
-| Isolation TX to RX, transmit mode | at least 15 dB | 20.22 | 20.12 | 20.18 | 20.83 | 19.87 | extracted core |
-| Return loss at ANT (stretch) | at most -15 dB | -17.73 | -16.28 | -15.33 | -16.74 | -15.30 | extracted core |
+| Insertion loss ANT to TX, 2.4 to 5.9 GHz | at most 2.2 dB | 1.046 | 1.262 | 1.510 | 1.316 | 1.491 | extracted core |
+| Insertion loss ANT to RX, 2.4 to 5.9 GHz | at most 2.2 dB | 1.191 | 1.415 | 1.668 | 1.449 | 1.654 | extracted core |
+| Isolation TX to RX, transmit mode | at least 15 dB | 24.22 | 23.46 | 22.93 | 24.28 | 22.68 | extracted core |
+| Return loss at ANT (stretch, missed) | at most -15 dB | -15.03 | -14.20 | -13.79 | -15.02 | -13.65 | extracted core |
 | Conversion on the on path, 5.8 GHz, 30 samples | at most -25 dB | -60.8 |  |  |  |  | extracted core, mismatch |
-| Compression at +17 dBm | at most 1 dB | 0.097 | 0.276 | 0.221 | 0.150 | 0.215 | extracted core |
-| Gate stress at +17 dBm, 1.62 and 1.98 V | at most 1.98 V | 1.547 | 1.541 | 1.568 | 1.570 | 1.564 | extracted core |
-| Switching time | at most 40 ns | 27.3 | 28.5 | 28.4 | 27.5 | 28.3 | extracted core, routed cells |
+| Compression at +17 dBm | at most 1 dB | 0.076 | 0.220 | 0.183 | 0.122 | 0.176 | extracted core |
+| Gate stress at +17 dBm, 1.62 and 1.98 V | at most 1.98 V | 1.594 | 1.586 | 1.613 | 1.616 | 1.609 | extracted core |
+| Switching time | at most 40 ns | 27.6 | 28.2 | 28.2 | 27.3 | 28.1 | extracted core, routed cells |
 | Mode faults, typical run | 0 | 0 |  |  |  |  | extracted core, routed cells |
 | Mode faults, every corner | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, routed cells |
-| Static current, worst mode | at most 40 uA | 9.01 |  |  |  |  | extracted core, routed cells |
-| Model against transistors, loss at 5.8 GHz | at most 0.3 dB | 0.048 | 0.051 | 0.048 | 0.047 | 0.046 | model and extracted core |
-| P1dB at 2.45 GHz, 1 dB crossing of the model's sweep | at least 17 dBm | 24.67 | 24.57 | 24.67 | 24.40 | 24.68 | model |
+| Static current, worst mode | at most 40 uA | 8.19 |  |  |  |  | extracted core, routed cells |
+| Model against transistors, loss at 5.8 GHz | at most 0.3 dB | 0.073 | 0.074 | 0.071 | 0.077 | 0.067 | model and extracted core |
+| P1dB at 2.45 GHz, 1 dB crossing of the model's sweep | at least 17 dBm | 23.67 | 23.34 | 23.54 | 23.10 | 23.49 | model |
 | Logic testbench, failed checks | 0 | 0 |  |  |  |  | model and RTL, Icarus |
 | Unknown outputs after reset | 0 | 0 |  |  |  |  | RTL and routed netlist, Icarus |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.045 |  |  |  |  | routed sequencer |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.181 |  |  |  |  | routed sequencer |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.455 |  |  |  |  | routed sequencer |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.183 |  |  |  |  | routed sequencer |
 | Routing and DRC violations | 0 | 0 |  |  |  |  | routed sequencer |
-| Gate stress, transmit leg opened at +10 dBm, 1.98 V (own) | at most 1.98 V | 1.493 | 1.488 | 1.500 | 1.508 | 1.497 | extracted core |
-| Well diode remainder against the kit diode (own) | at most 2.5% | 0.32 | 1.67 | 0.58 | 0.86 | 0.55 | extracted core |
-| Drawn leg's wiring share (own, trsw_core) | at most 33% | 25.1 | 24.0 | 23.6 | 26.1 | 22.7 | extracted core |
+| Attenuation ANT to RX, attenuated receive, least (own) | at least 10.5 dB | 12.49 | 12.20 | 12.08 | 11.80 | 12.11 | extracted core |
+| Attenuation ANT to RX, attenuated receive, most (own) | at most 13.5 dB | 12.52 | 12.23 | 12.09 | 11.84 | 12.12 | extracted core |
+| Return loss at ANT, attenuated receive (own) | at most -10 dB | -14.09 | -16.20 | -15.94 | -17.52 | -15.88 | extracted core |
+| Return loss at RX, attenuated receive (own) | at most -10 dB | -21.09 | -21.21 | -18.28 | -21.57 | -18.40 | extracted core |
+| Isolation TX to RX with the pad drawn (own) | at least 17 dB | 24.22 | 23.46 | 22.93 | 24.28 | 22.68 | extracted core |
+| Compression at +15 dBm at ANT, attenuated receive (own) | at most 1 dB | 0.459 | 0.676 | 0.735 | 0.528 | 0.711 | extracted core |
+| Gate stress at +15 dBm at ANT, attenuated receive, 1.62 and 1.98 V (own) | at most 1.98 V | 1.751 | 1.746 | 1.783 | 1.781 | 1.778 | extracted core |
+| Gate stress, +15 dBm at ANT through receive, attenuated receive and sleep, 1.98 V (own) | at most 1.98 V | 1.955 | 1.957 | 1.961 | 1.932 | 1.950 | extracted core |
+| Gate stress, transmit leg opened at +10 dBm, 1.98 V (own) | at most 1.98 V | 1.544 | 1.539 | 1.549 | 1.558 | 1.547 | extracted core |
+| Well diode remainder against the kit diode (own) | at most 2.5% | 0.39 | 1.67 | 0.64 | 0.94 | 0.60 | extracted core |
+| Drawn leg's wiring share (own, trsw_core) | at most 33% | 24.9 | 23.7 | 23.3 | 25.8 | 22.4 | extracted core |
 
 ## Sign-off
 
@@ -93,6 +105,13 @@ python3-yaml that the flow calls) and Python 3 with pip.
 |---|---|
 | `make sparam` | builds the netlists, installs the Python packages and runs the S-parameter bench at typical |
 | `make test` | builds the netlists, the layouts and the sequencer's routed flow, installs the Python packages and runs the tests |
+| `make signoff` | runs `signoff run` on signoff/trsw_core.toml and signoff/notrsw.toml |
+| `make plots` | draws the datasheet's curves and layout plot from the last `make signoff` run's build folder |
+| `make pad` | the S-parameter bench on the schematic core at ss_85C_1v62 and fs_85C_1v62, for the attenuator's values |
+| `make alloff` | the cold_antenna bench at +15, +16 and +17 dBm at the five corners and 1.98 V, and the received-power limit of the all-off states |
+| `make startup` | the bias after power-up at ff_85C_1v62 |
+| `make stress` | the model bench at ff_85C_1v62 and 1.98 V, for the gate stress above +17 dBm |
+| `make crossings` | the block benches at the crossings of the operating ranges in doc/crossings.rst |
 
 CI (.ci/run) installs its packages, builds from source, runs `make test` and
 then `signoff run` on each configuration in signoff/.
