@@ -10,9 +10,9 @@ strong for the low-noise amplifier. Every RF node sits at VCM = 3/11 VDD
 from an on-chip divider, so every neighbour must be AC-coupled. A sequencer
 synthesised to sky130_fd_sc_hd cells turns the mode pins into gate
 commands, and a real-number SystemVerilog model (model/notrsw_model.sv)
-stands for the whole switch in chip-level simulation. Runs L2, D1, X4, ST2,
-C1, A1, A2, M2, U1 and U2 are named in the design review and the crossings
-document. Every other figure here is from run S15, the CI script (.ci/run)
+stands for the whole switch in chip-level simulation. Runs L2, D1, X4,
+ST2, ST3, C1, A1, A2, M2, U1 and U2 are named in the design review and the
+crossings document. Every other figure here is from run S15, the CI script (.ci/run)
 on a fresh clone of commit 52ebf0d with an empty HOME, signoff 1.6c,
 2026-12-23. Runs X4, ST2 and C1 predate the attenuated path and the bias at
 3/11 VDD, and their figures are marked as such.
@@ -109,18 +109,18 @@ rule.
 
 Received power with every path off. In sleep, in off and in the two-cycle
 gaps to and from transmit nothing terminates the antenna, so a signal
-arriving there swings the antenna node to its source's open-circuit peak.
-At 1.98 V the settled peak across an off gate reaches 1.98 V at +15.13 dBm
+arriving there swings the antenna node to its source's open-circuit peak. At
+1.98 V the settled peak across an off gate reaches 1.98 V at +15.13 dBm
 available from a matched 100 ohm differential source at ss_85C_1v62, and at
 +15.13 to +15.46 dBm over the five corners (make alloff, run A1, extracted
-core), which is an open-circuit peak of about 2.55 V a side. Broken at
-+17 dBm, the rule puts 2.230 V across an off gate in settled sleep and
-2.255 V at the worst instant of the bench at ss_85C_1v62 and 1.98 V (run
-A2, extracted core). A mismatched antenna raises the open-circuit voltage
-for the same available power, so the limit is the open-circuit peak, not
-the power. Receive and attenuated
-receive terminate the antenna and hold +15 dBm with at most 1.782 V across
-any gate, at ss_85C_1v62 (cold_antenna bench at 1.98 V, run S15).
+core), which is an open-circuit peak of about 2.55 V a side. Broken at +17
+dBm, the rule puts 2.230 V across an off gate in settled sleep and 2.255 V
+at the worst instant of the bench at ss_85C_1v62 and 1.98 V (run A2,
+extracted core). A mismatched antenna raises the open-circuit voltage for
+the same available power, so the limit is the open-circuit peak, not the
+power. Receive and attenuated receive terminate the antenna and hold +15 dBm
+with at most 1.782 V across any gate, at ss_85C_1v62 (cold_antenna bench at
+1.98 V, run S15).
 
 Bias after power-up. VCM and the outside coupling capacitors charge through
 the divider and the 20 kohm feeds. With 10 pF of coupling on every RF port
@@ -131,12 +131,14 @@ both on the extracted core. The first transmission must wait 18 us.
 
 Power above +17 dBm. The specification holds the switch to +17 dBm. Gate
 stress is worst at fast devices, 85 C and the highest supply. There the
-transistor power table (run ST2, extracted core, before the attenuator was
-drawn and with the bias at 0.30 VDD) reaches a peak gate-source
-or gate-drain voltage of 1.98 V at +22.3 dBm, and 2.29 V at +26 dBm, with
-P1dB at +25.1 dBm. At fs_85C_1v62 and 1.98 V the limit is reached at
-+22.6 dBm. Input power above +22 dBm therefore overstresses the off gates
-at the highest supply before the switch compresses by 1 dB.
+transistor power table (the command of make stress, run ST3, extracted core
+with the attenuator drawn and the bias at 3/11 VDD) reaches a peak
+gate-source or gate-drain voltage of 1.98 V at +22.3 dBm, and 2.30 V at +26
+dBm, with P1dB at +24.0 dBm. At fs_85C_1v62 and 1.98 V the limit was reached
+at +22.6 dBm in run ST2, before the attenuator was drawn and with the bias
+at 0.30 VDD, and that corner was not run again. Input power above +22 dBm
+therefore overstresses the off gates at the highest supply before the switch
+compresses by 1 dB.
 
 Results
 -------

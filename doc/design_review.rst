@@ -80,6 +80,9 @@ M2    ``signoff sim`` of the sparam bench at tt_27C_1v80, ss_85C_1v62 and
       pad's own metal estimated from the drawn geometry (2026-12-23)
 A1    ``make alloff``, the cold_antenna bench at +15, +16 and +17 dBm at the
       five corners and 1.98 V (2026-12-23, commit 64f60c5)
+ST3   ``signoff sim`` of the model bench at ff_85C_1v62 and 1.98 V (the
+      command of ``make stress``), extracted core with the attenuator drawn
+      (2026-12-23, commit 52ebf0d)
 A2    ``signoff sim`` of the cold_antenna bench at +17 dBm, ss_85C_1v62 and
       1.98 V, extracted core (2026-12-23, commit 52ebf0d)
 U1    ``signoff sim`` of the startup bench at ff_85C_1v62, extracted core, bias at
