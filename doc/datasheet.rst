@@ -165,7 +165,7 @@ Row                                                                             
 Insertion loss ANT to TX, 2.4 to 5.9 GHz                                                at most 2.2 dB   1.046  1.262  1.510  1.316  1.491  extracted core
 Insertion loss ANT to RX, 2.4 to 5.9 GHz                                                at most 2.2 dB   1.191  1.415  1.668  1.449  1.654  extracted core
 Isolation TX to RX, transmit mode                                                       at least 15 dB   24.22  23.46  22.93  24.28  22.68  extracted core
-Return loss at ANT (stretch, missed)                                                    at most -15 dB   -15.03 -14.20 -13.79 -15.02 -13.65 extracted core
+Return loss at ANT (stretch)                                                            at most -15 dB   -15.03 -14.20 -13.79 -15.02 -13.65 extracted core
 Conversion on the on path, 5.8 GHz, 30 samples                                          at most -25 dB   -60.8                              extracted core, mismatch
 Compression at +17 dBm                                                                  at most 1 dB     0.076  0.220  0.183  0.122  0.176  extracted core
 Gate stress at +17 dBm, 1.62 and 1.98 V                                                 at most 1.98 V   1.594  1.586  1.613  1.616  1.609  extracted core
@@ -193,8 +193,9 @@ Well diode remainder against the kit diode (own)                                
 Drawn leg's wiring share (own, trsw_core)                                               at most 33%      24.9   23.7   23.3   25.8   22.4   extracted core
 ======================================================================================= ================ ====== ====== ====== ====== ====== ==============================
 
-The return-loss row is a stretch row of the specification and is missed at
-every corner (-13.65 dB at fs_85C_1v62 against -15 dB). Before the
+The return-loss row is a stretch row of the specification. It is met at
+tt_27C_1v80 and ff_85C_1v62 (-15.03 and -15.02 dB) and missed at the three
+corners with slow n devices, by most at fs_85C_1v62 (-13.65 dB against -15 dB). Before the
 attenuator was drawn it was met at every corner, by 0.30 dB at that corner
 (run S12). Since then the attenuator's series switches, off in transmit and
 receive, hang on the antenna bus with their straps, and the bias moved from

@@ -183,8 +183,9 @@ Findings
      - None needed, the row is a stretch goal. The extracted core met it
        at every corner, by 0.07 dB at ss_85C_1v62 (S2) and by 0.30 dB at
        fs_85C_1v62 (S12). With the attenuator drawn and the bias at
-       3/11 VDD it is missed at every corner, -13.65 to -15.03 dB (S15),
-       and printed as it stands; no run has separated the attenuator's
+       3/11 VDD it is missed at the three corners with slow n devices,
+       -13.65 dB at worst, and met by 0.02 to 0.03 dB at tt and ff (S15).
+       It is printed as it stands; no run has separated the attenuator's
        share from the bias change's.
      - return_loss at every corner (S2, S12, S15)
    * - R10

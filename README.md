@@ -49,8 +49,8 @@ both configurations. The RF rows come from the drawn core's Magic
 extraction, attenuator included, with the series resistance of its drawn
 port paths, and the model rows compare the real-number model with those
 transistors. Rows marked (own) are the project's, beyond the
-specification's. The return-loss stretch row is missed at every corner and
-gates nothing. signoff/pending lists what is not simulated or not built yet:
+specification's. The return-loss stretch row is missed at three of the five corners
+(-13.65 dB at worst) and gates nothing. signoff/pending lists what is not simulated or not built yet:
 the attenuator's own metal resistance, the drawn gate drivers, the macro, the
 integrator's views, the mismatch rating and the remaining ratings.
 
@@ -59,7 +59,7 @@ integrator's views, the mismatch rating and the remaining ratings.
 | Insertion loss ANT to TX, 2.4 to 5.9 GHz | at most 2.2 dB | 1.046 | 1.262 | 1.510 | 1.316 | 1.491 | extracted core |
 | Insertion loss ANT to RX, 2.4 to 5.9 GHz | at most 2.2 dB | 1.191 | 1.415 | 1.668 | 1.449 | 1.654 | extracted core |
 | Isolation TX to RX, transmit mode | at least 15 dB | 24.22 | 23.46 | 22.93 | 24.28 | 22.68 | extracted core |
-| Return loss at ANT (stretch, missed) | at most -15 dB | -15.03 | -14.20 | -13.79 | -15.02 | -13.65 | extracted core |
+| Return loss at ANT (stretch) | at most -15 dB | -15.03 | -14.20 | -13.79 | -15.02 | -13.65 | extracted core |
 | Conversion on the on path, 5.8 GHz, 30 samples | at most -25 dB | -60.8 |  |  |  |  | extracted core, mismatch |
 | Compression at +17 dBm | at most 1 dB | 0.076 | 0.220 | 0.183 | 0.122 | 0.176 | extracted core |
 | Gate stress at +17 dBm, 1.62 and 1.98 V | at most 1.98 V | 1.594 | 1.586 | 1.613 | 1.616 | 1.609 | extracted core |
