@@ -11,7 +11,7 @@ from an on-chip divider, so every neighbour must be AC-coupled. A sequencer
 synthesised to sky130_fd_sc_hd cells turns the mode pins into gate
 commands, and a real-number SystemVerilog model (model/notrsw_model.sv)
 stands for the whole switch in chip-level simulation. Runs L2, D1, X4,
-ST2, ST3, C1, A1, A2, M2, U1 and U2 are named in the design review and the
+X5, ST2, ST3, C1, A1, A2, M2, U1 and U2 are named in the design review and the
 crossings document. Every other figure here is from run S15, the CI script (.ci/run)
 on a fresh clone of commit 52ebf0d with an empty HOME, signoff 1.6c,
 2026-12-23. Runs X4, ST2 and C1 predate the attenuated path and the bias at
@@ -366,9 +366,9 @@ output delays. In run S15 the routed sequencer has 0.455 ns of setup
 slack and 0.183 ns of hold slack, with no routing, DRC or antenna
 violation left. Its SPICE netlist from the flow is what the modes and idle
 benches simulate. On transistors at tt_27C_1v80 (the sequencer's crossing
-bench with the gate drivers) the gap at a transmit change is 10.0 ns, the
-overlap between the receive paths 5.0 ns, PA_EN rises 4.96 ns after the
-transmit command and falls 5.03 ns before it.
+bench with the gate drivers, run X5) the gap at a transmit change is
+10.0 ns, the overlap between the receive paths 5.0 ns, PA_EN rises 4.96 ns
+after the transmit command and falls 5.03 ns before it.
 
 The self-checking testbench (tests/logic/notrsw_logic_tb.sv) runs the model
 with the sequencer's RTL. It checks every change between eleven pin

@@ -83,6 +83,8 @@ A1    ``make alloff``, the cold_antenna bench at +15, +16 and +17 dBm at the
 ST3   ``signoff sim`` of the model bench at ff_85C_1v62 and 1.98 V (the
       command of ``make stress``), extracted core with the attenuator drawn
       (2026-12-23, commit 52ebf0d)
+X5    ``signoff sim`` of the crossings' seq bench at tt_27C_1v80 (2026-12-23,
+      commit 52ebf0d)
 A2    ``signoff sim`` of the cold_antenna bench at +17 dBm, ss_85C_1v62 and
       1.98 V, extracted core (2026-12-23, commit 52ebf0d)
 U1    ``signoff sim`` of the startup bench at ff_85C_1v62, extracted core, bias at
@@ -323,8 +325,8 @@ Findings
        the cold-switching rule, which the datasheet keeps for every exit.
      - cold_switch_stress at +10 dBm (S15), the logic testbench's PA_EN
        checks, the modes bench's PA_EN fault count on transistors (S15),
-       the sequencer's crossing bench (pa_en 4.9 ns after tx_on, 5.0 ns
-       ahead of it)
+       the sequencer's crossing bench (pa_en 4.96 ns after tx_on, 5.03 ns
+       ahead of it, X5)
    * - R21
      - medium
      - The model-agreement row was a fit residual, since the network was
