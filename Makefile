@@ -9,7 +9,7 @@ netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trs
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg pad signoff plots crossings startup stress alloff clean
+.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff clean
 
 all: $(netlists) $(layouts)
 
@@ -94,6 +94,11 @@ plots: deps build/layout/trsw_core.gds
 	$(PYTHON) scripts/plot_power.py build/signoff/notrsw/spec/model doc/compression.png
 	$(PYTHON) scripts/plot_modes.py build/signoff/notrsw/spec/modes/tt_27C_1v80 doc/modes.png
 	$(PYTHON) scripts/plot_layout.py build/layout/trsw_core.gds doc/layout.png
+
+# the results tables of the readme and the datasheet, from the last make signoff run
+tables:
+	$(PYTHON) scripts/results_table.py md build/signoff/notrsw/spec/values.csv build/signoff/trsw_core/spec/values.csv
+	$(PYTHON) scripts/results_table.py rst build/signoff/notrsw/spec/values.csv build/signoff/trsw_core/spec/values.csv
 
 # crossings, three runs at a time
 crossing_benches := leg_sparam cm_bias gate_drv seq startup

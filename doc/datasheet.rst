@@ -1,18 +1,18 @@
 notrsw datasheet
 ================
 
-notrsw is a differential series-only transmit/receive switch for 2.4 to
-5.9 GHz. Four nfet_01v8 switches in deep n-well connect the antenna pair
-(ANTP, ANTN) to the transmit pair (TXP, TXN) or to the receive pair (RXP,
-RXN), and a switched 12 dB resistive pad of six more switches connects the
-antenna pair to the receive pair in attenuated receive, for signals too
-strong for the low-noise amplifier. Every RF node sits at VCM = 3/11 VDD
-from an on-chip divider, so every neighbour must be AC-coupled. A sequencer
-synthesised to sky130_fd_sc_hd cells turns the mode pins into gate
-commands, and a real-number SystemVerilog model (model/notrsw_model.sv)
-stands for the whole switch in chip-level simulation. Runs L2, D1, X4,
-X5, ST2, ST3, C1, A1, A2, M2, U1 and U2 are named in the design review and the
-crossings document. Every other figure here is from run S15, the CI script (.ci/run)
+notrsw is a differential series-only transmit/receive switch for 2.4 to 5.9
+GHz. Four nfet_01v8 switches in deep n-well connect the antenna pair (ANTP,
+ANTN) to the transmit pair (TXP, TXN) or to the receive pair (RXP, RXN), and
+a switched 12 dB resistive pad of six more switches connects the antenna
+pair to the receive pair in attenuated receive, for signals too strong for
+the low-noise amplifier. Every RF node sits at VCM = 3/11 VDD from an
+on-chip divider, so every neighbour must be AC-coupled. A sequencer
+synthesised to sky130_fd_sc_hd cells turns the mode pins into gate commands,
+and a real-number SystemVerilog model (model/notrsw_model.sv) stands for the
+whole switch in chip-level simulation. Runs L2, D1, X4, X5, ST2, ST3, C1,
+A1, A2, M2, U1 and U2 are named in the design review and the crossings
+document. Every other figure here is from run S15, the CI script (.ci/run)
 on a fresh clone of commit 52ebf0d with an empty HOME, signoff 1.6c,
 2026-12-23. Runs X4, ST2 and C1 predate the attenuated path and the bias at
 3/11 VDD, and their figures are marked as such.
@@ -157,7 +157,8 @@ capacitors high), gives the switch its highest off capacitance. The
 conversion row is the worst of 30 fixed-seed mismatch samples at typical,
 gate stress is the worse of 1.62 V and 1.98 V at each corner, and rows with
 no process corner are printed under the typical one. Rows marked (own) are
-the project's, beyond the specification's locked rows.
+the project's, beyond the specification's locked rows. The table is printed
+by make tables (scripts/results_table.py) from the run's figures.
 
 ======================================================================================= ================ ====== ====== ====== ====== ====== ==============================
 Row                                                                                     Limit            tt     ss_m40 ss_85  ff_85  fs_85  Source
@@ -195,12 +196,12 @@ Drawn leg's wiring share (own, trsw_core)                                       
 
 The return-loss row is a stretch row of the specification. It is met at
 tt_27C_1v80 and ff_85C_1v62 (-15.03 and -15.02 dB) and missed at the three
-corners with slow n devices, by most at fs_85C_1v62 (-13.65 dB against -15 dB). Before the
-attenuator was drawn it was met at every corner, by 0.30 dB at that corner
-(run S12). Since then the attenuator's series switches, off in transmit and
-receive, hang on the antenna bus with their straps, and the bias moved from
-0.30 VDD to 3/11 VDD; no run has separated the two shares. The row is
-printed and gates nothing.
+corners with slow n devices, by most at fs_85C_1v62 (-13.65 dB against -15
+dB). Before the attenuator was drawn it was met at every corner, by 0.30 dB
+at that corner (run S12). Since then the attenuator's series switches, off
+in transmit and receive, hang on the antenna bus with their straps, and the
+bias moved from 0.30 VDD to 3/11 VDD; no run has separated the two shares.
+The row is printed and gates nothing.
 
 The five planted faults are caught in the same run: GSH driven from the
 transmit command alone by the attenuation_low row (4.46 to 5.39 dB, below
@@ -219,8 +220,9 @@ model/notrsw_model.sv models the whole switch for chip-level simulation in
 Icarus Verilog. The pins drive the sequencer's RTL, each gate command
 reaches its RF path after the analog close or open time, and the
 differential transmission between ANT, TX and RX comes from a three-node
-admittance network, fitted in each of the three modes. Each of its six elements (the ANT-TX, ANT-RX and TX-RX
-branches and the shunts at ANT, TX and RX) follows
+admittance network, fitted in each of the three modes. Each of its six
+elements (the ANT-TX, ANT-RX and TX-RX branches and the shunts at ANT, TX
+and RX) follows
 
    z(f) = r0 + r2 f^2 + j (2 pi f l - s / (2 pi f))
 
@@ -281,18 +283,18 @@ the model's sweep inside the table, and is printed only where there is
 one, with its lower bound apart where there is none.
 
 The model never extrapolates. Outside 2.4 to 5.9 GHz, above the power
-table's top in transmit mode, above +10 dBm in receive mode and above
-+15 dBm in attenuated receive, with two paths closed at once (the one-cycle
-overlap between the receive paths included), with an unknown path or with
-an unknown power, valid falls
-and the outputs hold the value at the nearest modelled frequency or power,
-so no NaN reaches the level above. Below +14 dBm the compression and the
-leakage fall linearly to zero at -10 dBm. The receive path is held at its
-small-signal loss, which its +10 dBm run confirms to within 0.045 dB. With
-every path open, each leg's elements come from the mode in which that leg
-is open, and the antenna shunt and the TX-RX branch are the mean of the
-transmit and receive modes. The attenuated path's close and open times are
-taken equal to the other paths', which the switching bench measures.
+table's top in transmit mode, above +10 dBm in receive mode and above +15
+dBm in attenuated receive, with two paths closed at once (the one-cycle
+overlap between the receive paths included), with an unknown path or with an
+unknown power, valid falls and the outputs hold the value at the nearest
+modelled frequency or power, so no NaN reaches the level above. Below +14
+dBm the compression and the leakage fall linearly to zero at -10 dBm. The
+receive path is held at its small-signal loss, which its +10 dBm run
+confirms to within 0.045 dB. With every path open, each leg's elements come
+from the mode in which that leg is open, and the antenna shunt and the TX-RX
+branch are the mean of the transmit and receive modes. The attenuated path's
+close and open times are taken equal to the other paths', which the
+switching bench measures.
 
 Model against the transistors at each corner (model bench, run S15). Loss
 is the differential loss at 5.8 GHz, the model's against the small-signal

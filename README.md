@@ -49,9 +49,11 @@ both configurations. The RF rows come from the drawn core's Magic
 extraction, attenuator included, with the series resistance of its drawn
 port paths, and the model rows compare the real-number model with those
 transistors. Rows marked (own) are the project's, beyond the
-specification's. The return-loss stretch row is missed at three of the five corners
-(-13.65 dB at worst) and gates nothing. signoff/pending lists what is not simulated or not built yet:
-the attenuator's own metal resistance, the drawn gate drivers, the macro, the
+specification's. The table is printed by `make tables`
+(scripts/results_table.py) from the run's figures. The return-loss stretch
+row is missed at three of the five corners (-13.65 dB at worst) and gates
+nothing. signoff/pending lists what is not simulated or not built yet: the
+attenuator's own metal resistance, the drawn gate drivers, the macro, the
 integrator's views, the mismatch rating and the remaining ratings.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_85C_1v62 | ff_85C_1v62 | fs_85C_1v62 | Source |
@@ -106,6 +108,7 @@ python3-yaml that the flow calls) and Python 3 with pip.
 | `make sparam` | builds the netlists, installs the Python packages and runs the S-parameter bench at typical |
 | `make test` | builds the netlists, the layouts and the sequencer's routed flow, installs the Python packages and runs the tests |
 | `make signoff` | runs `signoff run` on signoff/trsw_core.toml and signoff/notrsw.toml |
+| `make tables` | prints the results tables of this file and the datasheet from the last `make signoff` run's figures |
 | `make plots` | draws the datasheet's curves and layout plot from the last `make signoff` run's build folder |
 | `make pad` | the S-parameter bench on the schematic core at ss_85C_1v62 and fs_85C_1v62, for the attenuator's values |
 | `make alloff` | the cold_antenna bench at +15, +16 and +17 dBm at the five corners and 1.98 V, and the received-power limit of the all-off states |
