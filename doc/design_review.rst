@@ -170,7 +170,7 @@ Findings
        ff_85C_1v62 on the extracted core (X3), and the datasheet states it.
        With the divider of 220 kohm at 3/11 VDD the worst crossing takes
        17.5 us (U2), and the datasheet asks for 18 us.
-     - ``make startup`` (X3)
+     - ``make startup`` (X3, U1), the crossings' startup bench (U2)
    * - R8
      - medium
      - A transient started with uic leaves every DC block uncharged.
