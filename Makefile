@@ -6,7 +6,8 @@ TYPICAL := tt_27C_1v80
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trsw_seq.spice build/synth/trsw_seq.json
-layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
+layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/gate_drv.gds build/layout/notrsw.gds \
+  build/layout/trsw_paths.spice build/lvs/notrsw.spice build/views/notrsw.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff clean
@@ -22,9 +23,21 @@ build/layout/%.gds: layout/%.tcl
 	test -s build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
 
-# drawn rf path resistance
-build/layout/trsw_paths.spice: build/layout/trsw_core.gds scripts/path_res.py
+# the macro places the drawn core and drivers and the sequencer's routed gds
+build/layout/notrsw.gds: build/layout/trsw_core.gds build/layout/gate_drv.gds build/flow/figures.txt
+
+build/views/notrsw.lef: build/layout/notrsw.gds
+	mkdir -p build/views
+	cp build/layout/notrsw/notrsw.lef $@
+
+# lvs netlist of the macro, from the simulated levels above the core
+build/lvs/notrsw.spice: spice/trsw_rf.spice spice/notrsw.spice scripts/macro_netlist.py
+	$(PYTHON) scripts/macro_netlist.py --rf spice/trsw_rf.spice --top spice/notrsw.spice --out $@
+
+# drawn rf path resistance, from the macro's pins to the finger contacts
+build/layout/trsw_paths.spice: build/layout/trsw_core.gds build/layout/notrsw.gds scripts/path_res.py
 	$(PYTHON) scripts/path_res.py --gds $< --paths build/layout/trsw_core/trsw_core.paths \
+	  --macro build/layout/notrsw.gds build/layout/notrsw/notrsw.paths \
 	  --parameters $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice \
 	  --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_resistors.spice --out $@
 
@@ -42,7 +55,7 @@ build/synth/trsw_seq.json: rtl/trsw_seq.sv scripts/synth_seq.tcl
 # sequencer through the openroad flow
 flow_results := build/flow/results/sky130hd/trsw_seq/base
 
-build/flow/figures.txt: rtl/trsw_seq.sv flow/config.mk flow/constraint.sdc flow/sta.tcl flow/figures.py flow/run.sh
+build/flow/figures.txt: rtl/trsw_seq.sv flow/config.mk flow/io.tcl flow/constraint.sdc flow/sta.tcl flow/figures.py flow/run.sh
 	mkdir -p build/flow
 	sh flow/run.sh build/flow > $@.tmp
 	mv $@.tmp $@

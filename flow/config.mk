@@ -20,3 +20,10 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 export PLACE_DENSITY = 0.5
+
+# pins where the macro's straps land
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
+
+# magic's full rules flag licon.8a in the kit's drawn clkdlybuf4s15 cells, which the macro's drc
+# runs on, so hold repair uses other buffers
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2

@@ -7,7 +7,7 @@ import klayout.db as db
 
 PORTS = ("ANTP", "ANTN", "TXP", "TXN", "RXP", "RXN")
 CUT_LAYERS = {"mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
-SHEET_LAYERS = ("locali", "metal1", "metal2", "metal3")
+SHEET_LAYERS = ("locali", "metal1", "metal2", "metal3", "metal4")
 
 # kit parameter of each layer's sheet or cut resistance, and the name its temperature coefficients end in
 KIT = {
@@ -15,12 +15,13 @@ KIT = {
     "metal1": ("sw_sky130_fd_pr__res_generic_m1_rs", "sky130_fd_pr__res_generic_m1"),
     "metal2": ("sw_sky130_fd_pr__res_generic_m2_rs", "sky130_fd_pr__res_generic_m2"),
     "metal3": ("sw_sky130_fd_pr__res_generic_m3_rs", "sky130_fd_pr__res_generic_m3"),
+    "metal4": ("sw_sky130_fd_pr__res_generic_m4_rs", "sky130_fd_pr__res_generic_m4"),
     "mcon": ("sw_rcl1", "rcl1"),
     "via1": ("sw_rcvia", "rvia"),
     "via2": ("sw_rcvia2", "rvia2"),
     "via3": ("sw_rcvia3", "rvia3"),
 }
-SHORT = {"locali": "li", "metal1": "m1", "metal2": "m2", "metal3": "m3", "mcon": "mcon", "via1": "via1", "via2": "via2", "via3": "via3"}
+SHORT = {"locali": "li", "metal1": "m1", "metal2": "m2", "metal3": "m3", "metal4": "m4", "mcon": "mcon", "via1": "via1", "via2": "via2", "via3": "via3"}
 
 # the diffusion contacts and the diffusion are in the source and drain resistance that the kit's
 # default nrd and nrs give every extracted finger, so a path must not count them again
@@ -170,6 +171,17 @@ def port_terms(paths, gds):
     return terms
 
 
+def join_terms(outer, inner):
+    # the macro's straps in series with the core's paths, port by port
+    joined = {}
+    for port in PORTS:
+        groups = dict(outer[port])
+        for layers, value in inner[port].items():
+            groups[layers] = groups.get(layers, 0.0) + value
+        joined[port] = groups
+    return joined
+
+
 def resistances(terms, kit, temperature=TNOM):
     # each port's total in ohms at the nominal corner
     difference = temperature - TNOM
@@ -218,12 +230,17 @@ def main(argv=None):
     parser.add_argument("--paths", required=True)
     parser.add_argument("--parameters", required=True, help="the kit's parameters_res_nom.spice")
     parser.add_argument("--models", required=True, help="the kit's models_resistors.spice")
+    parser.add_argument("--macro", nargs=2, metavar=("GDS", "PATHS"), help="the macro's layout and its straps from pin to core port")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
         kit = read_kit(arguments.parameters, arguments.models)
         terms = port_terms(arguments.paths, arguments.gds)
-        write_spice(terms, arguments.out, [Path(arguments.gds).name, Path(arguments.paths).name])
+        sources = [Path(arguments.gds).name, Path(arguments.paths).name]
+        if arguments.macro:
+            terms = join_terms(port_terms(arguments.macro[1], arguments.macro[0]), terms)
+            sources += [Path(name).name for name in arguments.macro]
+        write_spice(terms, arguments.out, sources)
     except PathError as error:
         sys.exit(f"path_res: {error}")
     totals = resistances(terms, kit)
