@@ -9,7 +9,7 @@ netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trs
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff clean
+.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff model-view clean
 
 all: $(netlists) $(layouts)
 
@@ -129,6 +129,18 @@ alloff: all deps
 	  for power in $(alloff_powers); do echo $$corner $$power; done; \
 	done | xargs -P 3 -n 2 sh -c 'signoff sim $(CONFIG) cold_antenna --corner $$0 --at vdd=1.98 --at pant=$$1 --samples 0 -j 1 --out build/alloff/$$0_$$1 || true'
 	$(PYTHON) scripts/alloff_limit.py $(foreach corner,$(alloff_corners),$(foreach power,$(alloff_powers),build/alloff/$(corner)_$(power)))
+
+# integrator's views
+# real-number model and the sequencer it instantiates, after a lint and a compile
+model-view: build/views/notrsw_model.sv
+
+build/views/notrsw_model.sv: model/notrsw_model.sv model/notrsw_model.vlt rtl/trsw_seq.sv
+	rm -f $@
+	mkdir -p build/views/lint
+	verilator --lint-only -Wall --timing --top-module notrsw_model model/notrsw_model.vlt model/notrsw_model.sv rtl/trsw_seq.sv
+	iverilog -g2012 -s notrsw_model -o build/views/lint/notrsw_model.vvp model/notrsw_model.sv rtl/trsw_seq.sv
+	cp rtl/trsw_seq.sv build/views/trsw_seq.sv
+	cp model/notrsw_model.sv $@
 
 clean:
 	rm -rf build

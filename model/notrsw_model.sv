@@ -1,3 +1,4 @@
+`default_nettype none
 `timescale 1ns / 1ps
 
 module notrsw_model (
@@ -9,6 +10,8 @@ module notrsw_model (
   input  logic sleep,
   input  real  freq_hz,
   input  real  pin_dbm,
+  input  real  vdd,
+  input  real  vss,
   output logic tx_on,
   output logic rx_on,
   output logic att_on,
@@ -26,6 +29,10 @@ module notrsw_model (
   localparam real z0 = 100.0;
   localparam real pi = 3.14159265358979;
   localparam int modes = 3, elements = 6, max_points = 32;
+
+  // supply window. The tolerance keeps a supply of exactly 1.62 or 1.98 V inside it
+  // whatever the rounding of vdd - vss
+  localparam real supply_low = 1.62, supply_high = 1.98, supply_tolerance = 1e-6;
 
   // fitted modes, which are also the paths
   localparam int transmit = 0, receive = 1, attenuated = 2, none = -1;
@@ -320,8 +327,13 @@ module notrsw_model (
     return attenuated_compression_db[attenuated_points-1];
   endfunction
 
+  // an unknown (NaN) supply lies outside the window
+  logic supplied;
+  assign supplied = vdd - vss >= supply_low - supply_tolerance && vdd - vss <= supply_high + supply_tolerance;
+
   // a path follows its gate command after close_ns or open_ns, and a command that
   // changes back before then is never seen. A path is unknown until its command is known.
+  // Outside the supply window every command counts as low, so the paths open.
   logic closed [0:modes-1] = '{1'bx, 1'bx, 1'bx};
   int changes [0:modes-1] = '{0, 0, 0};
 
@@ -331,24 +343,24 @@ module notrsw_model (
       closed[path] = value;
   endtask
 
-  always @(tx_on) begin
+  always @(tx_on or supplied) begin
     changes[transmit]++;
     fork
-      follow(transmit, changes[transmit], tx_on);
+      follow(transmit, changes[transmit], tx_on && supplied);
     join_none
   end
 
-  always @(rx_on) begin
+  always @(rx_on or supplied) begin
     changes[receive]++;
     fork
-      follow(receive, changes[receive], rx_on);
+      follow(receive, changes[receive], rx_on && supplied);
     join_none
   end
 
-  always @(att_on) begin
+  always @(att_on or supplied) begin
     changes[attenuated]++;
     fork
-      follow(attenuated, changes[attenuated], att_on);
+      follow(attenuated, changes[attenuated], att_on && supplied);
     join_none
   end
 
@@ -358,10 +370,11 @@ module notrsw_model (
 
   // outputs
   // outside the fitted band, above a power table or the receive range, with an unknown
-  // power or path and with two paths closed at once (the make-before-break overlap of
-  // the receive paths among them), the outputs hold the nearest modelled value and valid
-  // falls, so that no NaN reaches the arithmetic of the level above
-  always @(tx_path or rx_path or att_path or freq_hz or pin_dbm or loaded) begin : outputs
+  // power or path, with two paths closed at once (the make-before-break overlap of
+  // the receive paths among them) and outside the supply window, the outputs hold the
+  // nearest modelled value and valid falls, so that no NaN reaches the arithmetic of the
+  // level above
+  always @(tx_path or rx_path or att_path or freq_hz or pin_dbm or supplied or loaded) begin : outputs
     real f;
     logic tx_closed, rx_closed, att_closed, known, in_band;
     int path;
@@ -376,7 +389,7 @@ module notrsw_model (
       att_closed = att_path === 1'b1;
       known = (tx_path === 1'b0 || tx_closed) && (rx_path === 1'b0 || rx_closed) && (att_path === 1'b0 || att_closed);
       in_band = freq_hz >= fit_low_hz && freq_hz <= fit_high_hz;
-      valid = known && int'(tx_closed) + int'(rx_closed) + int'(att_closed) <= 1
+      valid = supplied && known && int'(tx_closed) + int'(rx_closed) + int'(att_closed) <= 1
               && in_band && pin_dbm == pin_dbm
               && !(tx_closed && pin_dbm > power_dbm[points-1])
               && !(rx_closed && pin_dbm > receive_max_dbm)
@@ -391,3 +404,5 @@ module notrsw_model (
   end
 
 endmodule
+
+`default_nettype wire

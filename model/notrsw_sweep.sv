@@ -1,3 +1,4 @@
+`default_nettype none
 `timescale 1ns / 1ps
 
 module notrsw_sweep;
@@ -15,6 +16,8 @@ module notrsw_sweep;
   logic sleep = 1'b0;
   real freq_hz;
   real pin_dbm;
+  real vdd = 1.8;
+  real vss = 0.0;
   wire tx_on, rx_on, att_on, sh_on, pa_en, tx_path, rx_path, att_path, valid;
   real ant_tx_db, ant_rx_db, tx_rx_db;
 
@@ -37,6 +40,8 @@ module notrsw_sweep;
     .sleep(sleep),
     .freq_hz(freq_hz),
     .pin_dbm(pin_dbm),
+    .vdd(vdd),
+    .vss(vss),
     .tx_on(tx_on),
     .rx_on(rx_on),
     .att_on(att_on),
@@ -179,3 +184,5 @@ module notrsw_sweep;
   end
 
 endmodule
+
+`default_nettype wire

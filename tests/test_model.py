@@ -501,6 +501,26 @@ class Model(unittest.TestCase):
                             "unexpected line after switch.open_ns")
 
 
+class Sources(unittest.TestCase):
+    def test_every_model_file_declares_its_nets(self):
+        files = sorted((ROOT / "model").glob("*.sv"))
+        self.assertTrue(files)
+        for path in files:
+            lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+            self.assertEqual(lines[0], "`default_nettype none", msg=path.name)
+            self.assertEqual(lines[-1], "`default_nettype wire", msg=path.name)
+
+    def test_lint(self):
+        # the model view's lint, with the waivers of model/notrsw_model.vlt
+        self.assertIsNotNone(shutil.which("verilator"), "verilator is not installed")
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run(["verilator", "--lint-only", "-Wall", "--timing", "--top-module", "notrsw_model",
+                                     str(ROOT / "model" / "notrsw_model.vlt"), str(ROOT / "model" / "notrsw_model.sv"),
+                                     str(ROOT / "rtl" / "trsw_seq.sv")], cwd=folder, capture_output=True, text=True,
+                                    timeout=120)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+
 class Valid(unittest.TestCase):
     """Outside the band, above the table and above the receive range the outputs stay
     finite, hold the nearest modelled value and valid falls."""
@@ -586,6 +606,25 @@ class Valid(unittest.TestCase):
     def test_receive_range(self):
         self.assertEqual(self.value("rx_above", "valid"), 0)
         self.assertAlmostEqual(self.value("rx_above", "ant_rx_db"), self.value("rx_range", "ant_rx_db"), places=6)
+
+    def test_supply_window(self):
+        # 1.62 to 1.98 V of vdd - vss, the window's edges inside, also where 2.18 - 0.2
+        # rounds to a hair above 1.98
+        for case in ("supply_1v62", "supply_1v80", "supply_1v98", "supply_vss_0v50", "supply_vss_0v20_top"):
+            self.assertEqual(self.value(case, "valid"), 1, msg=case)
+            self.assertEqual(self.values[case, "tx_path"], "1", msg=case)
+            self.assertAlmostEqual(self.value(case, "ant_tx_db"), self.value("tx_band", "ant_tx_db"), places=6, msg=case)
+        for case in ("supply_1v60", "supply_2v00", "supply_vss_0v20", "supply_nan"):
+            self.assertEqual(self.value(case, "valid"), 0, msg=case)
+            self.assertEqual(self.values[case, "tx_path"], "0", msg=case)
+
+    def test_paths_open_outside_the_supply_window(self):
+        # the transmit command stays high, but the outputs are those of every path off
+        self.assertEqual(self.value("off", "valid"), 1)
+        for case in ("supply_1v60", "supply_2v00", "supply_vss_0v20", "supply_nan"):
+            for name in ("ant_tx_db", "ant_rx_db", "tx_rx_db"):
+                self.assertAlmostEqual(self.value(case, name), self.value("off", name), places=6, msg=f"{case} {name}")
+        self.assertLess(self.value("supply_1v60", "ant_tx_db"), self.value("tx_band", "ant_tx_db") - 10)
 
 
 if __name__ == "__main__":

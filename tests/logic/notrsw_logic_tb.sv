@@ -38,6 +38,8 @@ module notrsw_logic_tb;
   logic sleep = 1'b0;
   real freq_hz = 5.8e9;
   real pin_dbm = small_dbm;
+  real vdd = 1.8;
+  real vss = 0.0;
   wire tx_on, rx_on, att_on, sh_on, pa_en, tx_path, rx_path, att_path, valid;
   real ant_tx_db, ant_rx_db, tx_rx_db;
 
@@ -54,6 +56,8 @@ module notrsw_logic_tb;
     .sleep(sleep),
     .freq_hz(freq_hz),
     .pin_dbm(pin_dbm),
+    .vdd(vdd),
+    .vss(vss),
     .tx_on(tx_on),
     .rx_on(rx_on),
     .att_on(att_on),

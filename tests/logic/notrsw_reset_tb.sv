@@ -28,6 +28,8 @@ module notrsw_reset_tb;
   wire [units-1:0] att_path;
   real freq_hz = 5.8e9;
   real pin_dbm = -30.0;
+  real vdd = 1.8;
+  real vss = 0.0;
 
   int seed = 4711;
   int unknowns = 0;
@@ -47,6 +49,8 @@ module notrsw_reset_tb;
       .sleep(sleep[k]),
       .freq_hz(freq_hz),
       .pin_dbm(pin_dbm),
+      .vdd(vdd),
+      .vss(vss),
       .tx_on(tx_on[k]),
       .rx_on(rx_on[k]),
       .att_on(att_on[k]),

@@ -12,6 +12,8 @@ module notrsw_valid_tb;
   logic sleep = 1'b0;
   real freq_hz = 5.8e9;
   real pin_dbm = -30.0;
+  real vdd = 1.8;
+  real vss = 0.0;
   wire tx_on, rx_on, att_on, sh_on, pa_en, tx_path, rx_path, att_path, valid;
   real ant_tx_db, ant_rx_db, tx_rx_db;
 
@@ -24,6 +26,8 @@ module notrsw_valid_tb;
     .sleep(sleep),
     .freq_hz(freq_hz),
     .pin_dbm(pin_dbm),
+    .vdd(vdd),
+    .vss(vss),
     .tx_on(tx_on),
     .rx_on(rx_on),
     .att_on(att_on),
@@ -53,6 +57,13 @@ module notrsw_valid_tb;
     $display("%s att_path = %0d", name, att_path);
   endtask
 
+  task automatic supply(input string name, input real high, input real low);
+    vdd = high;
+    vss = low;
+    repeat (4) @(posedge clk);
+    show(name, 2.45e9, -30.0);
+  endtask
+
   // each case named by mode, frequency and power
   initial begin
     repeat (3) @(posedge clk);
@@ -66,7 +77,20 @@ module notrsw_valid_tb;
     show("tx_below_band", 1.0e9, -30.0);
     show("tx_above_band", 7.0e9, -30.0);
     show("tx_nan_band", $bitstoreal(64'h7ff8000000000000), -30.0);
+
+    // in and out of the supply window in transmit mode, then every path off
+    supply("supply_1v60", 1.60, 0.0);
+    supply("supply_1v62", 1.62, 0.0);
+    supply("supply_2v00", 2.00, 0.0);
+    supply("supply_1v98", 1.98, 0.0);
+    supply("supply_vss_0v20", 1.80, 0.20);
+    supply("supply_vss_0v50", 2.30, 0.50);
+    supply("supply_vss_0v20_top", 2.18, 0.20);
+    supply("supply_nan", $bitstoreal(64'h7ff8000000000000), 0.0);
+    supply("supply_1v80", 1.80, 0.0);
     tx = 1'b0;
+    repeat (12) @(posedge clk);
+    show("off", 2.45e9, -30.0);
     rx = 1'b1;
     repeat (12) @(posedge clk);
     show("rx_range", 2.45e9, 10.0);
