@@ -9,7 +9,7 @@ netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trs
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff model-view clean
+.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff symbol model-view clean
 
 all: $(netlists) $(layouts)
 
@@ -131,6 +131,12 @@ alloff: all deps
 	$(PYTHON) scripts/alloff_limit.py $(foreach corner,$(alloff_corners),$(foreach power,$(alloff_powers),build/alloff/$(corner)_$(power)))
 
 # integrator's views
+symbol: build/views/notrsw.sym
+
+build/views/notrsw.sym: spice/notrsw.spice scripts/symbol.py
+	mkdir -p build/views
+	$(PYTHON) scripts/symbol.py $< notrsw $@
+
 # real-number model and the sequencer it instantiates, after a lint and a compile
 model-view: build/views/notrsw_model.sv
 
