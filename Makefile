@@ -9,7 +9,7 @@ netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trs
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff symbol model-view clean
+.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff touchstone touchstone-check symbol model-view clean
 
 all: $(netlists) $(layouts)
 
@@ -131,6 +131,23 @@ alloff: all deps
 	$(PYTHON) scripts/alloff_limit.py $(foreach corner,$(alloff_corners),$(foreach power,$(alloff_powers),build/alloff/$(corner)_$(power)))
 
 # integrator's views
+signoff_corners := tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62 fs_85C_1v62
+SIGNOFF_RUN ?= build/signoff/notrsw
+
+# touchstone files of the extracted switch, each corner and mode, two runs at a time
+touchstone: all deps
+	rm -rf build/views/touchstone
+	for corner in $(signoff_corners); do echo $$corner; done \
+	  | xargs -P 2 -n 1 sh -c 'signoff sim $(CONFIG) sparam --corner $$0 --samples 0 -j 1 --out build/views/sparam/$$0'
+	$(PYTHON) scripts/touchstone.py write build/views/touchstone \
+	  $(foreach corner,$(signoff_corners),build/views/sparam/$(corner)/spec/sparam/$(corner))
+
+# the same files from the last sign-off run, read back against its values.csv
+touchstone-check: deps
+	rm -rf build/views/touchstone_check
+	$(PYTHON) scripts/touchstone.py check build/views/touchstone_check $(SIGNOFF_RUN)/spec/values.csv \
+	  $(foreach corner,$(signoff_corners),$(SIGNOFF_RUN)/spec/sparam/$(corner))
+
 symbol: build/views/notrsw.sym
 
 build/views/notrsw.sym: spice/notrsw.spice scripts/symbol.py
