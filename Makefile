@@ -10,7 +10,7 @@ layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/gat
   build/layout/trsw_paths.spice build/lvs/notrsw.spice build/views/notrsw.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff clean
+.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff touchstone touchstone-check symbol model-view clean
 
 all: $(netlists) $(layouts)
 
@@ -142,6 +142,41 @@ alloff: all deps
 	  for power in $(alloff_powers); do echo $$corner $$power; done; \
 	done | xargs -P 3 -n 2 sh -c 'signoff sim $(CONFIG) cold_antenna --corner $$0 --at vdd=1.98 --at pant=$$1 --samples 0 -j 1 --out build/alloff/$$0_$$1 || true'
 	$(PYTHON) scripts/alloff_limit.py $(foreach corner,$(alloff_corners),$(foreach power,$(alloff_powers),build/alloff/$(corner)_$(power)))
+
+# integrator's views
+signoff_corners := tt_27C_1v80 ss_m40C_1v62 ss_85C_1v62 ff_85C_1v62 fs_85C_1v62
+SIGNOFF_RUN ?= build/signoff/notrsw
+
+# touchstone files of the extracted switch, each corner and mode, two runs at a time
+touchstone: all deps
+	rm -rf build/views/touchstone
+	for corner in $(signoff_corners); do echo $$corner; done \
+	  | xargs -P 2 -n 1 sh -c 'signoff sim $(CONFIG) sparam --corner $$0 --samples 0 -j 1 --out build/views/sparam/$$0'
+	$(PYTHON) scripts/touchstone.py write build/views/touchstone \
+	  $(foreach corner,$(signoff_corners),build/views/sparam/$(corner)/spec/sparam/$(corner))
+
+# the same files from the last sign-off run, read back against its values.csv
+touchstone-check: deps
+	rm -rf build/views/touchstone_check
+	$(PYTHON) scripts/touchstone.py check build/views/touchstone_check $(SIGNOFF_RUN)/spec/values.csv \
+	  $(foreach corner,$(signoff_corners),$(SIGNOFF_RUN)/spec/sparam/$(corner))
+
+symbol: build/views/notrsw.sym
+
+build/views/notrsw.sym: spice/notrsw.spice scripts/symbol.py
+	mkdir -p build/views
+	$(PYTHON) scripts/symbol.py $< notrsw $@
+
+# real-number model and the sequencer it instantiates, after a lint and a compile
+model-view: build/views/notrsw_model.sv
+
+build/views/notrsw_model.sv: model/notrsw_model.sv model/notrsw_model.vlt rtl/trsw_seq.sv
+	rm -f $@
+	mkdir -p build/views/lint
+	verilator --lint-only -Wall --timing --top-module notrsw_model model/notrsw_model.vlt model/notrsw_model.sv rtl/trsw_seq.sv
+	iverilog -g2012 -s notrsw_model -o build/views/lint/notrsw_model.vvp model/notrsw_model.sv rtl/trsw_seq.sv
+	cp rtl/trsw_seq.sv build/views/trsw_seq.sv
+	cp model/notrsw_model.sv $@
 
 clean:
 	rm -rf build
