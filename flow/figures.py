@@ -3,6 +3,7 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 WORST_SLACK = re.compile(r"worst slack (max|min) (\S+)")
 CORNER = re.compile(r"corner (\S+) liberty (\S+)")
@@ -120,6 +121,19 @@ def figures(sta_logs, drc_report, route_log):
     }, corners
 
 
+def same_netlist(final, placed):
+    # 1 when the timed netlist is, byte for byte, the one the macro places
+    texts = []
+    for path, what in ((final, "final netlist"), (placed, "placed netlist")):
+        try:
+            texts.append(Path(path).read_bytes())
+        except OSError as error:
+            raise FigureError(f"cannot read {what} {path}: {error.strerror}") from None
+        if not texts[-1].strip():
+            raise FigureError(f"{what} {path} is empty")
+    return int(texts[0] == texts[1])
+
+
 def corner_log(text):
     corner, sep, path = text.partition("=")
     if not sep or not corner or not path:
@@ -134,10 +148,14 @@ def main(argv=None):
                         metavar="CORNER=LOG", help="timing log of flow/sta.tcl at one corner")
     parser.add_argument("--drc-report", required=True, help="detailed routing DRC report")
     parser.add_argument("--route-log", required=True, help="detailed routing log")
+    parser.add_argument("--placed", nargs=2, metavar=("FINAL", "PLACED"),
+                        help="this run's final netlist and the one the macro places")
     args = parser.parse_args(argv)
 
     try:
         result, corners = figures(args.sta, args.drc_report, args.route_log)
+        if args.placed:
+            result["netlist_placed"] = same_netlist(*args.placed)
     except FigureError as error:
         print(f"figures: error: {error}", file=sys.stderr)
         return 1
@@ -147,6 +165,8 @@ def main(argv=None):
     print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
     print(f"route_violations = {result['route_violations']}")
+    if "netlist_placed" in result:
+        print(f"netlist_placed = {result['netlist_placed']}")
     return 0
 
 

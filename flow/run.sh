@@ -52,5 +52,7 @@ for corner in slow fast; do
   set -- "$@" --sta "$corner=$log"
 done
 
+# the macro places the gds of the build's own flow run, so the netlist timed here must equal it
 exec python3 "$root/flow/figures.py" "$@" \
-  --drc-report "$out/reports/$base/5_route_drc.rpt" --route-log "$out/logs/$base/5_2_route.log"
+  --drc-report "$out/reports/$base/5_route_drc.rpt" --route-log "$out/logs/$base/5_2_route.log" \
+  --placed "$results/6_final.v" "$root/build/flow/results/$base/6_final.v"

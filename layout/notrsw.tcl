@@ -16,14 +16,25 @@ proc square {layer x y half} {
 # via stack between two metals at a point
 proc stack {x y from to} {
     set metals {metal1 metal2 metal3 metal4 metal5}
-    set pads {0.25 0.3 0.35 0.4 0.8}
+    set pads {0.3 0.3 0.4 0.5 1.0}
     set cuts {via1 via2 via3 via4}
-    set halves {0.13 0.1 0.1 0.4}
+    set halves {0.2 0.2 0.3 0.8}
     set first [lsearch $metals $from]
     set last [lsearch $metals $to]
     for {set k $first} {$k <= $last} {incr k} {
         square [lindex $metals $k] $x $y [lindex $pads $k]
         if {$k < $last} {square [lindex $cuts $k] $x $y [lindex $halves $k]}
+    }
+}
+
+# landing on a third-metal gate rail, no wider than the rail, which lies at the decaps' spacing
+proc land {x y top} {
+    square metal3 $x $y 0.3
+    square via3 $x $y 0.2
+    square metal4 $x $y 0.5
+    if {$top eq "metal5"} {
+        square via4 $x $y 0.8
+        square metal5 $x $y 1.0
     }
 }
 
@@ -133,9 +144,9 @@ foreach name {clk rst_n tx rx att sleep pa_en tx_on rx_on att_on sh_on} {
     if {![dict exists $seqpins $name]} {error "sequencer pin $name is not in $flow/6_final.def"}
 }
 
-# gate drivers in one row, each input over its command pin. the attenuator's driver output moves
-# left on third metal, because the bias feed's fourth metal lies above its own output
-foreach {drive command rail xrail} {GSH sh_on -44.8 {} GATT att_on -43.4 -6.0 GRX rx_on -28.5 {} GTX tx_on 28.5 {}} {
+# gate drivers in one row, each input over its command pin. the attenuator's and the receive
+# driver's outputs move aside on third metal to clear the bias feed's fourth metal above them
+foreach {drive command rail xrail} {GSH sh_on -44.8 {} GATT att_on -43.4 -6.0 GRX rx_on -28.5 13.0 GTX tx_on 28.5 {}} {
     set name [string tolower $drive]
     lassign [dict get $seqpins $command] px py
     set xpin [expr {$xseq + $px}]
@@ -165,10 +176,10 @@ foreach {drive command rail xrail} {GSH sh_on -44.8 {} GATT att_on -43.4 -6.0 GR
         strap gate_${name}_low metal4 1.0 [list $xrail $outy] [list $xrail -30.5]
         stack $xrail -30.5 metal4 metal5
         strap gate_$name metal5 1.6 [list $xrail -30.5] [list $xrail $rail]
-        stack $xrail $rail metal3 metal5
+        land $xrail $rail metal5
     } else {
         strap gate_$name metal4 1.0 [list $xrail $outy] [list $xrail $rail]
-        stack $xrail $rail metal3 metal4
+        land $xrail $rail metal4
     }
 }
 
@@ -182,7 +193,7 @@ foreach {net side line} {VSS -1 -42.0 VDD 1 -40.6} {
     set x [expr {$side * $xbus}]
     set y [expr {$net eq "VSS" ? $yvss : $yvdd}]
     rect metal5 [expr {$x - 1.0}] $ybottom [expr {$x + 1.0}] [expr {$y + 0.8}]
-    rect metal1 [expr {min($x, $rowstart)}] [expr {$y - 0.24}] [expr {max($x, -$rowstart)}] [expr {$y + 0.24}]
+    rect metal1 [expr {min($x, $rowstart)}] [expr {$y - 0.3}] [expr {max($x, -$rowstart)}] [expr {$y + 0.3}]
     stack $x $y metal1 metal5
     strap [string tolower $net]_core metal4 1.0 [list $x $y] [list $x $line]
     stack $x $line metal3 metal4

@@ -51,8 +51,9 @@ def comments(corner, mode, source, gates):
         f" notrsw at {corner}, {mode} mode ({gates})",
         " six single-ended 50 ohm ports, the pairs 1-2, 3-4 and 5-6 being 100 ohm differential",
         f" port order {pairs}",
-        " the extracted core with its drawn RF path resistance, the gate drivers and well diodes",
-        " from their schematics, every RF node at 3/11 VDD, and a 1 nF DC block in series at each port",
+        " referred to the macro's pins: the extracted core and gate drivers, the drawn path resistance",
+        " from each pin to the fingers, the well diodes from their schematic, every RF node at 3/11 VDD,",
+        " and a 1 nF DC block in series at each port",
         f" from the S-parameter bench's {source}",
     ))
 

@@ -30,12 +30,12 @@ def case_args(case, order=("slow", "fast")):
     )
 
 
-def run_script(sta, drc, route):
+def run_script(sta, drc, route, *extra):
     args = []
     for corner, path in sta:
         args += ["--sta", f"{corner}={path}"]
     return subprocess.run(
-        [sys.executable, str(SCRIPT), *args, "--drc-report", drc, "--route-log", route],
+        [sys.executable, str(SCRIPT), *args, "--drc-report", drc, "--route-log", route, *extra],
         capture_output=True, text=True, cwd=ROOT)
 
 
@@ -229,3 +229,39 @@ class RunScript(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Placed(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.work = Path(self.folder.name)
+        self.final = self.work / "final.v"
+        self.final.write_text("module trsw_seq (clk);\n  input clk;\nendmodule\n")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def placed(self, text):
+        path = self.work / "placed.v"
+        path.write_text(text)
+        return str(path)
+
+    def test_same_netlist(self):
+        self.assertEqual(figures.same_netlist(str(self.final), self.placed(self.final.read_text())), 1)
+
+    def test_netlist_differs_in_one_cell(self):
+        self.assertEqual(figures.same_netlist(str(self.final), self.placed("module trsw_seq (rst);\n  input rst;\nendmodule\n")), 0)
+
+    def test_printed_row(self):
+        result = run_script(*case_args("flow_slow_worse"), "--placed", str(self.final), self.placed("module x;\nendmodule\n"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.splitlines()[-1], "netlist_placed = 0")
+
+    def test_missing_placed_netlist(self):
+        with self.assertRaisesRegex(figures.FigureError, "cannot read placed netlist"):
+            figures.same_netlist(str(self.final), str(self.work / "absent.v"))
+
+    def test_empty_final_netlist(self):
+        self.final.write_text("\n")
+        with self.assertRaisesRegex(figures.FigureError, "final netlist .* is empty"):
+            figures.same_netlist(str(self.final), self.placed("module x;\nendmodule\n"))
