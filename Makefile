@@ -10,7 +10,7 @@ layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/gat
   build/layout/trsw_paths.spice build/lvs/notrsw.spice build/views/notrsw.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff touchstone touchstone-check symbol model-view clean
+.PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff macro touchstone touchstone-check symbol model-view clean
 
 all: $(netlists) $(layouts)
 
@@ -98,15 +98,22 @@ pad: $(netlists) $(layouts) deps
 
 signoff: all deps
 	signoff run signoff/trsw_core.toml
+	signoff run signoff/gate_drv.toml
+	signoff run signoff/notrsw_macro.toml
 	signoff run $(CONFIG)
 
+# the macro's gds and lef for an integrator
+macro: build/layout/notrsw.gds build/views/notrsw.lef
+	mkdir -p build/views
+	cp build/layout/notrsw.gds build/views/notrsw.gds
+
 # datasheet curves and layout
-plots: deps build/layout/trsw_core.gds
+plots: deps build/layout/notrsw.gds
 	$(PYTHON) scripts/plot_sparam.py build/signoff/notrsw/spec/sparam doc/sparam.png
 	$(PYTHON) scripts/plot_attenuation.py build/signoff/notrsw/spec/sparam doc/attenuation.png
 	$(PYTHON) scripts/plot_power.py build/signoff/notrsw/spec/model doc/compression.png
 	$(PYTHON) scripts/plot_modes.py build/signoff/notrsw/spec/modes/tt_27C_1v80 doc/modes.png
-	$(PYTHON) scripts/plot_layout.py build/layout/trsw_core.gds doc/layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/notrsw.gds doc/layout.png
 
 # the results tables of the readme and the datasheet, from the last make signoff run
 tables:
