@@ -116,9 +116,11 @@ plots: deps build/layout/notrsw.gds
 	$(PYTHON) scripts/plot_layout.py build/layout/notrsw.gds doc/layout.png
 
 # the results tables of the readme and the datasheet, from the last make signoff run
+values := $(foreach name,notrsw trsw_core gate_drv notrsw_macro,build/signoff/$(name)/spec/values.csv)
+
 tables:
-	$(PYTHON) scripts/results_table.py md build/signoff/notrsw/spec/values.csv build/signoff/trsw_core/spec/values.csv
-	$(PYTHON) scripts/results_table.py rst build/signoff/notrsw/spec/values.csv build/signoff/trsw_core/spec/values.csv
+	$(PYTHON) scripts/results_table.py md $(values)
+	$(PYTHON) scripts/results_table.py rst $(values)
 
 # crossings, three runs at a time
 crossing_benches := leg_sparam cm_bias gate_drv seq startup

@@ -41,7 +41,15 @@ ROWS = (
     ("cold_switch_stress", "Gate stress, transmit leg opened at +10 dBm, 1.98 V (own)", "at most 1.98 V", 3, "max", "extracted core"),
     ("well_remainder", "Well diode remainder against the kit diode (own)", "at most 2.5%", 2, "max", "extracted core"),
     ("wiring_share", "Drawn leg's wiring share (own, trsw_core)", "at most 33%", 1, "max", "extracted core"),
+    ("flow_netlist_placed", "Timed netlist equals the placed one (own)", "1", 0, "min", "routed sequencer"),
+    ("output_edge", "Driver output edge into its path's gates (own, gate_drv)", "at most 1 ns", 2, "max", "extracted driver"),
+    ("macro_gate_command", "TX pin edge to the transmit rail at 90% (own, notrsw_macro)", "at most 30 ns", 1, "max",
+     "extracted macro"),
+    ("macro_area", "Macro area (own, notrsw_macro)", "at most 50000 um2", 0, "max", "drawn macro"),
 )
+
+# rows judged once on the layout, not at a corner, and printed in the first column
+LAYOUT_ROWS = {"macro_area": "the bounding box of notrsw"}
 
 
 def read_values(paths):
@@ -56,6 +64,8 @@ def read_values(paths):
                 raise PostError(f"{path} has no row, where and value columns")
             for line in reader:
                 corner = (line["where"] or "").split(" ")[0]
+                if LAYOUT_ROWS.get(line["row"]) == line["where"]:
+                    corner = CORNERS[0]
                 if corner not in CORNERS:
                     raise PostError(f"{path}: unknown corner {line['where']!r} of {line['row']}")
                 try:

@@ -69,6 +69,17 @@ class Table(unittest.TestCase):
             with self.assertRaises(PostError):
                 results_table.read_values([path])
 
+    def test_layout_row_in_the_first_column(self):
+        rows = results_table.table_rows(results_table.read_values([CASE]))
+        self.assertEqual(cells(rows, "Macro area (own, notrsw_macro)"), ["49950", "", "", "", ""])
+
+    def test_layout_row_at_another_place_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.csv"
+            path.write_text(CASE.read_text() + "macro_area,the bounding box of gate_drv,47.5,um2,layout\n")
+            with self.assertRaises(PostError):
+                results_table.read_values([path])
+
     def test_missing_file_fails(self):
         with self.assertRaises(PostError):
             results_table.read_values([ROOT / "tests" / "cases" / "results" / "absent.csv"])
