@@ -122,6 +122,29 @@ class ReadRun(Folder):
                     self.run_with("time a", "0 1", "1e-9 2", info=info)
 
 
+class ReadInfo(Folder):
+    def test_values_read_as_written(self):
+        path = self.write("run.info", lines("vdd = 1.62", "", "carrier_hz=2.45e9", "  pin_dbm =  -10 "))
+        self.assertEqual(rfdata.read_info(path, ("vdd", "pin_dbm")), {"vdd": 1.62, "carrier_hz": 2.45e9, "pin_dbm": -10.0})
+
+    def test_repeated_key(self):
+        # equal or unequal, in either order
+        for first, second in (("1.8", "1.62"), ("1.62", "1.8"), ("1.8", "1.8")):
+            with self.subTest(first=first, second=second):
+                path = self.write("run.info", lines(f"vdd = {first}", "cycles = 30", f"vdd = {second}"))
+                with self.assertRaisesRegex(PostError, "run.info line 3 gives vdd again"):
+                    rfdata.read_info(path, ("vdd",))
+
+    def test_missing_key(self):
+        path = self.write("run.info", lines("vdd = 1.8"))
+        with self.assertRaisesRegex(PostError, "run.info lacks cycles, pin_dbm"):
+            rfdata.read_info(path, ("cycles", "vdd", "pin_dbm"))
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(PostError, "run.info is missing"):
+            rfdata.read_info(self.folder / "run.info", ())
+
+
 class Report(unittest.TestCase):
     def printed(self, figures):
         output = io.StringIO()

@@ -96,6 +96,9 @@ def read_info(path, required):
             raise PostError(f"{path} line {number} has a garbled value {text.strip()!r} for {name}") from None
         if not math.isfinite(value):
             raise PostError(f"{path} line {number} has a value for {name} that is not finite")
+        # a run folder written twice would otherwise read whichever line came last
+        if name in info:
+            raise PostError(f"{path} line {number} gives {name} again")
         info[name] = value
     missing = [name for name in required if name not in info]
     if missing:
