@@ -268,6 +268,17 @@ class Finished(unittest.TestCase):
             self.write(folder, 15e-9)
             self.assertFalse(model.finished(folder))
 
+    def test_run_stopped_inside_its_window(self):
+        # the last ten cycles, 20 to 30 ns, are measured: a stop anywhere in them is unfinished
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            for end in (20e-9, 25e-9, 29.9e-9):
+                with self.subTest(end=end):
+                    self.write(folder, end)
+                    self.assertFalse(model.finished(folder))
+            self.write(folder, "3.0000000000000004e-08")
+            self.assertTrue(model.finished(folder))
+
     def test_missing_data_fails(self):
         with tempfile.TemporaryDirectory() as name:
             self.write(Path(name), 30e-9)
