@@ -86,6 +86,13 @@ class KnownAnswers(unittest.TestCase):
         cuts = {"via1": FOUR + ((5.0, 5.0),)}
         self.check(["cuts via1 0 0 3 1 2"], {("via1",): 0.125}, cuts=cuts)
 
+    def test_cuts_on_the_box_edge(self):
+        # a cut counts where its centre lies: of two cuts straddling the right edge only the one
+        # centred inside counts, and cuts that touch the box from outside never do
+        straddling = ((2.98, 0.2), (3.02, 0.8))
+        touching = ((3.075, 0.5), (1.0, 1.075), (3.075, 1.075), (-0.075, 0.5))
+        self.check(["cuts via1 0 0 3 1 1"], {("via1",): 0.2}, cuts={"via1": FOUR + straddling + touching})
+
     def test_groups_summed_in_order_from_the_port(self):
         self.check(["line metal1 10 1 1", "cuts via1 0 0 3 1 1", "line metal1 2 0.5 1"], {("metal1",): 14, ("via1",): 0.25})
 
