@@ -42,6 +42,12 @@ class GateEdgeTest(unittest.TestCase):
                 self.assertAlmostEqual(found["gate_off_ns"], SLOW_GATE_NS, delta=0.01)
         self.assertAlmostEqual(gate_edge.figures(CASES / "gate_drv_slow_fall")["out_rise_ns"], 0.5, delta=0.005)
 
+    def test_gate_on_only_after_the_off_command_fails(self):
+        # gate_n lags the driver by 26 ns and reaches 90% at 34.65 ns, after the command falls at
+        # 30.05 ns, while gate_p and the driver's own edges are in time
+        with self.assertRaisesRegex(gate_edge.PostError, "reaches 90% of VDD only after the command to turn off"):
+            gate_edge.figures(CASES / "gate_drv_late_gate")
+
     def test_gate_short_of_the_rail_fails(self):
         folder = self.copy("gate_drv_slow_rise")
         (folder / "gate_drv.info").write_text("vdd = 2.2\n")
