@@ -42,7 +42,7 @@ class Bench:
     output = "ant"
 
     def __init__(self, loss_large=1.3, loss_small=0.8, large_dbm=17.0, small_dbm=-10.0, load_ohm=100.0,
-                 cycles=30, measured=10, steps_per_period=200, start=0.0, stress=None, spike=0.0):
+                 cycles=30, measured=10, steps_per_period=200, start=0.0, stress=None, spike=0.0, settling=None):
         self.info = {
             "freq_hz": FREQUENCY, "large_dbm": large_dbm, "small_dbm": small_dbm,
             "load_ohm": load_ohm, "cycles": cycles, "measured_cycles": measured,
@@ -54,6 +54,8 @@ class Bench:
         # peak gate-source and gate-drain swing of each device
         self.stress = stress or {device: (1.0, 0.8) for device in DEVICES}
         self.spike = spike
+        # (k, tau): the large copy's fundamental at 1 + k exp(-t / tau) times its final peak
+        self.settling = settling
 
     def time(self):
         step = PERIOD / self.steps_per_period
@@ -74,8 +76,11 @@ class Bench:
             ("_ref", self.info["small_dbm"], self.loss_small, -2.1),
         ):
             peak = amplitude(available, loss, self.info["load_ohm"])
+            growth = 1.0
+            if self.settling and not suffix:
+                growth = 1 + self.settling[0] * np.exp(-time / self.settling[1])
             differential = (
-                peak * np.cos(omega * time + phase)
+                growth * peak * np.cos(omega * time + phase)
                 + 0.1 * peak * np.cos(2 * omega * time + 1.0)
                 + 0.2 * peak * np.cos(3 * omega * time + 0.4)
                 + 0.05 * peak
@@ -120,6 +125,21 @@ def run_bench(bench, columns=None):
         bench.write(folder, columns)
         with contextlib.redirect_stdout(io.StringIO()):
             return power.main(folder)
+
+
+def settled_loss(bench, start):
+    # loss of the large copy read from START to the run's end, in closed form: the fundamental's
+    # envelope integrated over the window, with the part at twice the carrier that it leaves
+    info = bench.info
+    growth, tau = bench.settling
+    peak = amplitude(info["large_dbm"], bench.loss_large, info["load_ohm"])
+    end = info["cycles"] * PERIOD
+    omega = 2 * math.pi * FREQUENCY
+    rate = 1 / tau + 2j * omega
+    level = (end - start) + growth * tau * (math.exp(-start / tau) - math.exp(-end / tau))
+    image = growth * (np.exp(-rate * start) - np.exp(-rate * end)) / rate
+    voltage = peak * (np.exp(0.7j) * level + np.exp(-0.7j) * image) / (end - start)
+    return info["large_dbm"] - 10 * math.log10(abs(voltage) ** 2 / (2 * info["load_ohm"]) / 1e-3)
 
 
 def stress(peaks, low=(0.5, 0.4)):
@@ -196,6 +216,18 @@ class KnownAnswers(unittest.TestCase):
         figures = run_bench(Bench(spike=2.5, start=0.37 * PERIOD / 200))
         self.assertAlmostEqual(figures["vg_peak_v"], 1.0, delta=1e-6)
         self.assertAlmostEqual(figures["vg_peak_all_v"], 2.5, delta=1e-6)
+
+    def test_settling_output(self):
+        # the fundamental 1 + 2 exp(-t / 10 T) times its final peak: the last ten of thirty cycles
+        # read 1.36 dB above the final value, one cycle more or less about 0.07 dB apart
+        bench = Bench(settling=(2.0, 10 * PERIOD))
+        figures = run_bench(bench)
+        want = settled_loss(bench, 20 * PERIOD)
+        self.assertAlmostEqual(want, 1.3 - 1.362, delta=0.001)
+        self.assertAlmostEqual(figures["loss_large_db"], want, delta=1e-3)
+        self.assertAlmostEqual(figures["compression_db"], want - 0.8, delta=1e-3)
+        for start in (19 * PERIOD, 21 * PERIOD):
+            self.assertGreater(abs(settled_loss(bench, start) - want), 0.05)
 
     def test_printed_lines(self):
         with tempfile.TemporaryDirectory() as folder:
