@@ -27,15 +27,15 @@ vtx_n tx_n 0 pwl(0 {vdd} 95.25n {vdd} 95.35n 0 140.25n 0 140.35n {vdd} 185.25n {
 vrx_n rx_n 0 pwl(0 0 95.25n 0 95.35n {vdd} 140.25n {vdd} 140.35n 0 185.25n 0 185.35n {vdd} 230.25n {vdd} 230.35n 0)
 vatt_n att_n 0 pwl(0 {vdd} 50.25n {vdd} 50.35n 0 95.25n 0 95.35n {vdd} 230.25n {vdd} 230.35n 0 275.25n 0 275.35n {vdd})
 vsleep_n sleep_n 0 {vdd}
-xiclk clk_n 0 0 pin_vdd pin_vdd clk sky130_fd_sc_hd__inv_2
-xirst rst 0 0 pin_vdd pin_vdd rst_n sky130_fd_sc_hd__inv_2
-xitx tx_n 0 0 pin_vdd pin_vdd tx sky130_fd_sc_hd__inv_2
-xirx rx_n 0 0 pin_vdd pin_vdd rx sky130_fd_sc_hd__inv_2
-xiatt att_n 0 0 pin_vdd pin_vdd att sky130_fd_sc_hd__inv_2
-xisleep sleep_n 0 0 pin_vdd pin_vdd sleep sky130_fd_sc_hd__inv_2
+xinverter_clk clk_n 0 0 pin_vdd pin_vdd clk sky130_fd_sc_hd__inv_2
+xinverter_rst_n rst 0 0 pin_vdd pin_vdd rst_n sky130_fd_sc_hd__inv_2
+xinverter_tx tx_n 0 0 pin_vdd pin_vdd tx sky130_fd_sc_hd__inv_2
+xinverter_rx rx_n 0 0 pin_vdd pin_vdd rx sky130_fd_sc_hd__inv_2
+xinverter_att att_n 0 0 pin_vdd pin_vdd att sky130_fd_sc_hd__inv_2
+xinverter_sleep sleep_n 0 0 pin_vdd pin_vdd sleep sky130_fd_sc_hd__inv_2
 
 * the power amplifier's enable input
-xipa_en pa_en 0 0 pin_vdd pin_vdd pa_en_n sky130_fd_sc_hd__inv_2
+xinverter_pa_en pa_en 0 0 pin_vdd pin_vdd pa_en_n sky130_fd_sc_hd__inv_2
 
 * 0 dBm carrier at ANT from 100 ohm differential, 50 ohm terminations through dc blocks
 vap sap 0 dc 0 sin(0 {acarrier} {freq})

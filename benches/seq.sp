@@ -28,12 +28,12 @@ vrxs rxs 0 pwl(0 0 80.25n 0 80.35n {vdd} 115.25n {vdd} 115.35n 0 150.25n 0 150.3
 vatts atts 0 pwl(0 {vdd} 45.25n {vdd} 45.35n 0 80.25n 0 80.35n {vdd} 185.25n {vdd} 185.35n 0
 + 220.25n 0 220.35n {vdd})
 vsleeps sleeps 0 {vdd}
-xiclk clks 0 0 vpins vpins clk sky130_fd_sc_hd__inv_2
-xirst rsts 0 0 vpins vpins rst_n sky130_fd_sc_hd__inv_2
-xitx txs 0 0 vpins vpins tx sky130_fd_sc_hd__inv_2
-xirx rxs 0 0 vpins vpins rx sky130_fd_sc_hd__inv_2
-xiatt atts 0 0 vpins vpins att sky130_fd_sc_hd__inv_2
-xisleep sleeps 0 0 vpins vpins sleep sky130_fd_sc_hd__inv_2
+xinverter_clk clks 0 0 vpins vpins clk sky130_fd_sc_hd__inv_2
+xinverter_rst_n rsts 0 0 vpins vpins rst_n sky130_fd_sc_hd__inv_2
+xinverter_tx txs 0 0 vpins vpins tx sky130_fd_sc_hd__inv_2
+xinverter_rx rxs 0 0 vpins vpins rx sky130_fd_sc_hd__inv_2
+xinverter_att atts 0 0 vpins vpins att sky130_fd_sc_hd__inv_2
+xinverter_sleep sleeps 0 0 vpins vpins sleep sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
