@@ -48,6 +48,12 @@ STOPPED = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small", re.MULTILINE)
 STOPPED_FOLLOW_ON = re.compile(r"^Error: incomplete or empty netlist\n\s+or no \".plot\", \".print\", or \".fourier\" lines in batch mode;\n",
                                re.MULTILINE)
 
+REFERENCE_RUNS = (("spot_tx", SPOT_HZ, SMALL_DBM, 1, 0), ("spot_rx", SPOT_HZ, SMALL_DBM, 0, 0),
+                  ("small_tx", SWEEP_HZ, SMALL_DBM, 1, 0), ("small_rx", SWEEP_HZ, SMALL_DBM, 0, 0),
+                  ("receive", SWEEP_HZ, RECEIVE_DBM, 0, 0), ("small_att", SWEEP_HZ, SMALL_DBM, 0, 1))
+CARRIER_RUNS = (REFERENCE_RUNS + tuple((f"power_{dbm}dbm", SWEEP_HZ, dbm, 1, 0) for dbm in POWERS_DBM)
+                + tuple((f"att_{dbm}dbm", SWEEP_HZ, dbm, 0, 1) for dbm in ATTENUATED_DBM))
+
 MODEL_FIGURES = ("il_tx_db", "il_rx_db", "iso_db", "iso_sweep_db", "iso_top_db", "settle_tx_ns", "settle_rx_ns",
                  "settle_att_ns", "small_loss_db", "p1db_dbm", "p1db_above_table", "il_att_db", "att_top_dbm",
                  "att_compression_top_db")
@@ -368,6 +374,61 @@ def switch_figures(delays, model):
     }
 
 
+def carrier_result(folder, frequency, dbm, txmode, attmode):
+    # whether the run reached its last cycle, and its figures if it did
+    check_run(folder, frequency, dbm, txmode, attmode)
+    done = finished(folder)
+    return done, carrier.figures(folder) if done else None
+
+
+def fit_modes(folder):
+    fits = {}
+    bands = set()
+    for mode, name in MODE_FILES:
+        frequency, s = sparam.read_sparameters(folder / name)
+        fits[mode], band = fit(frequency, sparam.mixed_mode(frequency, s))
+        bands.add(band)
+    if len(bands) != 1:
+        raise PostError(f"the modes' s-parameters span different bands: {sorted(bands)}")
+    return fits, band
+
+
+def bench_figures(folder, corner):
+    """Every figure of the bench from the runs recorded in FOLDER (sparam, switch and one
+    folder for each carrier run). The model's table and its run are written there too."""
+    fits, band = fit_modes(folder / "sparam")
+
+    # carrier runs
+    results = {name: carrier_result(folder / name, *run) for name, *run in CARRIER_RUNS}
+    for name, _, dbm, *_ in REFERENCE_RUNS:
+        if not results[name][0]:
+            raise PostError(f"the {name} run at {dbm} dBm did not finish within {CARRIER_STEPS} time points")
+    references = {name: results[name][1] for name, *_ in REFERENCE_RUNS}
+    points = [(dbm, *results[f"power_{dbm}dbm"]) for dbm in POWERS_DBM]
+    table = table_rows(references["small_tx"], points)
+    if len(table) < 2:
+        raise PostError("no power run of the table finished")
+    attenuated_points = [(dbm, *results[f"att_{dbm}dbm"]) for dbm in ATTENUATED_DBM]
+    attenuated_table = attenuated_rows(references["small_att"], attenuated_points)
+    if len(attenuated_table) < 2:
+        raise PostError("no power run of the attenuated table finished")
+
+    delays = switch.figures(folder / "switch")
+
+    # the model
+    table_path = folder / "notrsw_model.table"
+    write_table(table_path, corner, fits, band, table, attenuated_table, RECEIVE_DBM, delays["close_ns"],
+                delays["open_ns"])
+    model = run_model(folder, table_path, SWEEP_HZ)
+
+    figures = agreement(model, references["spot_tx"], references["spot_rx"])
+    figures.update(power_figures(model, table, points, references["small_tx"], references["receive"],
+                                 references["small_rx"]))
+    figures.update(attenuated_figures(model, attenuated_table, attenuated_points, references["small_att"]))
+    figures.update(switch_figures(delays, model))
+    return figures
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -379,66 +440,24 @@ def main():
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
 
     def carrier_run(name, frequency, dbm, txmode, attmode):
-        run_folder = folder / name
-        simulate(run_folder, "carrier",
+        simulate(folder / name, "carrier",
                  prepare(ROOT / "benches/carrier.sp", header, netlist,
                          {"freq": f"{frequency:.9g}", "pin": dbm, "txmode": txmode, "attmode": attmode},
                          options=CARRIER_OPTIONS, step_budget=CARRIER_STEPS), may_stop=True)
-        check_run(run_folder, frequency, dbm, txmode, attmode)
-        done = finished(run_folder)
-        return done, carrier.figures(run_folder) if done else None
 
     try:
-        # small signal, every mode
+        # small signal, every mode, fitted at once so that a bad grid fails before the carrier runs
         simulate(folder / "sparam", "sparam", prepare(ROOT / "benches/sparam.sp", header, netlist))
-        fits = {}
-        bands = set()
-        for mode, name in MODE_FILES:
-            frequency, s = sparam.read_sparameters(folder / "sparam" / name)
-            fits[mode], band = fit(frequency, sparam.mixed_mode(frequency, s))
-            bands.add(band)
-        if len(bands) != 1:
-            raise PostError(f"the modes' s-parameters span different bands: {sorted(bands)}")
+        fit_modes(folder / "sparam")
 
-        # carrier runs
-        reference_runs = [("spot_tx", SPOT_HZ, SMALL_DBM, 1, 0), ("spot_rx", SPOT_HZ, SMALL_DBM, 0, 0),
-                          ("small_tx", SWEEP_HZ, SMALL_DBM, 1, 0), ("small_rx", SWEEP_HZ, SMALL_DBM, 0, 0),
-                          ("receive", SWEEP_HZ, RECEIVE_DBM, 0, 0), ("small_att", SWEEP_HZ, SMALL_DBM, 0, 1)]
-        runs = reference_runs + [(f"power_{dbm}dbm", SWEEP_HZ, dbm, 1, 0) for dbm in POWERS_DBM]
-        runs += [(f"att_{dbm}dbm", SWEEP_HZ, dbm, 0, 1) for dbm in ATTENUATED_DBM]
-        order = run_order(runs)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            results = dict(zip((run[0] for run in order), pool.map(lambda run: carrier_run(*run), order)))
-        for name, _, dbm, *_ in reference_runs:
-            if not results[name][0]:
-                raise PostError(f"the {name} run at {dbm} dBm did not finish within {CARRIER_STEPS} time points")
-        references = {name: results[name][1] for name, *_ in reference_runs}
-        points = [(dbm, *results[f"power_{dbm}dbm"]) for dbm in POWERS_DBM]
-        table = table_rows(references["small_tx"], points)
-        if len(table) < 2:
-            raise PostError("no power run of the table finished")
-        attenuated_points = [(dbm, *results[f"att_{dbm}dbm"]) for dbm in ATTENUATED_DBM]
-        attenuated_table = attenuated_rows(references["small_att"], attenuated_points)
-        if len(attenuated_table) < 2:
-            raise PostError("no power run of the attenuated table finished")
+            list(pool.map(lambda run: carrier_run(*run), run_order(CARRIER_RUNS)))
 
         # switching delays
         simulate(folder / "switch", "switch",
                  prepare(ROOT / "benches/switch.sp", header, netlist, extra=[kit_cells], options=SWITCH_OPTIONS))
-        delays = switch.figures(folder / "switch")
 
-        # the model
-        table_path = folder / "notrsw_model.table"
-        write_table(table_path, corner, fits, band, table, attenuated_table, RECEIVE_DBM, delays["close_ns"],
-                    delays["open_ns"])
-        model = run_model(folder, table_path, SWEEP_HZ)
-
-        figures = agreement(model, references["spot_tx"], references["spot_rx"])
-        figures.update(power_figures(model, table, points, references["small_tx"], references["receive"],
-                                     references["small_rx"]))
-        figures.update(attenuated_figures(model, attenuated_table, attenuated_points, references["small_att"]))
-        figures.update(switch_figures(delays, model))
-        report(figures)
+        report(bench_figures(folder, corner))
     except PostError as error:
         sys.exit(f"error: {error}")
 
