@@ -1,11 +1,15 @@
+import contextlib
 import importlib.util
+import io
 import math
+import os
 import shutil
 import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -17,6 +21,7 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
 
+import sparam  # noqa: E402
 from icarus import compile_bench, run_bench  # noqa: E402
 from rfdata import PostError  # noqa: E402
 
@@ -510,6 +515,157 @@ class Model(unittest.TestCase):
     def test_line_after_the_end_fails(self):
         self.assert_refused(self.edited_table("switch.open_ns 1\n", "switch.open_ns 1\natt_power.dbm.4 20\n"),
                             "unexpected line after switch.open_ns")
+
+
+class Bench(unittest.TestCase):
+    """The bench's figures from tests/cases/model_bench, written by its record.py: the
+    S-parameters of a made-up switch, carrier runs of two cycles with losses, leaks and gate
+    peaks set by hand, and a switching run. The +20 dBm run stopped inside its measured cycle."""
+
+    RECORDED = CASES / "model_bench"
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = cls.figures_of()
+
+    @classmethod
+    def figures_of(cls, change=None):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name) / "runs"
+            shutil.copytree(cls.RECORDED, folder)
+            if change:
+                change(folder)
+            return model.bench_figures(folder, "test")
+
+    def recorded_db(self, mode, frequency, output, source):
+        # the recorded network's own transmission at one of its grid points
+        grid, s = sparam.read_sparameters(self.RECORDED / "sparam" / f"sp_{mode}.dat")
+        index = int(np.argmin(np.abs(grid - frequency)))
+        self.assertAlmostEqual(grid[index], frequency, delta=1.0)
+        return -20 * math.log10(abs(sparam.mixed_mode(grid, s)[index, output, source]))
+
+    def assertFails(self, change, message):
+        with self.assertRaisesRegex(PostError, message):
+            self.figures_of(change)
+
+    def test_compression_from_the_reference_at_the_carrier(self):
+        # transmit loss 0.50 dB at -10 dBm and 2.45 GHz, 0.80 dB at 5.8 GHz; at +22 and +23 dBm
+        # 1.20 and 1.60 dB, so 0.70 and 1.10 dB of compression and P1dB at +22.75 dBm
+        self.assertAlmostEqual(self.figures["small_loss_db"], 0.50, delta=1e-4)
+        self.assertAlmostEqual(self.figures["compression_22dbm_db"], 0.70, delta=1e-4)
+        self.assertAlmostEqual(self.figures["compression_23dbm_db"], 1.10, delta=1e-4)
+        self.assertAlmostEqual(self.figures["compression_top_db"], 2.30, delta=1e-4)
+        self.assertAlmostEqual(self.figures["p1db_dbm"], 22.75, delta=0.01)
+        self.assertEqual(self.figures["p1db_in_table"], 1)
+
+    def test_unfinished_run_left_out(self):
+        # the +20 dBm run holds 2.0 dB of compression and a 2.5 V gate peak, and stopped at 1.5 of
+        # its 2 cycles, so the table and the gate stress go from +19 to +21 dBm without it
+        self.assertEqual(self.figures["power_20dbm_finished"], 0)
+        self.assertEqual(self.figures["power_21dbm_finished"], 1)
+        self.assertEqual(self.figures["power_runs_unfinished"], 1)
+        self.assertNotIn("compression_20dbm_db", self.figures)
+        self.assertNotIn("vg_peak_20dbm_v", self.figures)
+        self.assertEqual(self.figures["table_top_dbm"], 26)
+        # gate peak 1.90 V at +22 dBm and 2.00 V at +23 dBm
+        self.assertAlmostEqual(self.figures["stress_limit_dbm"], 22.8, delta=1e-4)
+
+    def test_receive_compression(self):
+        # receive loss 0.60 dB at -10 dBm and 0.68 dB at +10 dBm
+        self.assertAlmostEqual(self.figures["receive_compression_db"], 0.08, delta=1e-4)
+
+    def test_isolation(self):
+        self.assertAlmostEqual(self.figures["small_isolation_db"], 26.0, delta=1e-4)
+        self.assertAlmostEqual(self.figures["isolation_23dbm_db"], 24.0, delta=1e-4)
+        self.assertAlmostEqual(self.figures["model_iso_sweep_db"], self.recorded_db("tx", 2.45e9, 2, 1), delta=1e-4)
+        # 3.5 dB more leakage at +26 dBm than at -10 dBm
+        self.assertAlmostEqual(self.figures["model_iso_sweep_db"] - self.figures["model_iso_top_db"], 3.5, delta=1e-4)
+
+    def test_model_against_the_spot_runs(self):
+        # the model's 5.8 GHz losses are the recorded network's own 5.8 GHz points, which the fit
+        # never saw; the transistors' are 0.80 and 0.95 dB
+        tx = self.recorded_db("tx", 5.8e9, 1, 0)
+        rx = self.recorded_db("rx", 5.8e9, 2, 0)
+        self.assertAlmostEqual(self.figures["model_il_tx_db"], tx, delta=1e-4)
+        self.assertAlmostEqual(self.figures["model_il_rx_db"], rx, delta=1e-4)
+        self.assertAlmostEqual(self.figures["model_iso_db"], self.recorded_db("tx", 5.8e9, 2, 1), delta=1e-4)
+        self.assertAlmostEqual(self.figures["il_tx_error_db"], tx - 0.80, delta=1e-4)
+        self.assertAlmostEqual(self.figures["il_rx_error_db"], rx - 0.95, delta=1e-4)
+        self.assertAlmostEqual(self.figures["transistor_il_rx_db"], 0.95, delta=1e-4)
+
+    def test_attenuated_path(self):
+        # 12.00 dB at -10 dBm, 12.50 dB at +15 dBm
+        self.assertAlmostEqual(self.figures["transistor_il_att_db"], 12.0, delta=1e-4)
+        loss = self.recorded_db("att", 2.45e9, 2, 0)
+        self.assertAlmostEqual(self.figures["model_il_att_db"], loss, delta=1e-4)
+        self.assertAlmostEqual(self.figures["il_att_error_db"], loss - 12.0, delta=1e-4)
+        self.assertAlmostEqual(self.figures["att_compression_15dbm_db"], 0.5, delta=1e-4)
+        self.assertAlmostEqual(self.figures["model_att_compression_top_db"], 0.5, delta=1e-4)
+        self.assertEqual(self.figures["att_table_top_dbm"], 15)
+
+    def test_switching_delays_into_the_model(self):
+        # the receive path closes slower (11 ns against 10 ns) and the transmit path opens slower
+        # (2 ns against 1.5 ns); the model settles five cycles less 0.1 ns after a pin edge, plus
+        # the close, on a 0.05 ns grid
+        self.assertAlmostEqual(self.figures["close_ns"], 11.0, delta=0.01)
+        self.assertAlmostEqual(self.figures["open_ns"], 2.0, delta=0.01)
+        self.assertAlmostEqual(self.figures["rx_close_ns"], 11.0, delta=0.01)
+        self.assertAlmostEqual(self.figures["tx_open_ns"], 2.0, delta=0.01)
+        self.assertAlmostEqual(self.figures["model_settle_ns"], 24.9 + 11.0, delta=0.06)
+
+    def test_main_prints_the_figures(self):
+        # main's simulations replaced by copies of the recorded runs
+        simulated = []
+
+        def recorded(folder, name, text, may_stop=False):
+            simulated.append((folder.name, name, may_stop, f"stop after {model.CARRIER_STEPS}" in text))
+            shutil.copytree(self.RECORDED / folder.name, folder)
+
+        with tempfile.TemporaryDirectory() as name:
+            netlist = Path(name) / "cells.spice"
+            netlist.write_text(".subckt trsw_core a b\n.ends trsw_core\n")
+            environment = {"SIGNOFF_DIR": str(Path(name) / "runs"), "SIGNOFF_HEADER": "/header.spice",
+                           "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "test"}
+            output = io.StringIO()
+            with mock.patch.dict(os.environ, environment), mock.patch.object(model, "simulate", recorded), \
+                    contextlib.redirect_stdout(output):
+                model.main()
+        carriers = {(name, "carrier", True, True) for name, *_ in model.CARRIER_RUNS}
+        self.assertEqual(sorted(simulated), sorted(carriers | {("sparam", "sparam", False, False),
+                                                               ("switch", "switch", False, False)}))
+        printed = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertEqual(list(printed), list(self.figures))
+        for name, value in self.figures.items():
+            self.assertAlmostEqual(float(printed[name]), value, delta=1e-5 * max(1.0, abs(value)), msg=name)
+
+    def test_missing_run_fails(self):
+        self.assertFails(lambda folder: shutil.rmtree(folder / "power_22dbm"), "power_22dbm/carrier.info is missing")
+        self.assertFails(lambda folder: (folder / "power_22dbm" / "tran_end.txt").unlink(), "tran_end.txt is missing")
+        self.assertFails(lambda folder: shutil.rmtree(folder / "switch"), "switch.info is missing")
+        self.assertFails(lambda folder: (folder / "sparam" / "sp_att.dat").unlink(), "sp_att.dat is missing")
+
+    def test_run_of_another_power_fails(self):
+        def change(folder):
+            info = folder / "receive" / "carrier.info"
+            info.write_text(info.read_text().replace("pin_dbm = 10", "pin_dbm = 5"))
+
+        self.assertFails(change, "receive ran at 2.45e\\+09 Hz, 5 dBm")
+
+    def test_garbled_end_fails(self):
+        self.assertFails(lambda folder: (folder / "power_16dbm" / "tran_end.txt").write_text("4.1e-10s\n"), "holds no time")
+
+    def test_unfinished_reference_fails(self):
+        def change(folder):
+            (folder / "small_rx" / "tran_end.txt").write_text("6.1e-10\n")
+
+        self.assertFails(change, "the small_rx run at -10 dBm did not finish")
+
+    def test_no_finished_power_run_fails(self):
+        def change(folder):
+            for dbm in model.POWERS_DBM:
+                (folder / f"power_{dbm}dbm" / "tran_end.txt").write_text("6.1e-10\n")
+
+        self.assertFails(change, "no power run of the table finished")
 
 
 class Valid(unittest.TestCase):
