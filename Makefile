@@ -6,7 +6,7 @@ TYPICAL := tt_27C_1v80
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trsw_seq.spice build/synth/trsw_seq.json
-layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/trsw_paths.spice
+layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/gate_drv.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps test sparam leg pad signoff plots tables crossings startup stress alloff clean
