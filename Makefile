@@ -5,7 +5,7 @@ CROSSINGS := benches/crossings.toml
 TYPICAL := tt_27C_1v80
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/spice/trsw_seq.spice build/synth/trsw_seq.json
+netlists := build/xschem/sw_leg.spice build/xschem/att_pad.spice build/xschem/subckt/sw_leg.spice build/xschem/subckt/att_pad.spice build/spice/trsw_seq.spice build/synth/trsw_seq.json
 layouts := build/layout/trsw_core.gds build/layout/nfet_ref.gds build/layout/gate_drv.gds build/layout/trsw_paths.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -33,6 +33,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
 	grep -q '^\*\*\.subckt $* ' $@
+
+# the same schematics as subcircuits, for decks that include them as loads
+build/xschem/subckt/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	mkdir -p build/xschem/subckt $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc -o build/xschem/subckt $<
+	grep -q '^\.subckt $* ' $@
 
 # netlist for gate-level tests
 build/synth/trsw_seq.json: rtl/trsw_seq.sv scripts/synth_seq.tcl

@@ -215,3 +215,22 @@ Modes bench past its time-out
    twenty points in a carrier period, the same run took 631 s and moved
    the settling times by at most 0.03 ns and the amplitudes by 0.2%
    (run M3), and the bench's time-out is now 60 minutes.
+
+Driver port vias missing from the first GDS
+   The first layout of the gate driver drew the vias under its IN and OUT
+   landings at the cut's own size, 0.15 um. Magic's via1 layer holds the
+   cut with its 0.055 um border, so Magic found no room for a cut and wrote
+   the GDS without one, which left both landings unconnected. Magic's DRC
+   of that GDS found nothing, and the missing cut showed only as a warning
+   in the layout script's log. The vias are now drawn 0.26 um square, as
+   in the core, and LVS matches all four ports.
+
+Driver edge row held to the schematic
+   The first configuration of the driver's sign-off listed sw_leg and
+   att_pad as schematic cells, because xschem writes them as top-level
+   netlists that a deck cannot include as subcircuits (unknown subckt).
+   The sign-off then judged the output-edge row on the schematic, since
+   those cells have no layout, and failed it although every corner was
+   under 1 ns. The build now also writes the two schematics as
+   subcircuits, the edge bench includes them, and the configuration lists
+   the driver alone.
