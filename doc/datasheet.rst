@@ -233,7 +233,8 @@ leakage, both interpolated linearly in input power. In attenuated receive
 the ANT-RX path loses the compression of its own table, from -10 to
 +15 dBm. Some fitted elements take a negative r0 or l (the attenuated
 mode's off ANT-TX branch, for one); they fit the network over the band and
-are no physical part.
+are no physical part. Every model file begins with ```default_nettype none``
+and restores ``wire`` at its end.
 
 =========== ====== ============================================================
 Port        Type   Description
@@ -255,7 +256,11 @@ att_path    logic  attenuated path closed
 ant_tx_db   real   transmission ANT to TX (dB, 0 or negative)
 ant_rx_db   real   transmission ANT to RX
 tx_rx_db    real   transmission TX to RX
-valid       logic  the outputs lie inside the modelled range
+valid       logic  the outputs lie inside the modelled range, and the supply
+                   inside 1.62 to 1.98 V
+vdd, vss    real   supply and ground in volts; outside 1.62 to 1.98 V of vdd - vss
+                   valid falls and every gate command counts as low, so the paths
+                   open
 =========== ====== ============================================================
 
 The model reads its parameters from a table named by +model_table=FILE.
@@ -419,9 +424,84 @@ Layout
 ------
 
 .. image:: layout.png
-   :alt: the drawn core, four leg pockets around the bias block and its decap, the attenuator halves outward of them
+   :alt: the drawn macro, the core above with the antenna straps to both sides, the four gate drivers in a row below it and the sequencer's routed cells at the bottom
 
-The core measures 252 by 80 um (20175 um2, run S15). The transmit legs sit
+notrsw is delivered as one hard macro of 270 by 185 um (49950 um2), drawn
+by layout/notrsw.tcl from the drawn core, four copies of the drawn gate
+driver and the sequencer's routed GDS from the OpenROAD flow. The core sits
+at the top, the sequencer centred at the bottom, and the drivers in one row
+between them, each with its input over the sequencer's command pin. Every
+strap between them is a straight or L-shaped wire that the script names
+(build/layout/notrsw/notrsw.straps lists them). The RF pins sit where the
+core brings its pairs out: ANTP and ANTN at the two ends of the antenna
+bus on fourth-metal straps 5.2 um wide over the attenuator halves, TXP and
+TXN straight up from the transmit legs' drain spines, and RXP and RXN down
+from the receive legs' drain spines and out to the sides below the core,
+on fourth-metal straps 8 um wide. VSS pins sit between the antenna and
+receive pins on each side and between the transmit pins. The mode pins,
+PA_EN and the supplies leave at the bottom, below the sequencer, so no
+clock or pin wire crosses an RF strap.
+
+The drivers' outputs reach their rails from below, near the middle of each
+rail rather than at its end: the antenna straps run out to both sides and
+the transmit and receive straps up and down, so no rail end can be reached
+from the sequencer's side without crossing an RF strap. The attenuator's
+and the receive rails are met on fourth metal, and the transmit rail on
+fifth metal over the decaps, whose top plates hold VCM. Each strap from
+driver to rail keeps at least 11 um from the RF pin straps, and the
+transmit rail's strap passes 7.8 um from the N side's antenna bus. The
+drivers' and the
+standard cells' taps tie to VDD and VSS, and the switch pockets keep their
+10 kohm P-well and deep n-well resistors, with no pocket tap on a supply
+strap.
+
+The straps from the core's RF ports to the macro's pins enter the
+simulation with the core's own paths, from the drawn geometry and the
+kit's sheet and via resistances (scripts/path_res.py), so every RF figure
+and the Touchstone files refer to the macro's pins. At the nominal corner
+and 30 C each port's path from pin to fingers is:
+
+====== =============== ================ ===========
+Port   Core path (ohm) Macro strap      Total (ohm)
+                       (ohm)
+====== =============== ================ ===========
+ANTx   0.893           0.747            1.641
+TXx    0.807           0.287            1.093
+RXx    0.807           0.920            1.727
+====== =============== ================ ===========
+
+Pins, with positions from the macro's lower left corner, as in its LEF:
+
+======= ====== ====== ========================= =========
+Pin     Edge   Metal  Position (um)             Width (um)
+======= ====== ====== ========================= =========
+ANTP    left   met4   y 147.4 to 152.6          5.2
+ANTN    right  met4   y 147.4 to 152.6          5.2
+VSS     left   met3   y 107.6 to 108.4          0.8
+VSS     right  met3   y 107.6 to 108.4          0.8
+RXP     left   met4   y 93.0 to 101.0           8.0
+RXN     right  met4   y 93.0 to 101.0           8.0
+TXP     top    met4   x 92.175 to 100.175       8.0
+VSS     top    met2   x 134.0 to 136.0          2.0
+TXN     top    met4   x 169.825 to 177.825      8.0
+VSS     bottom met5   x 101.75 to 103.75        2.0
+CLK     bottom met2   x 111.53 to 111.81        0.28
+RST_N   bottom met2   x 118.43 to 118.71        0.28
+TX      bottom met2   x 125.33 to 125.61        0.28
+RX      bottom met2   x 132.23 to 132.51        0.28
+ATT     bottom met2   x 139.13 to 139.41        0.28
+SLEEP   bottom met2   x 146.03 to 146.31        0.28
+PA_EN   bottom met2   x 152.93 to 153.21        0.28
+VDD     bottom met5   x 166.25 to 168.25        2.0
+======= ====== ====== ========================= =========
+
+The gate driver (layout/gate_drv.tcl) is one cell of 5.4 by 8.8 um with
+first-metal rails over its taps and its input and output on second-metal
+landings. It is signed off on its own (signoff/gate_drv.toml) with a row on
+its output edge into the gate network of its path, and every bench of
+signoff/notrsw.toml simulates its extraction.
+
+The core measures 252 by 80 um (20175 um2). The transmit legs sit
 above the antenna buses and the receive legs below them, P on the left and
 N mirrored on the right, with the divider, the feeds and the 5 pF decap
 between the pairs. The attenuator's halves sit outward of the receive legs,
@@ -448,6 +528,35 @@ drawn leg, extracted            26.3 fF     25.8 fF     26.3 fF
   of which wiring               14.9 fF     14.8 fF     14.8 fF
 drawn leg, wells floating       60.0 fF     63.6 fF     65.8 fF
 =============================== =========== =========== ===========
+
+Views
+-----
+
+Each view is built from the sources by a make target into build/views/ and
+none is committed.
+
+======================= ================================================================
+Target                  View
+======================= ================================================================
+``make macro``          notrsw.gds and notrsw.lef, the LEF written by Magic with every
+                        pin on its own net's metal and the rest as obstruction
+``make touchstone``     notrsw_CORNER_MODE.s6p for the five corners in transmit, receive
+                        and attenuated receive, six single-ended 50 ohm ports in the
+                        order that the file's comment lines give (ANTP, ANTN, TXP, TXN,
+                        RXP, RXN), from the S-parameter bench's own data and frequency
+                        grid, referred to the macro's pins
+``make symbol``         notrsw.sym, an xschem symbol with every pin in the subcircuit's
+                        order
+``make model-view``     the real-number model and the sequencer's RTL, after a lint with
+                        Verilator and a compile with Icarus Verilog
+======================= ================================================================
+
+``make touchstone-check`` writes the Touchstone files from the last sign-off
+run's own sparam runs, reads them back with scikit-rf and reproduces that
+run's insertion loss, isolation and return-loss rows at every corner to the
+printed digit. CI runs it after the sign-off. The conversion row is the
+worst of 30 mismatch samples, which no nominal file holds, so the files do
+not reproduce it.
 
 Static current
 --------------

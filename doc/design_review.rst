@@ -22,9 +22,14 @@ R17), and once every row stood signed off on the extracted core (R18 to
 R23), with runs of the power, cold and S-parameter benches at the slow and
 fast hot corners and a mutation run of the measurement code, and once more
 on the plan for the attenuated receive path and PA_EN (R24 to R27), by
-reading and hand calculation. The failing cases of the first two rounds
+reading and hand calculation, and a fifth time on the plan for the drawn
+macro and the antenna's mismatch (R28 to R36), with review runs of the
+power bench at mismatched loads and a mutation run of the measurement
+code. The failing cases of the first two rounds
 and of the fourth are those readings' estimates unless a run is named.
-Every finding has been worked into the design.
+Every finding has been worked into the design except R28, R33 and R34,
+which stay open in signoff/pending (vswr, ratings) until the mismatch
+bench and the ratings are built.
 
 Runs named here:
 
@@ -99,6 +104,15 @@ M3    ``signoff sim`` of the modes bench at tt_27C_1v80 at a 10 ps and a 20 ps
       step, on an idle machine (2026-12-23, commit 60cc9fd)
 S15   .ci/run on a fresh clone of commit 52ebf0d with an empty HOME (signoff
       1.6c, 2026-12-23), SIGNOFF PASS on both configurations in 2486 s
+S16   .ci/run on a fresh clone of commit 3f05860 with an empty HOME (signoff
+      1.6c, 2026-12-23), the same design as S15, SIGNOFF PASS on both
+      configurations in 2518 s
+T1    ``signoff sim signoff/notrsw.toml modes --corner ss_85C_1v62`` on commit
+      3f05860 with ``option reltol=1e-4`` added to the deck (signoff 1.6c,
+      2026-12-23)
+S17   .ci/run on a fresh clone of commit ddbc518 with an empty HOME (signoff
+      1.6c, 2026-12-24), the drawn macro, SIGNOFF PASS on all four
+      configurations
 ===== ==================================================================================
 
 Findings
@@ -412,6 +426,109 @@ Findings
        command and PA_EN is low from power-up with the clock stopped.
      - logic_reset (the reset test with the clock stopped, RTL and routed
        netlist, S15)
+   * - R28
+     - high
+     - +17 dBm at TX into a mismatched antenna at 1.98 V. With both ANT
+       loads at VSWR 3:1 (150 ohm) the off receive leg sees 1.83 V across
+       its gate at ff_85C_1v62 and ss_m40C_1v62, at VSWR 6:1 2.03 to
+       2.05 V, and with the antenna open 2.21 to 2.28 V, while the
+       datasheet gives no mismatch rating.
+     - Open. A vswr bench at VSWR 3:1 with its own row at every corner, a
+       sweep for the datasheet's mismatch rating and up to three design
+       attempts at 6:1 are planned, and signoff/pending holds them (vswr).
+     - none yet; stays open until the vswr row stands
+   * - R29
+     - medium
+     - Single slips in the measurement code passed the tests: the close and
+       open delays swapped into the model's table, compression referred to
+       the 5.8 GHz run, an unfinished carrier run kept in the table, the
+       receive run and its reference swapped, a run judged finished inside
+       its measured window, a via cut touching the box counted, the gate
+       driver bench's gate-on check dropped, and a power window one cycle
+       longer.
+     - The model bench's figures after its simulations come from one
+       function, tested on a folder of small recorded runs
+       (tests/cases/model_bench) whose values each of those slips moves,
+       with main() run on them. Further tests cover a run stopped inside
+       its measured window, cuts straddling and touching the box, a gate on
+       only after the off command, and an output still settling.
+     - tests/test_model.py, tests/test_path_res.py,
+       tests/test_gate_edge_post.py, tests/test_power_post.py; each slip
+       was made by hand, one at a time, and fails them (no full mutation
+       run was repeated)
+   * - R30
+     - low
+     - read_info kept the last of two lines that give the same key.
+     - read_info refuses a repeated key.
+     - tests/test_rfdata.py
+   * - R31
+     - low
+     - The modes, idle and startup benches keep the default tolerances,
+       and no run showed that the switching time and fault count do not
+       depend on them.
+     - The modes bench at ss_85C_1v62 with reltol 1e-4 (T1) gave a
+       switching time of 28.2149 ns against 28.2125 ns at the default
+       tolerance (S16), both printed as 28.2 ns, and no fault in either,
+       with every other figure within 0.05 ns or 0.003 V. The bench keeps
+       the default tolerance.
+     - T1 against S16
+   * - R32
+     - high
+     - No locked row is judged on the drawn macro, and a second
+       hand-written LVS netlist could carry the same slip as the layout (a
+       pocket's P-well tied to VSS) while every RF row passes on trsw_rf.
+     - The macro's LVS netlist is made from spice/trsw_rf.spice and
+       spice/notrsw.spice by scripts/macro_netlist.py, with sw_wells
+       removed and the path resistors joined, and a test has netgen match
+       it with the simulated levels (the wells as an empty cell, the paths
+       as zero-ohm resistors) and refuse it with one P-well tied to VSS.
+       The drivers' and standard cells' taps tie to the supplies, and the
+       pockets keep their resistors.
+     - tests/test_macro_netlist.py, the macro's LVS in
+       signoff/notrsw_macro.toml and its planted fault
+       drivers_on_swapped_rails (S17)
+   * - R33
+     - medium-high
+     - The all-off received-power limit comes from a matched source; at
+       VSWR 3:1 the open-circuit swing for the same available power is
+       4.8 dB larger.
+     - Open for the ratings. The datasheet already gives the all-off limit
+       as an open-circuit peak of about 2.55 V a side (A1); the rating at
+       the rated VSWR waits for the vswr sweep, and signoff/pending holds
+       it (ratings).
+     - none yet
+   * - R34
+     - medium-high
+     - A VSWR row at eight phases and five corners would be 40 power runs,
+       about 25% more CPU time in CI.
+     - Open with R28. The planned row's deck holds three single copies at
+       the worst phase and 45 degrees either side, one run a corner; eight
+       phases stay in a make target.
+     - none yet (vswr in signoff/pending)
+   * - R35
+     - medium
+     - The pin plan put P beside N, but the core brings ANTP and ANTN out at
+       the two ends of its antenna bus, so one-sided straps would break the
+       P/N twin rule and stand outside every RF bench.
+     - Pins where the core brings its pairs out, each P strap the twin of
+       its N strap, VSS between neighbouring RF pins, and every strap from a
+       core port to its pin counted in the path resistors from the drawn
+       geometry (layout/notrsw.tcl writes the straps' elements,
+       scripts/path_res.py adds them). The Touchstone files refer to the
+       macro's pins. The drivers land near the middle of their rails
+       rather than at the ends, since no rail end can be reached from the
+       sequencer's side without crossing an RF strap.
+     - every RF row on the macro's path resistance (S17),
+       tests/test_path_res_macro.py, make touchstone-check (S17)
+   * - R36
+     - medium
+     - The Touchstone files cannot reproduce the conversion row, and the
+       macro places the sequencer of the Makefile's flow run while the
+       slack rows judge a second run in the sign-off's folder.
+     - Digit agreement is claimed for loss, isolation and return loss
+       only. The flow bench prints whether its final netlist equals the
+       build's byte for byte, as the row flow_netlist_placed.
+     - make touchstone-check and flow_netlist_placed (S17)
 
 One leg
 -------

@@ -234,3 +234,46 @@ Driver edge row held to the schematic
    under 1 ns. The build now also writes the two schematics as
    subcircuits, the edge bench includes them, and the configuration lists
    the driver alone.
+
+Macro via stacks without cuts
+   The first LVS of the drawn macro found the four drivers' supplies and
+   the sequencer's commands open: the drivers' n-well and rails formed a
+   net of their own, and tx_on, rx_on, att_on and sh_on matched nothing.
+   The macro script drew its via1 and via2 contacts 0.26 and 0.2 um
+   square, too small for Magic to place a cut in the GDS, and Magic's DRC
+   of that GDS found nothing. The stacks now use the core's contact sizes
+   (0.4 um for via1 and via2, 0.6 um for via3, 1.6 um for via4), and LVS
+   matches (signoff/notrsw_macro.toml).
+
+Gate rail landings too close to the decaps
+   The drivers' straps first landed on the GTX and GRX rails with third
+   metal pads 0.8 um square, 0.1 um wider than the rails on each side.
+   That brought third metal within 1.34 um of the MIM decaps (capm.11 in
+   Magic, capm.2b in KLayout), which the rails themselves just clear. The
+   landings are now no wider than the rails.
+
+Sequencer pins read off the def as integers
+   The macro script divided the def's coordinates by its units with Tcl's
+   integer division, so every strap to the sequencer's pins and supply
+   stripes sat up to 0.9 um off its target. DRC found second-metal and
+   fifth-metal spacing errors at the sequencer's edge. The coordinates are
+   now divided as real numbers.
+
+Hold buffers refused by Magic's rules
+   The sequencer's hold repair used the kit's clkdlybuf4s15_1, and Magic's
+   full rules flagged licon.8a twenty times inside those cells as the kit
+   draws them, while the KLayout deck passed. The flow no longer uses the
+   clkdlybuf4s15 cells, and hold repair picks clkdlybuf4s25_1 with a hold
+   slack of 0.179 ns.
+
+Antenna strap beside the attenuator's centre drop
+   The first antenna straps were 6 um of fourth metal, and their edge came
+   0.2 um from the fourth-metal pad of the attenuator's via stack to its
+   fifth-metal centre drop (met4.2, and 0.4 um for a wide strap in
+   met4.5b). The straps are now 5.2 um wide.
+
+Macro row with no bench
+   The first macro configuration held only the area row, and the sign-off's
+   spec check refused it because no bench measured a binding row. A
+   transient of one change from receive to transmit on the macro's
+   extraction (macro_mode) now holds its own row beside the area row.

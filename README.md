@@ -18,6 +18,15 @@ or from transmit and make-before-break between the two receive paths. Its
 PA_EN output orders the power amplifier against the transmit path. A
 real-number model stands for the switch in chip-level simulation.
 
+notrsw is delivered as one hard macro of 270 by 185 um: the drawn core, four
+drawn gate drivers and the sequencer's routed cells, with straps drawn by
+layout/notrsw.tcl. ANTP and ANTN leave on the left and right edges, RXP and
+RXN below them on the same edges, TXP and TXN at the top, with VSS between
+neighbouring RF pins, and the mode pins, PA_EN, VDD and VSS at the bottom.
+The datasheet's Layout section gives every pin's position, and its Views
+section the integrator's views (GDS, LEF, Touchstone files, an xschem
+symbol and the model).
+
 The architecture is the one of "CMOS T/R Switch Design: Towards
 Ultra-Wideband and Higher Frequency" (Li and Zhang, Sections III and IV),
 carried from 0.13 um CMOS at 1.2 V to SKY130 at 1.8 V. The attenuated
@@ -99,7 +108,7 @@ SIGNOFF OPEN means that every failing item is on the pending list
 ## Use
 
 A machine needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic,
-KLayout's Python module, Yosys, Icarus Verilog, OpenROAD with
+netgen, KLayout's Python module, Yosys, Icarus Verilog, Verilator, OpenROAD with
 OpenROAD-flow-scripts at FLOW_HOME (and the Debian packages time and
 python3-yaml that the flow calls) and Python 3 with pip.
 
@@ -107,7 +116,12 @@ python3-yaml that the flow calls) and Python 3 with pip.
 |---|---|
 | `make sparam` | builds the netlists, installs the Python packages and runs the S-parameter bench at typical |
 | `make test` | builds the netlists, the layouts and the sequencer's routed flow, installs the Python packages and runs the tests |
-| `make signoff` | runs `signoff run` on signoff/trsw_core.toml and signoff/notrsw.toml |
+| `make signoff` | runs `signoff run` on signoff/trsw_core.toml, signoff/gate_drv.toml, signoff/notrsw_macro.toml and signoff/notrsw.toml |
+| `make macro` | builds the macro's GDS and LEF into build/views |
+| `make touchstone` | runs the S-parameter bench at the five corners and writes a six-port Touchstone file for each corner and mode into build/views/touchstone |
+| `make touchstone-check` | writes the Touchstone files from the last `make signoff` run, reads them back and compares them with its loss, isolation and return-loss rows |
+| `make symbol` | writes the macro's xschem symbol, build/views/notrsw.sym |
+| `make model-view` | lints and compiles the real-number model and copies it with the sequencer's RTL into build/views |
 | `make tables` | prints the results tables of this file and the datasheet from the last `make signoff` run's figures |
 | `make plots` | draws the datasheet's curves and layout plot from the last `make signoff` run's build folder |
 | `make pad` | the S-parameter bench on the schematic core at ss_85C_1v62 and fs_85C_1v62, for the attenuator's values |
@@ -116,5 +130,6 @@ python3-yaml that the flow calls) and Python 3 with pip.
 | `make stress` | the model bench at ff_85C_1v62 and 1.98 V, for the gate stress above +17 dBm |
 | `make crossings` | the block benches at the crossings of the operating ranges in doc/crossings.rst |
 
-CI (.ci/run) installs its packages, builds from source, runs `make test` and
-then `signoff run` on each configuration in signoff/.
+CI (.ci/run) installs its packages, builds from source, runs `make test`,
+then `signoff run` on each configuration in signoff/, and then
+`make touchstone-check`.
