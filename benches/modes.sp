@@ -58,6 +58,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* gear integration: with the drivers' extraction the trapezoidal rule stopped on a timestep too
+* small at clock edges at tt_27C_1v80 and ss_85C_1v62
+option method=gear
 
 op
 let vcm_op = v(xdut.xrf.xcore.vcm)

@@ -277,3 +277,13 @@ Macro row with no bench
    spec check refused it because no bench measured a binding row. A
    transient of one change from receive to transmit on the macro's
    extraction (macro_mode) now holds its own row beside the area row.
+
+Modes bench stopped with the drawn drivers
+   With the gate drivers simulated from their extraction, the modes bench
+   stopped on a timestep too small at tt_27C_1v80 (157.5 ns) and
+   ss_85C_1v62 (227.5 ns), both at a falling clock edge, while the other
+   three corners and every other bench finished (run S17). The same bench
+   with the schematic drivers had finished at every corner. With gear
+   integration at the same 20 ps step the run at tt_27C_1v80 finished with
+   a switching time of 27.65 ns and no fault (run G1), and the bench now
+   uses it.
