@@ -10,12 +10,15 @@ the low-noise amplifier. Every RF node sits at VCM = 3/11 VDD from an
 on-chip divider, so every neighbour must be AC-coupled. A sequencer
 synthesised to sky130_fd_sc_hd cells turns the mode pins into gate commands,
 and a real-number SystemVerilog model (model/notrsw_model.sv) stands for the
-whole switch in chip-level simulation. Runs L2, D1, X4, X5, ST2, ST3, C1,
-A1, A2, M2, U1 and U2 are named in the design review and the crossings
-document. Every other figure here is from run S15, the CI script (.ci/run)
-on a fresh clone of commit 52ebf0d with an empty HOME, signoff 1.6c,
-2026-12-23. Runs X4, ST2 and C1 predate the attenuated path and the bias at
-3/11 VDD, and their figures are marked as such.
+whole switch in chip-level simulation. It is delivered as one hard macro
+of 270 by 185 um. Runs L2, D1, X4, X5, ST2, ST3, C1, A1, A2, M2, U1, U2 and
+G1 are named in the design review and the crossings document. Every other
+figure here is from run S18, the CI script (.ci/run) on a fresh clone of
+commit aa2fb88 with an empty HOME, signoff 1.6c, 2026-12-24. Runs X4, ST2
+and C1 predate the attenuated path and the bias at 3/11 VDD, and their
+figures are marked as such. Runs A1, A2, ST3, X5, U1 and U2 predate the
+drawn gate drivers and the macro's straps: they simulate the schematic
+drivers and the core's paths from its own ports.
 
 Ports
 -----
@@ -69,12 +72,15 @@ clock runs or not, and a reset gives no lead.
 At a change to or from transmit, a pin edge just after a rising clock edge
 reaches the new path's gate command five clock edges later (25 ns at
 200 MHz), and the path then settles to 90% of its final amplitude within
-the analog close time of 1.85 to 2.64 ns (the transmit and receive paths,
-model bench, extracted core, run S15). Between receive and attenuated
+the analog close time of 1.85 to 2.65 ns (the transmit and receive paths,
+model bench, extracted core, run S18). Between receive and attenuated
 receive the new path's command comes at the third edge. The whole circuit
-with the routed sequencer's cells settles within 28.2 ns at the changes to
-and from transmit and within 21.3 ns between the two receive paths, over
-the five corners (modes bench, run S15).
+with the routed sequencer's cells and the drawn drivers settles within
+SETTLE_TX ns at the changes to and from transmit and within SETTLE_RX ns
+between the two receive paths, over the five corners (modes bench, run
+S18). On the extracted macro, from the TX pin edge to the transmit gate
+rail at 90% of VDD at the core takes MACRO_CMD ns over the five corners
+(macro_mode bench, run S18).
 
 Operating conditions
 --------------------
@@ -101,8 +107,8 @@ rises and must be ramped down when it falls, which comes one clock cycle
 (5 ns) before the transmit path turns off. A power amplifier that needs
 longer to ramp down must be turned down before the pins change. A transmit
 leg turned off under +17 dBm lets its TX node swing towards the open-circuit
-peak of the source and puts more than 1.98 V across the off gate (2.308 V at
-ss_85C_1v62 and 1.98 V in the cold bench's +17 dBm copy, run S15; 2.386 V
+peak of the source and puts more than 1.98 V across the off gate (2.307 V at
+ss_85C_1v62 and 1.98 V in the cold bench's +17 dBm copy, run S18; 2.386 V
 with the earlier bias of 0.30 VDD, run C1). A reset clears PA_EN and the
 transmit command together, so it gives no lead and falls under the same
 rule.
@@ -119,8 +125,8 @@ at the worst instant of the bench at ss_85C_1v62 and 1.98 V (run A2,
 extracted core). A mismatched antenna raises the open-circuit voltage for
 the same available power, so the limit is the open-circuit peak, not the
 power. Receive and attenuated receive terminate the antenna and hold +15 dBm
-with at most 1.782 V across any gate, at ss_85C_1v62 (cold_antenna bench at
-1.98 V, run S15).
+with at most 1.777 V across any gate, at ss_85C_1v62 (cold_antenna bench at
+1.98 V, run S18).
 
 Bias after power-up. VCM and the outside coupling capacitors charge through
 the divider and the 20 kohm feeds. With 10 pF of coupling on every RF port
@@ -144,20 +150,22 @@ Results
 -------
 
 Every row of the specification and the project's own rows at each corner,
-from run S15, which ended SIGNOFF PASS on signoff/notrsw.toml and
-signoff/trsw_core.toml, the whole CI run taking 2486 s on 8 cores. The core,
-attenuator included, is simulated from its Magic extraction (capacitance
-only) with the series resistance of its drawn RF paths; the attenuator's own
+from run S18, which ended SIGNOFF PASS on signoff/notrsw.toml,
+signoff/trsw_core.toml, signoff/gate_drv.toml and signoff/notrsw_macro.toml.
+The core, attenuator included, and the four gate drivers are simulated from
+their Magic extraction (capacitance only), with the series resistance of the
+drawn RF paths from the macro's pins to the fingers; the attenuator's own
 metal carries no resistance, which stays open in signoff/pending (its
-estimate moved the attenuation by at most 0.2 dB, run M2). The gate drivers,
-the well diodes and the sequencer's cells are not drawn and stay schematic,
-which is why the sign-off table calls these rows met on the schematic. The
-fifth corner, fs_85C_1v62 (slow n and fast p devices, 85 C, resistors and
-capacitors high), gives the switch its highest off capacitance. The
-conversion row is the worst of 30 fixed-seed mismatch samples at typical,
-gate stress is the worse of 1.62 V and 1.98 V at each corner, and rows with
-no process corner are printed under the typical one. Rows marked (own) are
-the project's, beyond the specification's locked rows. The table is printed
+estimate moved the attenuation by at most 0.2 dB, run M2). The well diodes
+and the sequencer's cells are not drawn as leaves and stay schematic, which
+is why the sign-off table of signoff/notrsw.toml calls these rows met on the
+schematic. The fifth corner, fs_85C_1v62 (slow n and fast p devices, 85 C,
+resistors and capacitors high), gives the switch its highest off
+capacitance. The conversion row is the worst of 30 fixed-seed mismatch
+samples at typical, gate stress is the worse of 1.62 V and 1.98 V at each
+corner, and rows with no process corner, and the macro's area, are printed
+under the typical one. Rows marked (own) are the project's, beyond the
+specification's locked rows. The table is printed
 by make tables (scripts/results_table.py) from the run's figures.
 
 ======================================================================================= ================ ====== ====== ====== ====== ====== ==============================
@@ -194,24 +202,28 @@ Well diode remainder against the kit diode (own)                                
 Drawn leg's wiring share (own, trsw_core)                                               at most 33%      24.9   23.7   23.3   25.8   22.4   extracted core
 ======================================================================================= ================ ====== ====== ====== ====== ====== ==============================
 
-The return-loss row is a stretch row of the specification. It is met at
-tt_27C_1v80 and ff_85C_1v62 (-15.03 and -15.02 dB) and missed at the three
-corners with slow n devices, by most at fs_85C_1v62 (-13.65 dB against -15
-dB). Before the attenuator was drawn it was met at every corner, by 0.30 dB
-at that corner (run S12). Since then the attenuator's series switches, off
-in transmit and receive, hang on the antenna bus with their straps, and the
-bias moved from 0.30 VDD to 3/11 VDD; no run has separated the two shares.
-The row is printed and gates nothing.
+The return-loss row is a stretch row of the specification. With the
+macro's straps in the paths it is missed at every corner, by most at
+fs_85C_1v62 (-13.42 dB against -15 dB) and by least at tt_27C_1v80
+(-14.90 dB). Before the attenuator was drawn it was met at every corner, by
+0.30 dB at that corner (run S12), and with the core's own ports it was met
+at tt_27C_1v80 and ff_85C_1v62 (-15.03 and -15.02 dB, run S15). Since then
+the attenuator's series switches, off in transmit and receive, hang on the
+antenna bus with their straps, the bias moved from 0.30 VDD to 3/11 VDD, and
+the straps from the core's ports to the macro's pins add 0.75 ohm at ANT and
+0.29 ohm at TX on each side; no run has separated these shares. The row is
+printed and gates nothing.
 
-The five planted faults are caught in the same run: GSH driven from the
-transmit command alone by the attenuation_low row (4.46 to 5.39 dB, below
+The six planted faults are caught in the same run: GSH driven from the
+transmit command alone by the attenuation_low row (4.57 to 5.53 dB, below
 10.5 dB at all five corners), the receive driver fed from TX_ON by the
-isolation row (8.18 to 8.89 dB, below 15 dB at all five corners), the
-P-wells tied to ground by the P1dB row (15.36 dBm at ss_85C_1v62, below
+isolation row (8.28 to 8.97 dB, below 15 dB at all five corners), the
+P-wells tied to ground by the P1dB row (15.35 dBm at ss_85C_1v62, below
 17 dBm at four of five corners), a one-cycle gap in the sequencer by the
-logic testbench (2538 failed checks), and every finger pair at the kit's
-minimum metal spacing by the wiring-share row (36.4 to 40.6%, above 33% at
-all five corners).
+logic testbench (2538 failed checks), every finger pair at the kit's
+minimum metal spacing by the wiring-share row (FINGERS_FIGURE), and two
+drivers' output straps landed on each other's gate rails in the macro
+script by the macro's LVS.
 
 Real-number model
 -----------------
@@ -301,7 +313,7 @@ branch are the mean of the transmit and receive modes. The attenuated path's
 close and open times are taken equal to the other paths', which the
 switching bench measures.
 
-Model against the transistors at each corner (model bench, run S15). Loss
+Model against the transistors at each corner (model bench, run S18). Loss
 is the differential loss at 5.8 GHz, the model's against the small-signal
 transient of the extracted core, and P1dB the model's crossing of 1 dB of
 compression at 2.45 GHz:
@@ -310,11 +322,11 @@ compression at 2.45 GHz:
 Corner       Model TX  Transistor   TX error RX error P1dB  Compression  Isolation    Isolation    1.98 V        Close
              loss (dB) TX loss (dB) (dB)     (dB)     (dBm) +26 dBm (dB) -10 dBm (dB) +26 dBm (dB) reached (dBm) (ns)
 ============ ========= ============ ======== ======== ===== ============ ============ ============ ============= =====
-tt_27C_1v80  0.997     1.052        -0.055   -0.073   23.67 1.83         31.7         22.6         23.3          1.86
-ss_m40C_1v62 1.212     1.270        -0.058   -0.074   23.34 1.83         30.9         22.6         25.2          2.61
-ss_85C_1v62  1.460     1.516        -0.056   -0.071   23.54 1.78         30.3         23.4         24.7          2.59
-ff_85C_1v62  1.265     1.321        -0.056   -0.077   23.10 1.98         31.7         21.2         24.8          2.04
-fs_85C_1v62  1.441     1.493        -0.053   -0.067   23.49 1.81         30.1         22.9         24.7          2.64
+tt_27C_1v80  1.081     1.137        -0.056   -0.075   23.64 1.84         31.7         22.5         23.2          1.87
+ss_m40C_1v62 1.298     1.357        -0.059   -0.075   23.32 1.84         30.9         22.6         25.1          2.63
+ss_85C_1v62  1.587     1.644        -0.057   -0.072   23.51 1.80         30.4         23.4         24.6          2.61
+ff_85C_1v62  1.336     1.393        -0.057   -0.078   23.07 1.99         31.8         21.2         24.8          2.05
+fs_85C_1v62  1.568     1.621        -0.053   -0.068   23.46 1.83         30.1         22.9         24.6          2.65
 ============ ========= ============ ======== ======== ===== ============ ============ ============ ============= =====
 
 TX error is the model's 5.8 GHz loss less the transistors', and RX error the
@@ -323,13 +335,13 @@ GHz at -10 dBm and at +26 dBm. Every power run of the table finished within
 its budget at every corner, so P1dB is a crossing inside the table
 everywhere. The 1.98 V column is the power at which the transistor table's
 peak gate stress reaches 1.98 V at the corner's own supply, 1.8 V at
-tt_27C_1v80 and 1.62 V elsewhere (23.3 to 25.2 dBm). At the 1.98 V supply it
+tt_27C_1v80 and 1.62 V elsewhere (23.2 to 25.1 dBm). At the 1.98 V supply it
 is reached lower, as given under Operating conditions. The close time is
-the slower of the transmit and receive paths', and the open time is 0.48
-to 0.57 ns.
+the slower of the transmit and receive paths', and the open time is 0.50
+to 0.58 ns.
 
 Attenuated receive in the model against the transistors (model bench, run
-S15). Loss is the differential attenuation ANT to RX at 2.45 GHz and
+S18). Loss is the differential attenuation ANT to RX at 2.45 GHz and
 -10 dBm, and compression the attenuation less its small-signal value, from
 the one-copy carrier runs of the extracted core, which the model's table
 holds up to its top at +15 dBm:
@@ -338,15 +350,15 @@ holds up to its top at +15 dBm:
 Corner       Model     Transistor   Error   Compression   Compression
              loss (dB) loss (dB)    (dB)    +10 dBm (dB)  +15 dBm (dB)
 ============ ========= ============ ======= ============= =============
-tt_27C_1v80  12.497    12.492       0.005   0.052         0.482
-ss_m40C_1v62 12.205    12.206       -0.001  0.404         0.734
-ss_85C_1v62  12.095    12.101       -0.006  0.305         0.785
-ff_85C_1v62  11.815    11.816       -0.001  0.198         0.559
-fs_85C_1v62  12.123    12.124       -0.001  0.311         0.756
+tt_27C_1v80  12.653    12.648       0.005   0.046         0.466
+ss_m40C_1v62 12.351    12.349       0.002   0.392         0.722
+ss_85C_1v62  12.297    12.302       -0.005  0.290         0.767
+ff_85C_1v62  11.952    11.953       -0.001  0.190         0.548
+fs_85C_1v62  12.327    12.327       0.000   0.297         0.737
 ============ ========= ============ ======= ============= =============
 
 The attenuated_compression row comes from its own bench (att_power), whose
-fixture differs from the one-copy carrier run, and gives 0.459 to 0.735 dB
+fixture differs from the one-copy carrier run, and gives 0.446 to 0.717 dB
 at +15 dBm over the same corners.
 
 Sequencer
@@ -366,14 +378,19 @@ next edge. RST_N clears every register asynchronously.
 The sequencer goes through the kit's stock OpenROAD flow (sky130hd, flow/)
 with a 5 ns clock, 0.2 ns of setup uncertainty, a 5% derate and repair at
 the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty
-corners. Each output is held to half a clock cycle from its clock edge in
+corners. Its pins are placed where the macro's straps land (flow/io.tcl),
+the four gate commands on the top edge and the mode pins, CLK, RST_N and
+PA_EN on the bottom edge, and hold repair does not use the clkdlybuf4s15
+cells, which Magic's full rules refuse as the kit draws them. Each output is held to half a clock cycle from its clock edge in
 flow/constraint.sdc, which keeps at least 7.5 ns of the two-cycle gap,
 2.5 ns of the one-cycle overlap and 2.5 ns of PA_EN's lead whatever the
-output delays. In run S15 the routed sequencer has 0.455 ns of setup
-slack and 0.183 ns of hold slack, with no routing, DRC or antenna
-violation left. Its SPICE netlist from the flow is what the modes and idle
-benches simulate. On transistors at tt_27C_1v80 (the sequencer's crossing
-bench with the gate drivers, run X5) the gap at a transmit change is
+output delays. In run S18 the routed sequencer has 0.303 ns of setup
+slack and 0.179 ns of hold slack, with no routing, DRC or antenna
+violation left, and the flow bench's final netlist equals the build's that
+the macro places. Its SPICE netlist from the flow is what the modes and
+idle benches simulate. On transistors at tt_27C_1v80 (the sequencer's crossing
+bench with the schematic gate drivers, run X5, before the pins were
+placed for the macro) the gap at a transmit change is
 10.0 ns, the overlap between the receive paths 5.0 ns, PA_EN rises 4.96 ns
 after the transmit command and falls 5.03 ns before it.
 
@@ -383,12 +400,12 @@ patterns edge by edge against the mode table's timing, the two-cycle gap at
 every change to or from transmit, the make-before-break overlap of exactly
 one cycle, PA_EN's lead and lag on every exit and entry, GSH with the
 transmit or attenuated command, runt pulses on every pin from every mode
-and 40000 random pin events, 1494652 checks with no failure in run S15.
+and 40000 random pin events, 1494652 checks with no failure in run S18.
 The reset test (tests/logic/notrsw_reset_tb.sv) holds RST_N low from time
 zero with the clock stopped and fails on any unknown output and on any gate
 command or PA_EN high, then starts four copies from unknown and random
 inputs, on the RTL and on the routed netlist with the kit's cell models,
-and finds no unknown output in run S15.
+and finds no unknown output in run S18.
 
 Typical curves
 --------------
@@ -397,13 +414,13 @@ Typical curves
    :alt: differential insertion loss and isolation against frequency at five corners
 
 Differential insertion loss in both modes and isolation from TX to RX in
-transmit mode, from the extracted core in run S15.
+transmit mode, from the extracted core referred to the macro's pins, run S18.
 
 .. image:: attenuation.png
    :alt: attenuation and return loss of attenuated receive against frequency at five corners
 
 Attenuation from ANT to RX and return loss at ANT and RX in attenuated
-receive, from the extracted core in run S15.
+receive, from the extracted core referred to the macro's pins, run S18.
 
 .. image:: compression.png
    :alt: compression and peak gate stress against input power at five corners
@@ -411,14 +428,14 @@ receive, from the extracted core in run S15.
 Compression of the transmit path against available input power at 2.45 GHz
 up to +26 dBm (the model's sweep as lines, the transistor power table as
 points) and the peak gate stress of the same transistor runs, each at its
-corner's supply, extracted core, run S15.
+corner's supply, extracted core, run S18.
 
 .. image:: modes.png
    :alt: pins, gate driver outputs, PA_EN and RF at TX and RX through every change between receive, attenuated receive and transmit
 
 Every change between receive, attenuated receive and transmit at
 tt_27C_1v80 with a 0 dBm carrier at ANT, the whole circuit with the routed
-sequencer's cells, extracted core, run S15.
+sequencer's cells, extracted core and drivers, run S18.
 
 Layout
 ------
@@ -516,7 +533,7 @@ from opposite sides, each covering 3 of the 5 um of a finger, so drain and
 source metal face each other over only 1 um of every finger.
 
 Off-state drain-source capacitance at 5.8 GHz, with the P-well at AC ground
-except where stated (offcap bench, run S15):
+except where stated (offcap bench, run S18):
 
 =============================== =========== =========== ===========
 Device                          tt_27C_1v80 ss_85C_1v62 fs_85C_1v62
@@ -562,7 +579,7 @@ Static current
 --------------
 
 With the clock stopped the switch draws 8.19 uA at tt, 1.8 V and 27 C in its
-worst mode (idle bench, extracted core, run S15). The divider's 1.8 V
+worst mode (idle bench, extracted core, run S18). The divider's 1.8 V
 across 220 kohm accounts for 8.18 uA of it at nominal resistance, so the
 gate drivers and the sequencer add only leakage.
 

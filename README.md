@@ -52,18 +52,18 @@ the porting note, and doc/design_review.rst the review findings.
 
 ## Results
 
-Run S15 (.ci/run on a fresh clone of commit 52ebf0d with an empty HOME, in
-2486 s on 8 cores, described in the datasheet), which ended SIGNOFF PASS on
-both configurations. The RF rows come from the drawn core's Magic
-extraction, attenuator included, with the series resistance of its drawn
-port paths, and the model rows compare the real-number model with those
-transistors. Rows marked (own) are the project's, beyond the
-specification's. The table is printed by `make tables`
-(scripts/results_table.py) from the run's figures. The return-loss stretch
-row is missed at three of the five corners (-13.65 dB at worst) and gates
-nothing. signoff/pending lists what is not simulated or not built yet: the
-attenuator's own metal resistance, the drawn gate drivers, the macro, the
-integrator's views, the mismatch rating and the remaining ratings.
+Run S18 (.ci/run on a fresh clone of commit aa2fb88 with an empty HOME, in
+CI_TIME s on 8 cores, described in the datasheet), which ended SIGNOFF PASS on
+all four configurations. The RF rows come from the drawn core's and the
+drawn drivers' Magic extraction, attenuator included, with the series
+resistance of the drawn paths from the macro's pins to the fingers, and the
+model rows compare the real-number model with those transistors. Rows
+marked (own) are the project's, beyond the specification's. The table is
+printed by `make tables` (scripts/results_table.py) from the run's figures.
+The return-loss stretch row is missed at every corner (-13.42 dB at worst)
+and gates nothing. signoff/pending lists what is not simulated or not built
+yet: the attenuator's own metal resistance, the mismatch rating and the
+remaining ratings.
 
 | Row | Limit | tt_27C_1v80 | ss_m40C_1v62 | ss_85C_1v62 | ff_85C_1v62 | fs_85C_1v62 | Source |
 |---|---|---|---|---|---|---|---|
