@@ -111,8 +111,14 @@ T1    ``signoff sim signoff/notrsw.toml modes --corner ss_85C_1v62`` on commit
       3f05860 with ``option reltol=1e-4`` added to the deck (signoff 1.6c,
       2026-12-23)
 S17   .ci/run on a fresh clone of commit ddbc518 with an empty HOME (signoff
-      1.6c, 2026-12-24), the drawn macro, SIGNOFF PASS on all four
-      configurations
+      1.6c, 2026-12-23), the drawn macro: SIGNOFF PASS on gate_drv, and
+      SIGNOFF FAIL on notrsw, whose modes bench stopped at two corners (see
+      the failure log), stopping after notrsw in 3088 s
+G1    ``signoff sim signoff/notrsw.toml modes --corner tt_27C_1v80`` on the
+      tree of S17 with ``option method=gear`` added to the deck (signoff
+      1.6c, 2026-12-24)
+S18   .ci/run on a fresh clone of commit aa2fb88 with an empty HOME (signoff
+      1.6c, 2026-12-24), SIGNOFF PASS on all four configurations
 ===== ==================================================================================
 
 Findings
@@ -486,7 +492,7 @@ Findings
        pockets keep their resistors.
      - tests/test_macro_netlist.py, the macro's LVS in
        signoff/notrsw_macro.toml and its planted fault
-       drivers_on_swapped_rails (S17)
+       drivers_on_swapped_rails (S18)
    * - R33
      - medium-high
      - The all-off received-power limit comes from a matched source; at
@@ -518,8 +524,8 @@ Findings
        macro's pins. The drivers land near the middle of their rails
        rather than at the ends, since no rail end can be reached from the
        sequencer's side without crossing an RF strap.
-     - every RF row on the macro's path resistance (S17),
-       tests/test_path_res_macro.py, make touchstone-check (S17)
+     - every RF row on the macro's path resistance (S18),
+       tests/test_path_res_macro.py, make touchstone-check (S18)
    * - R36
      - medium
      - The Touchstone files cannot reproduce the conversion row, and the
@@ -528,7 +534,7 @@ Findings
      - Digit agreement is claimed for loss, isolation and return loss
        only. The flow bench prints whether its final netlist equals the
        build's byte for byte, as the row flow_netlist_placed.
-     - make touchstone-check and flow_netlist_placed (S17)
+     - make touchstone-check and flow_netlist_placed (S18)
 
 One leg
 -------
