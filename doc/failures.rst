@@ -283,7 +283,10 @@ Modes bench stopped with the drawn drivers
    stopped on a timestep too small at tt_27C_1v80 (157.5 ns) and
    ss_85C_1v62 (227.5 ns), both at a falling clock edge, while the other
    three corners and every other bench finished (run S17). The same bench
-   with the schematic drivers had finished at every corner. With gear
-   integration at the same 20 ps step the run at tt_27C_1v80 finished with
-   a switching time of 27.65 ns and no fault (run G1), and the bench now
-   uses it.
+   with the schematic drivers had finished at every corner. Hand runs of
+   the deck found that the drawn drivers without their extracted coupling
+   capacitors went through, as did the drawn drivers with a current
+   tolerance of 1 nA in place of 1 pA. With gear integration at the same
+   20 ps step and the default tolerances the run at tt_27C_1v80 finished
+   with a switching time of 27.65 ns and no fault (run G1), and the bench
+   now uses it.
