@@ -284,9 +284,12 @@ Modes bench stopped with the drawn drivers
    ss_85C_1v62 (227.5 ns), both at a falling clock edge, while the other
    three corners and every other bench finished (run S17). The same bench
    with the schematic drivers had finished at every corner. Hand runs of
-   the deck found that the drawn drivers without their extracted coupling
-   capacitors went through, as did the drawn drivers with a current
-   tolerance of 1 nA in place of 1 pA. With gear integration at the same
-   20 ps step and the default tolerances the run at tt_27C_1v80 finished
-   with a switching time of 27.65 ns and no fault (run G1), and the bench
-   now uses it.
+   the prepared deck at tt_27C_1v80, with the sign-off's start-up file,
+   found that the drawn drivers without their extracted coupling
+   capacitors went through, as did damped trapezoidal integration (xmu
+   0.49) and gear integration, which lowered the carrier amplitude by 0.6%,
+   while a current tolerance of 1 nA and the sparse solver still stopped.
+   With gear integration at the same 20 ps step the run at tt_27C_1v80
+   finished with a switching time of 27.65 ns and no fault (run G1),
+   against 27.60 ns with the schematic drivers, and the bench now uses
+   it.
