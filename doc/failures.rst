@@ -291,5 +291,5 @@ Modes bench stopped with the drawn drivers
    while a current tolerance of 1 nA and the sparse solver still stopped.
    With gear integration at the same 20 ps step the run at tt_27C_1v80
    finished with a switching time of 27.65 ns and no fault (run G1),
-   against 27.60 ns with the schematic drivers, and the bench now uses
+   against 27.6 ns with the schematic drivers (S15), and the bench now uses
    it.
