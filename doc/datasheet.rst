@@ -76,10 +76,10 @@ the analog close time of 1.85 to 2.65 ns (the transmit and receive paths,
 model bench, extracted core, run S18). Between receive and attenuated
 receive the new path's command comes at the third edge. The whole circuit
 with the routed sequencer's cells and the drawn drivers settles within
-SETTLE_TX ns at the changes to and from transmit and within SETTLE_RX ns
+28.4 ns at the changes to and from transmit and within 21.5 ns
 between the two receive paths, over the five corners (modes bench, run
 S18). On the extracted macro, from the TX pin edge to the transmit gate
-rail at 90% of VDD at the core takes MACRO_CMD ns over the five corners
+rail at 90% of VDD at the core takes 26.3 to 27.3 ns over the five corners
 (macro_mode bench, run S18).
 
 Operating conditions
@@ -168,39 +168,43 @@ under the typical one. Rows marked (own) are the project's, beyond the
 specification's locked rows. The table is printed
 by make tables (scripts/results_table.py) from the run's figures.
 
-======================================================================================= ================ ====== ====== ====== ====== ====== ==============================
-Row                                                                                     Limit            tt     ss_m40 ss_85  ff_85  fs_85  Source
-======================================================================================= ================ ====== ====== ====== ====== ====== ==============================
-Insertion loss ANT to TX, 2.4 to 5.9 GHz                                                at most 2.2 dB   1.046  1.262  1.510  1.316  1.491  extracted core
-Insertion loss ANT to RX, 2.4 to 5.9 GHz                                                at most 2.2 dB   1.191  1.415  1.668  1.449  1.654  extracted core
-Isolation TX to RX, transmit mode                                                       at least 15 dB   24.22  23.46  22.93  24.28  22.68  extracted core
-Return loss at ANT (stretch)                                                            at most -15 dB   -15.03 -14.20 -13.79 -15.02 -13.65 extracted core
-Conversion on the on path, 5.8 GHz, 30 samples                                          at most -25 dB   -60.8                              extracted core, mismatch
-Compression at +17 dBm                                                                  at most 1 dB     0.076  0.220  0.183  0.122  0.176  extracted core
-Gate stress at +17 dBm, 1.62 and 1.98 V                                                 at most 1.98 V   1.594  1.586  1.613  1.616  1.609  extracted core
-Switching time                                                                          at most 40 ns    27.6   28.2   28.2   27.3   28.1   extracted core, routed cells
-Mode faults, typical run                                                                0                0                                  extracted core, routed cells
-Mode faults, every corner                                                               0                0      0      0      0      0      extracted core, routed cells
-Static current, worst mode                                                              at most 40 uA    8.19                               extracted core, routed cells
-Model against transistors, loss at 5.8 GHz                                              at most 0.3 dB   0.073  0.074  0.071  0.077  0.067  model and extracted core
-P1dB at 2.45 GHz, 1 dB crossing of the model's sweep                                    at least 17 dBm  23.67  23.34  23.54  23.10  23.49  model
-Logic testbench, failed checks                                                          0                0                                  model and RTL, Icarus
-Unknown outputs after reset                                                             0                0                                  RTL and routed netlist, Icarus
-Setup slack, slow and fast corners, 5% derate                                           at least 0 ns    0.455                              routed sequencer
-Hold slack, slow and fast corners, 5% derate                                            at least 0 ns    0.183                              routed sequencer
-Routing and DRC violations                                                              0                0                                  routed sequencer
-Attenuation ANT to RX, attenuated receive, least (own)                                  at least 10.5 dB 12.49  12.20  12.08  11.80  12.11  extracted core
-Attenuation ANT to RX, attenuated receive, most (own)                                   at most 13.5 dB  12.52  12.23  12.09  11.84  12.12  extracted core
-Return loss at ANT, attenuated receive (own)                                            at most -10 dB   -14.09 -16.20 -15.94 -17.52 -15.88 extracted core
-Return loss at RX, attenuated receive (own)                                             at most -10 dB   -21.09 -21.21 -18.28 -21.57 -18.40 extracted core
-Isolation TX to RX with the pad drawn (own)                                             at least 17 dB   24.22  23.46  22.93  24.28  22.68  extracted core
-Compression at +15 dBm at ANT, attenuated receive (own)                                 at most 1 dB     0.459  0.676  0.735  0.528  0.711  extracted core
-Gate stress at +15 dBm at ANT, attenuated receive, 1.62 and 1.98 V (own)                at most 1.98 V   1.751  1.746  1.783  1.781  1.778  extracted core
-Gate stress, +15 dBm at ANT through receive, attenuated receive and sleep, 1.98 V (own) at most 1.98 V   1.955  1.957  1.961  1.932  1.950  extracted core
-Gate stress, transmit leg opened at +10 dBm, 1.98 V (own)                               at most 1.98 V   1.544  1.539  1.549  1.558  1.547  extracted core
-Well diode remainder against the kit diode (own)                                        at most 2.5%     0.39   1.67   0.64   0.94   0.60   extracted core
-Drawn leg's wiring share (own, trsw_core)                                               at most 33%      24.9   23.7   23.3   25.8   22.4   extracted core
-======================================================================================= ================ ====== ====== ====== ====== ====== ==============================
+======================================================================================= ================= ====== ====== ====== ====== ====== ==============================
+Row                                                                                     Limit             tt     ss_m40 ss_85  ff_85  fs_85  Source
+======================================================================================= ================= ====== ====== ====== ====== ====== ==============================
+Insertion loss ANT to TX, 2.4 to 5.9 GHz                                                at most 2.2 dB    1.130  1.349  1.638  1.388  1.620  extracted core
+Insertion loss ANT to RX, 2.4 to 5.9 GHz                                                at most 2.2 dB    1.329  1.550  1.867  1.574  1.855  extracted core
+Isolation TX to RX, transmit mode                                                       at least 15 dB    24.26  23.50  22.97  24.30  22.73  extracted core
+Return loss at ANT (stretch)                                                            at most -15 dB    -14.90 -14.13 -13.53 -14.83 -13.42 extracted core
+Conversion on the on path, 5.8 GHz, 30 samples                                          at most -25 dB    -61.0                              extracted core, mismatch
+Compression at +17 dBm                                                                  at most 1 dB      0.075  0.216  0.175  0.121  0.170  extracted core
+Gate stress at +17 dBm, 1.62 and 1.98 V                                                 at most 1.98 V    1.593  1.586  1.611  1.616  1.607  extracted core
+Switching time                                                                          at most 40 ns     27.7   28.4   28.3   27.4   28.2   extracted core, routed cells
+Mode faults, typical run                                                                0                 0                                  extracted core, routed cells
+Mode faults, every corner                                                               0                 0      0      0      0      0      extracted core, routed cells
+Static current, worst mode                                                              at most 40 uA     8.19                               extracted core, routed cells
+Model against transistors, loss at 5.8 GHz                                              at most 0.3 dB    0.075  0.075  0.072  0.078  0.068  model and extracted core
+P1dB at 2.45 GHz, 1 dB crossing of the model's sweep                                    at least 17 dBm   23.64  23.32  23.51  23.07  23.46  model
+Logic testbench, failed checks                                                          0                 0                                  model and RTL, Icarus
+Unknown outputs after reset                                                             0                 0                                  RTL and routed netlist, Icarus
+Setup slack, slow and fast corners, 5% derate                                           at least 0 ns     0.303                              routed sequencer
+Hold slack, slow and fast corners, 5% derate                                            at least 0 ns     0.179                              routed sequencer
+Routing and DRC violations                                                              0                 0                                  routed sequencer
+Attenuation ANT to RX, attenuated receive, least (own)                                  at least 10.5 dB  12.64  12.34  12.28  11.94  12.31  extracted core
+Attenuation ANT to RX, attenuated receive, most (own)                                   at most 13.5 dB   12.67  12.37  12.30  11.97  12.33  extracted core
+Return loss at ANT, attenuated receive (own)                                            at most -10 dB    -14.54 -16.67 -16.07 -17.81 -16.07 extracted core
+Return loss at RX, attenuated receive (own)                                             at most -10 dB    -21.77 -21.18 -17.90 -22.15 -18.05 extracted core
+Isolation TX to RX with the pad drawn (own)                                             at least 17 dB    24.26  23.50  22.97  24.30  22.73  extracted core
+Compression at +15 dBm at ANT, attenuated receive (own)                                 at most 1 dB      0.446  0.668  0.717  0.519  0.697  extracted core
+Gate stress at +15 dBm at ANT, attenuated receive, 1.62 and 1.98 V (own)                at most 1.98 V    1.748  1.743  1.778  1.778  1.774  extracted core
+Gate stress, +15 dBm at ANT through receive, attenuated receive and sleep, 1.98 V (own) at most 1.98 V    1.954  1.957  1.959  1.931  1.948  extracted core
+Gate stress, transmit leg opened at +10 dBm, 1.98 V (own)                               at most 1.98 V    1.544  1.539  1.549  1.558  1.546  extracted core
+Well diode remainder against the kit diode (own)                                        at most 2.5%      0.39   1.67   0.64   0.94   0.60   extracted core
+Drawn leg's wiring share (own, trsw_core)                                               at most 33%       24.9   23.7   23.3   25.8   22.4   extracted core
+Timed netlist equals the placed one (own)                                               1                 1      1      1      1      1      routed sequencer
+Driver output edge into its path's gates (own, gate_drv)                                at most 1 ns      0.36   0.54   0.50   0.42   0.34   extracted driver
+TX pin edge to the transmit rail at 90% (own, notrsw_macro)                             at most 30 ns     26.3   27.3   27.1   26.3   26.5   extracted macro
+Macro area (own, notrsw_macro)                                                          at most 50000 um2 49950                              drawn macro
+======================================================================================= ================= ====== ====== ====== ====== ====== ==============================
 
 The return-loss row is a stretch row of the specification. With the
 macro's straps in the paths it is missed at every corner, by most at
@@ -221,7 +225,7 @@ isolation row (8.28 to 8.97 dB, below 15 dB at all five corners), the
 P-wells tied to ground by the P1dB row (15.35 dBm at ss_85C_1v62, below
 17 dBm at four of five corners), a one-cycle gap in the sequencer by the
 logic testbench (2538 failed checks), every finger pair at the kit's
-minimum metal spacing by the wiring-share row (FINGERS_FIGURE), and two
+minimum metal spacing by the wiring-share row (36.4 to 40.6%, above 33% at all five corners), and two
 drivers' output straps landed on each other's gate rails in the macro
 script by the macro's LVS.
 
