@@ -677,3 +677,12 @@ power 25.5, cold 15.6, cold_antenna 11.6 and idle 6.2 minutes, and every
 other bench less than 3 minutes. These are wall times on a shared machine,
 not CPU times. The landing check of commit 52ebf0d reported 5306 s on its
 own machine.
+
+With the drawn macro the whole CI run took 3162 s on 8 cores (S18), with
+334 minutes of user CPU time as the shell's time reported. The spec check
+of signoff/notrsw.toml took 2420 s and its faults 340 s. The two new
+configurations add little: signoff/gate_drv.toml took about 10 s in all,
+and signoff/notrsw_macro.toml about 180 s, 151 s of it its five macro_mode
+runs of about 2 minutes each. The run stays above the specification's aim
+of about 30 minutes. Cutting it is left to the ruggedness work, which adds
+its own benches and must record each bench's CPU time.
