@@ -13,7 +13,10 @@ from transmit, changes between the two receive paths make-before-break, and
 leads the transmit path's turn-off with PA_EN. The core (legs, pad, bias and
 decap) is drawn by layout/trsw_core.tcl and signed off on its Magic
 extraction, with the series resistance of its drawn RF ports' paths added by
-scripts/path_res.py.
+scripts/path_res.py. The whole switch is drawn as one macro by
+layout/notrsw.tcl (the core, four drawn gate drivers and the sequencer's
+routed cells) and signed off in signoff/notrsw_macro.toml, and the straps
+from the core's ports to the macro's pins enter the same path resistors.
 
 The design was reviewed four times: before the circuit (R1 to R11), by
 reading and hand calculation from the kit's model cards, before the core
