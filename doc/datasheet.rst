@@ -471,10 +471,9 @@ and the receive rails are met on fourth metal, and the transmit rail on
 fifth metal over the decaps, whose top plates hold VCM. Each strap from
 driver to rail keeps at least 11 um from the RF pin straps, and the
 transmit rail's strap passes 7.8 um from the N side's antenna bus. The
-drivers' and the
-standard cells' taps tie to VDD and VSS, and the switch pockets keep their
-10 kohm P-well and deep n-well resistors, with no pocket tap on a supply
-strap.
+drivers' and the standard cells' taps tie to VDD and VSS, and the switch
+pockets keep their 10 kohm P-well and deep n-well resistors, with no pocket
+tap on a supply strap.
 
 The straps from the core's RF ports to the macro's pins enter the
 simulation with the core's own paths, from the drawn geometry and the
