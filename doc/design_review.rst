@@ -122,6 +122,10 @@ G1    ``signoff sim signoff/notrsw.toml modes --corner tt_27C_1v80`` on the
       1.6c, 2026-12-24)
 S18   .ci/run on a fresh clone of commit aa2fb88 with an empty HOME (signoff
       1.6c, 2026-12-24), SIGNOFF PASS on all four configurations
+S19   .ci/run on a fresh clone of commit f4fbe78, which differs from aa2fb88
+      in its documents only, with an empty HOME (signoff 1.6c, 2026-12-24),
+      SIGNOFF PASS on all four configurations, values.csv files equal to
+      S18's
 ===== ==================================================================================
 
 Findings
@@ -687,5 +691,7 @@ of signoff/notrsw.toml took 2420 s and its faults 340 s. The two new
 configurations add little: signoff/gate_drv.toml took about 10 s in all,
 and signoff/notrsw_macro.toml about 180 s, 151 s of it its five macro_mode
 runs of about 2 minutes each. The run stays above the specification's aim
-of about 30 minutes. Cutting it is left to the ruggedness work, which adds
+of about 30 minutes. The same run on a later commit took 2506 s (S19),
+with every figure equal to S18's, on a machine that no other work shared.
+Cutting it is left to the ruggedness work, which adds
 its own benches and must record each bench's CPU time.
