@@ -1,8 +1,8 @@
-import csv
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+import rfdata  # noqa: E402
 from rfdata import PostError  # noqa: E402
 
 CORNERS = ("tt_27C_1v80", "ss_m40C_1v62", "ss_85C_1v62", "ff_85C_1v62", "fs_85C_1v62")
@@ -56,23 +56,13 @@ def read_values(paths):
     # every figure of the sign-off's values.csv files, by row and corner
     values = {}
     for path in paths:
-        if not Path(path).is_file():
-            raise PostError(f"{path} is missing")
-        with open(path, newline="") as file:
-            reader = csv.DictReader(file)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise PostError(f"{path} has no row, where and value columns")
-            for line in reader:
-                corner = (line["where"] or "").split(" ")[0]
-                if LAYOUT_ROWS.get(line["row"]) == line["where"]:
-                    corner = CORNERS[0]
-                if corner not in CORNERS:
-                    raise PostError(f"{path}: unknown corner {line['where']!r} of {line['row']}")
-                try:
-                    value = float(line["value"])
-                except (TypeError, ValueError):
-                    raise PostError(f"{path}: garbled value {line['value']!r} of {line['row']}") from None
-                values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+        for row, where, _, value in rfdata.read_values(path):
+            corner = where.split(" ")[0]
+            if LAYOUT_ROWS.get(row) == where:
+                corner = CORNERS[0]
+            if corner not in CORNERS:
+                raise PostError(f"{path}: unknown corner {where!r} of {row}")
+            values.setdefault(row, {}).setdefault(corner, []).append(value)
     return values
 
 

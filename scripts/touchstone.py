@@ -1,5 +1,4 @@
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 import skrf
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+import rfdata  # noqa: E402
 import sparam  # noqa: E402
 from rfdata import PostError  # noqa: E402
 
@@ -125,30 +125,14 @@ def read_back(out, corner):
 
 
 def read_values(path):
-    # the nominal figure of every row and corner; mismatch samples are skipped
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path} is missing")
+    # the printed text and value of every compared row at each place of values.csv
     values = {}
-    with open(path, newline="") as file:
-        reader = csv.DictReader(file)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise PostError(f"{path} has no row, where and value columns")
-        for number, line in enumerate(reader, start=2):
-            row, where, text = line["row"], line["where"], line["value"]
-            if row not in dict(ROWS):
-                continue
-            if where is None or text is None:
-                raise PostError(f"{path} line {number} is cut short")
-            try:
-                value = float(text)
-            except ValueError:
-                raise PostError(f"{path} line {number} has a garbled value {text!r} for {row}") from None
-            if not np.isfinite(value):
-                raise PostError(f"{path} line {number} has a value for {row} that is not finite")
-            if (row, where) in values:
-                raise PostError(f"{path} holds {row} at {where} twice")
-            values[row, where] = (text.strip(), value)
+    for row, where, text, value in rfdata.read_values(path):
+        if row not in dict(ROWS):
+            continue
+        if (row, where) in values:
+            raise PostError(f"{path} holds {row} at {where} twice")
+        values[row, where] = (text, value)
     return values
 
 

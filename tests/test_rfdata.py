@@ -145,6 +145,40 @@ class ReadInfo(Folder):
             rfdata.read_info(self.folder / "run.info", ())
 
 
+class ReadValues(Folder):
+    HEADER = "row,where,value,unit,netlist"
+
+    def values_file(self, *rows):
+        path = self.folder / "values.csv"
+        path.write_text(lines(self.HEADER, *rows))
+        return path
+
+    def test_rows_in_file_order(self):
+        path = self.values_file("isolation,tt_27C_1v80,24.2591,dB,schematic", "isolation,ss_85C_1v62,-13.5,dB,layout")
+        self.assertEqual(rfdata.read_values(path), [("isolation", "tt_27C_1v80", "24.2591", 24.2591),
+                                                    ("isolation", "ss_85C_1v62", "-13.5", -13.5)])
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(PostError, "is missing"):
+            rfdata.read_values(self.folder / "absent.csv")
+
+    def test_no_value_column(self):
+        path = self.folder / "values.csv"
+        path.write_text(lines("row,where,unit", "isolation,tt_27C_1v80,dB"))
+        with self.assertRaisesRegex(PostError, "no row, where and value columns"):
+            rfdata.read_values(path)
+
+    def test_cut_line(self):
+        with self.assertRaisesRegex(PostError, "line 2 is cut short"):
+            rfdata.read_values(self.values_file("isolation,tt_27C_1v80"))
+
+    def test_garbled_and_not_finite(self):
+        with self.assertRaisesRegex(PostError, "line 3 has a garbled value"):
+            rfdata.read_values(self.values_file("isolation,tt_27C_1v80,24.2,dB,layout", "isolation,ss_85C_1v62,high,dB,layout"))
+        with self.assertRaisesRegex(PostError, "not finite"):
+            rfdata.read_values(self.values_file("isolation,tt_27C_1v80,nan,dB,layout"))
+
+
 class Report(unittest.TestCase):
     def printed(self, figures):
         output = io.StringIO()

@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import re
@@ -104,6 +105,30 @@ def read_info(path, required):
     if missing:
         raise PostError(f"{path} lacks {', '.join(missing)}")
     return info
+
+
+def read_values(path):
+    # the rows of a sign-off values.csv: row, where, the value as printed and as a number
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    rows = []
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise PostError(f"{path} has no row, where and value columns")
+        for number, line in enumerate(reader, start=2):
+            row, where, text = line["row"], line["where"], line["value"]
+            if not row or where is None or text is None:
+                raise PostError(f"{path} line {number} is cut short")
+            try:
+                value = float(text)
+            except ValueError:
+                raise PostError(f"{path} line {number} has a garbled value {text!r} for {row}") from None
+            if not math.isfinite(value):
+                raise PostError(f"{path} line {number} has a value for {row} that is not finite")
+            rows.append((row, where, text.strip(), value))
+    return rows
 
 
 def read_run(folder, stem, names):
