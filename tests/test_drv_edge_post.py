@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches/post"))
+from rfdata import PostError  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("drv_edge_post", ROOT / "benches/post/drv_edge.py")
 drv_edge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(drv_edge)
@@ -52,7 +54,7 @@ class DriverEdgeTest(unittest.TestCase):
     def test_output_short_of_the_rail_fails(self):
         folder = self.copy("drv_edge_slow_rise")
         (folder / "drv_edge.info").write_text("vdd = 2.2\n")
-        with self.assertRaisesRegex(drv_edge.PostError, "never crosses 90%"):
+        with self.assertRaisesRegex(PostError, "never crosses 90%"):
             drv_edge.figures(folder)
 
     def test_output_stuck_low_fails(self):
@@ -65,7 +67,7 @@ class DriverEdgeTest(unittest.TestCase):
                 fields[column] = "0.000000000e+00"
                 lines[number] = " ".join(fields)
         self.edit_data(folder, stick)
-        with self.assertRaisesRegex(drv_edge.PostError, "gatt never crosses"):
+        with self.assertRaisesRegex(PostError, "gatt never crosses"):
             drv_edge.figures(folder)
 
     def test_missing_inputs_fail(self):
@@ -73,7 +75,7 @@ class DriverEdgeTest(unittest.TestCase):
             with self.subTest(name=name):
                 folder = self.copy("drv_edge_slow_rise")
                 (folder / name).unlink()
-                with self.assertRaisesRegex(drv_edge.PostError, "missing"):
+                with self.assertRaisesRegex(PostError, "missing"):
                     drv_edge.figures(folder)
 
     def test_missing_column_fails(self):
@@ -82,23 +84,23 @@ class DriverEdgeTest(unittest.TestCase):
         def drop_last(lines):
             lines[:] = [" ".join(line.split()[:-1]) for line in lines]
         self.edit_data(folder, drop_last)
-        with self.assertRaisesRegex(drv_edge.PostError, "gsh"):
+        with self.assertRaisesRegex(PostError, "gsh"):
             drv_edge.figures(folder)
 
     def test_garbled_inputs_fail(self):
         folder = self.copy("drv_edge_slow_rise")
         self.edit_data(folder, lambda lines: lines.__setitem__(200, lines[200] + " 1.0"))
-        with self.assertRaisesRegex(drv_edge.PostError, "columns"):
+        with self.assertRaisesRegex(PostError, "columns"):
             drv_edge.figures(folder)
 
         folder = self.copy("drv_edge_slow_rise")
         self.edit_data(folder, lambda lines: lines.__setitem__(200, lines[200].replace("e", "x", 1)))
-        with self.assertRaisesRegex(drv_edge.PostError, "garbled number"):
+        with self.assertRaisesRegex(PostError, "garbled number"):
             drv_edge.figures(folder)
 
         folder = self.copy("drv_edge_slow_rise")
         (folder / "drv_edge.info").write_text("vdd = 1,8\n")
-        with self.assertRaisesRegex(drv_edge.PostError, "garbled"):
+        with self.assertRaisesRegex(PostError, "garbled"):
             drv_edge.figures(folder)
 
     def test_script_prints_the_worst_edge(self):
