@@ -11,9 +11,9 @@ on-chip divider, so every neighbour must be AC-coupled. A sequencer
 synthesised to sky130_fd_sc_hd cells turns the mode pins into gate commands,
 and a real-number SystemVerilog model (model/notrsw_model.sv) stands for the
 whole switch in chip-level simulation. It is delivered as one hard macro
-of 270 by 185 um. Runs L2, D1, X4, X5, ST2, ST3, C1, A1, A2, M2, U1, U2 and
-G1 are named in the design review and the crossings document. Every other
-figure here is from run S18, the CI script (.ci/run) on a fresh clone of
+of 270 by 185 um. Runs L2, D1, X4, X5, ST2, ST3, C1, A1, A2, M2, U1, U2,
+G1 and P2 are named in the design review and the crossings document. Every
+other figure here is from run S18, the CI script (.ci/run) on a fresh clone of
 commit aa2fb88 with an empty HOME, signoff 1.6c, 2026-12-24. Runs X4, ST2
 and C1 predate the attenuated path and the bias at 3/11 VDD, and their
 figures are marked as such. Runs A1, A2, ST3, X5, U1 and U2 predate the
@@ -447,13 +447,14 @@ Layout
 .. image:: layout.png
    :alt: the drawn macro, the core above with the antenna straps to both sides, the four gate drivers in a row below it and the sequencer's routed cells at the bottom
 
-notrsw is delivered as one hard macro of 270 by 185 um (49950 um2), drawn
+notrsw is delivered as one hard macro of 270 by 185 um (49950 um2, run S18), drawn
 by layout/notrsw.tcl from the drawn core, four copies of the drawn gate
 driver and the sequencer's routed GDS from the OpenROAD flow. The core sits
 at the top, the sequencer centred at the bottom, and the drivers in one row
 between them, each with its input over the sequencer's command pin. Every
 strap between them is a straight or L-shaped wire that the script names
-(build/layout/notrsw/notrsw.straps lists them). The RF pins sit where the
+(build/layout/notrsw/notrsw.straps lists them, and the distances below are
+read from that list in run S18). The RF pins sit where the
 core brings its pairs out: ANTP and ANTN at the two ends of the antenna
 bus on fourth-metal straps 5.2 um wide over the attenuator halves, TXP and
 TXN straight up from the transmit legs' drain spines, and RXP and RXN down
@@ -479,7 +480,9 @@ The straps from the core's RF ports to the macro's pins enter the
 simulation with the core's own paths, from the drawn geometry and the
 kit's sheet and via resistances (scripts/path_res.py), so every RF figure
 and the Touchstone files refer to the macro's pins. At the nominal corner
-and 30 C each port's path from pin to fingers is:
+and 30 C each port's path from pin to fingers is (the totals as the build
+of run S18 prints them, the core's share from scripts/path_res.py on the
+core's paths alone, run P2):
 
 ====== =============== ================ ===========
 Port   Core path (ohm) Macro strap      Total (ohm)
@@ -490,7 +493,8 @@ TXx    0.807           0.287            1.093
 RXx    0.807           0.920            1.727
 ====== =============== ================ ===========
 
-Pins, with positions from the macro's lower left corner, as in its LEF:
+Pins, with positions from the macro's lower left corner, as in its LEF
+(run S18):
 
 ======= ====== ====== ========================= =========
 Pin     Edge   Metal  Position (um)             Width (um)
@@ -515,7 +519,7 @@ PA_EN   bottom met2   x 152.93 to 153.21        0.28
 VDD     bottom met5   x 166.25 to 168.25        2.0
 ======= ====== ====== ========================= =========
 
-The gate driver (layout/gate_drv.tcl) is one cell of 5.4 by 8.8 um with
+The gate driver (layout/gate_drv.tcl) is one cell of 5.4 by 8.8 um (run S18) with
 first-metal rails over its taps and its input and output on second-metal
 landings. It is signed off on its own (signoff/gate_drv.toml) with a row on
 its output edge into the gate network of its path, and every bench of

@@ -28,7 +28,8 @@ on the plan for the attenuated receive path and PA_EN (R24 to R27), by
 reading and hand calculation, and a fifth time on the plan for the drawn
 macro and the antenna's mismatch (R28 to R36), with review runs of the
 power bench at mismatched loads and a mutation run of the measurement
-code. The failing cases of the first two rounds
+code. The failing cases of the fifth round are that review's figures, not
+runs of this project. The failing cases of the first two rounds
 and of the fourth are those readings' estimates unless a run is named.
 Every finding has been worked into the design except R28, R33 and R34,
 which stay open in signoff/pending (vswr, ratings) until the mismatch
@@ -122,6 +123,8 @@ G1    ``signoff sim signoff/notrsw.toml modes --corner tt_27C_1v80`` on the
       1.6c, 2026-12-24)
 S18   .ci/run on a fresh clone of commit aa2fb88 with an empty HOME (signoff
       1.6c, 2026-12-24), SIGNOFF PASS on all four configurations
+P2    ``python3 scripts/path_res.py`` on build/layout/trsw_core.gds and its paths
+      alone, without the macro's straps, at commit ddbc518 (2026-12-23)
 S19   .ci/run on a fresh clone of commit f4fbe78, which differs from aa2fb88
       in its documents only, with an empty HOME (signoff 1.6c, 2026-12-24),
       SIGNOFF PASS on all four configurations, values.csv files equal to

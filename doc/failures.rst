@@ -261,10 +261,10 @@ Sequencer pins read off the def as integers
 
 Hold buffers refused by Magic's rules
    The sequencer's hold repair used the kit's clkdlybuf4s15_1, and Magic's
-   full rules flagged licon.8a twenty times inside those cells as the kit
-   draws them, while the KLayout deck passed. The flow no longer uses the
+   full rules flagged licon.8a inside those cells as the kit draws them,
+   while the KLayout deck passed. The flow no longer uses the
    clkdlybuf4s15 cells, and hold repair picks clkdlybuf4s25_1 with a hold
-   slack of 0.179 ns.
+   slack of 0.179 ns (run S18).
 
 Antenna strap beside the attenuator's centre drop
    The first antenna straps were 6 um of fourth metal, and their edge came

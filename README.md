@@ -18,7 +18,7 @@ or from transmit and make-before-break between the two receive paths. Its
 PA_EN output orders the power amplifier against the transmit path. A
 real-number model stands for the switch in chip-level simulation.
 
-notrsw is delivered as one hard macro of 270 by 185 um: the drawn core, four
+notrsw is delivered as one hard macro of 270 by 185 um (run S18): the drawn core, four
 drawn gate drivers and the sequencer's routed cells, with straps drawn by
 layout/notrsw.tcl. ANTP and ANTN leave on the left and right edges, RXP and
 RXN below them on the same edges, TXP and TXN at the top, with VSS between
