@@ -147,7 +147,7 @@ startup: all deps
 stress: all deps
 	signoff sim $(CONFIG) model --corner ff_85C_1v62 --at vdd=1.98 --samples 0 -j 1 --out build/stress
 
-# received power at ANT against gate stress in the all-off states, 1.98 V, three runs at a time. a
+# received power at ANT against gate stress in the first 10 ns of sleep, 1.98 V, three runs at a time. a
 # run over the limit misses the bench's row, which is the figure sought, so the runs go on and the
 # limit script fails on a run that left no figures
 alloff_powers := 15 16 17

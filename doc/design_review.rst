@@ -28,8 +28,9 @@ on the plan for the attenuated receive path and PA_EN (R24 to R27), by
 reading and hand calculation, and a fifth time on the plan for the drawn
 macro and the antenna's mismatch (R28 to R36), with review runs of the
 power bench at mismatched loads and a mutation run of the measurement
-code. The failing cases of the fifth round are that review's figures, not
-runs of this project. The failing cases of the first two rounds
+code. The failing cases of the fifth round, and R38 from a later review run
+on the extracted macro, are those reviews' figures, not runs of this
+project. The failing cases of the first two rounds
 and of the fourth are those readings' estimates unless a run is named.
 Every finding has been worked into the design except R28, R33 and R34,
 which stay open in signoff/pending (vswr, ratings) until the mismatch
@@ -401,11 +402,11 @@ Findings
        across an off gate (estimate). Sleep, off and the gaps to and from
        transmit do the same while the signal lasts.
      - Make-before-break between receive and attenuated receive, the new
-       path on one cycle before the old one turns off. The settled sleep
-       state still gave 2.002 to 2.014 V at +15 dBm with the bias at
+       path on one cycle before the old one turns off. The first 10 ns of
+       sleep still gave 2.002 to 2.014 V at +15 dBm with the bias at
        0.30 VDD (C2), about VCM plus half the antenna's peak, so the
-       divider now gives 3/11 VDD (C3, C4). The datasheet states the
-       received-power limit of the all-off states from make alloff (A1).
+       divider now gives 3/11 VDD (C3, C4). Make alloff (A1) reads the
+       first 10 ns of sleep; see R38.
      - cold_antenna_stress at every corner (S15), make alloff (A1), the
        logic testbench's make-before-break checks, the modes bench's
        break count (S15)
@@ -508,10 +509,9 @@ Findings
      - The all-off received-power limit comes from a matched source; at
        VSWR 3:1 the open-circuit swing for the same available power is
        4.8 dB larger.
-     - Open for the ratings. The datasheet already gives the all-off limit
-       as an open-circuit peak of about 2.55 V a side (A1); the rating at
-       the rated VSWR waits for the vswr sweep, and signoff/pending holds
-       it (ratings).
+     - Open for the ratings. The all-off rating as an open-circuit voltage
+       or at the rated VSWR waits for the vswr sweep, and signoff/pending
+       holds it (ratings); see R38.
      - none yet
    * - R34
      - medium-high
@@ -545,6 +545,12 @@ Findings
        only. The flow bench prints whether its final netlist equals the
        build's byte for byte, as the row flow_netlist_placed.
      - make touchstone-check and flow_netlist_placed (S18)
+   * - R38
+     - medium
+     - Run A1 read 10 ns of sleep behind 1 nF; with 10 pF coupling, +15 dBm
+       at 1.98 V overstresses off gates (review run, extracted macro).
+     - The datasheet rates no all-off power at ANT.
+     - the datasheet only
 
 One leg
 -------

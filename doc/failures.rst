@@ -293,3 +293,17 @@ Modes bench stopped with the drawn drivers
    finished with a switching time of 27.65 ns and no fault (run G1),
    against 27.6 ns with the schematic drivers (S15), and the bench now uses
    it.
+
+All-off received-power rating read from too short a fixture
+   The datasheet rated +15 dBm from a matched source at ANT with every path
+   off, from make alloff (run A1), which holds sleep for 10 ns behind 1 nF
+   DC blocks. With nothing terminating the antenna, the off devices'
+   junctions rectify the swing and the antenna's mean rises through the
+   20 kohm feeds to a level set by the DC balance at that node, not by the
+   coupling; behind 1 nF this takes tens of microseconds, so the bench read
+   only the first moments of sleep. A later review run on the extracted
+   macro with 10 pF coupling gave 2.02 to 2.06 V across off gates at every
+   corner at +15 dBm and 1.98 V, and 1.947 V with 1 nF over the same 30
+   cycles (the review's figures, R38). The datasheet now rates no power at
+   ANT with every path off and names the fixture of each figure that came
+   from the short run.

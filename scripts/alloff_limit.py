@@ -9,7 +9,7 @@ LIMIT_V = 1.98
 
 
 def sleep_peak(folder):
-    # the settled all-off peak that the cold_antenna post script printed for one run
+    # the all-off peak of the first 10 ns of sleep that the cold_antenna post script printed for one run
     logs = list(Path(folder).glob("spec/cold_antenna/*/post.log"))
     if len(logs) != 1:
         raise PostError(f"{folder}: {len(logs)} cold_antenna runs, expected one")
@@ -52,7 +52,7 @@ def main(argv):
             raise PostError(f"{corner}: the sleep peak is over {LIMIT_V} V at the lowest power run")
         print(f"{corner}: {LIMIT_V} V at {limit:.2f} dBm")
         worst = limit if worst is None else min(worst, limit)
-    print(f"all-off limit: {worst:.2f} dBm")
+    print(f"worst corner, first 10 ns of sleep: {LIMIT_V} V at {worst:.2f} dBm")
 
 
 if __name__ == "__main__":

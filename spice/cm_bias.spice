@@ -2,8 +2,9 @@
 
 * divider, 8 units over 3
 * every resistor is the same 20 kohm unit, so the ratio rests on matching and not on the sheet
-* resistance. 3/11 vdd keeps every off gate within 1.98 V at 1.98 V supply with +15 dBm arriving
-* at an antenna that no path terminates (sleep, off and the gaps). it is below the 0.30 vdd at which
+* resistance. 3/11 vdd lowers the peak across an off gate, against 0.30 vdd, when a signal arrives
+* at an antenna that no path terminates (sleep, off and the gaps); it does not hold 1.98 V there at
+* +15 dBm and 1.98 V supply once the antenna's mean has shifted. it is below the 0.30 vdd at which
 * one leg's +17 dBm run at ff, 85 C, 1.62 V kept 0.1 V of margin to the off leg's threshold, but
 * the transmit path's compression there still falls, since the on legs gain overdrive.
 xtop1 VDD t1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.13

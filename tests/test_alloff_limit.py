@@ -43,7 +43,7 @@ class Runs(unittest.TestCase):
             with redirect_stdout(out):
                 alloff_limit.main(["alloff_limit.py"] + folders)
         self.assertIn("tt_27C_1v80: 1.98 V at 15.80 dBm", out.getvalue())
-        self.assertIn("all-off limit: 15.20 dBm", out.getvalue())
+        self.assertIn("worst corner, first 10 ns of sleep: 1.98 V at 15.20 dBm", out.getvalue())
 
     def test_garbled_figure_fails(self):
         with tempfile.TemporaryDirectory() as folder:
