@@ -120,15 +120,15 @@ arriving there swings the antenna node to its source's open-circuit peak.
 The junctions of the off devices also rectify that swing, and the antenna's
 mean voltage rises through the 20 kohm feeds to a level set by the DC
 balance at that node, whatever the coupling; behind 1 nF this takes tens of
-microseconds. Run A1 (make alloff, extracted core, 1.98 V, 1 nF DC blocks)
-reads the first 10 ns of sleep, before that shift has built up: there the
-peak across an off gate reaches 1.98 V at +15.13 dBm available from a
-matched 100 ohm differential source at ss_85C_1v62, and at +15.13 to +15.46
-dBm over the five corners, an open-circuit peak of about 2.55 V a side. With
-10 pF coupling on every RF port, +15 dBm at 1.98 V fails: the design
-review's run on the extracted macro gave more than 1.98 V across an off gate
-at every corner (R38). At +17 dBm the first 10 ns of sleep put 2.230 V
-across an off gate and 2.255 V at the worst instant of the bench at
+microseconds (R38). Run A1 (make alloff, extracted core, 1.98 V, 1 nF DC
+blocks) reads the first 10 ns of sleep, before that shift has built up:
+there the peak across an off gate reaches 1.98 V at +15.13 dBm available
+from a matched 100 ohm differential source at ss_85C_1v62, and at +15.13 to
++15.46 dBm over the five corners, an open-circuit peak of about 2.55 V a
+side. With 10 pF coupling on every RF port, +15 dBm at 1.98 V fails: the
+design review's run on the extracted macro gave more than 1.98 V across an
+off gate at every corner (R38). At +17 dBm the first 10 ns of sleep put
+2.230 V across an off gate and 2.255 V at the worst instant of the bench at
 ss_85C_1v62 and 1.98 V (run A2, extracted core, 1 nF DC blocks). A
 mismatched antenna raises the open-circuit voltage further for the same
 available power. Receive and attenuated receive terminate the antenna and
@@ -175,43 +175,43 @@ under the typical one. Rows marked (own) are the project's, beyond the
 specification's locked rows. The table is printed
 by make tables (scripts/results_table.py) from the run's figures.
 
-============================================================================================================================= ================= ====== ====== ====== ====== ====== ==============================
-Row                                                                                                                           Limit             tt     ss_m40 ss_85  ff_85  fs_85  Source
-============================================================================================================================= ================= ====== ====== ====== ====== ====== ==============================
-Insertion loss ANT to TX, 2.4 to 5.9 GHz                                                                                      at most 2.2 dB    1.130  1.349  1.638  1.388  1.620  extracted core
-Insertion loss ANT to RX, 2.4 to 5.9 GHz                                                                                      at most 2.2 dB    1.329  1.550  1.867  1.574  1.855  extracted core
-Isolation TX to RX, transmit mode                                                                                             at least 15 dB    24.26  23.50  22.97  24.30  22.73  extracted core
-Return loss at ANT (stretch)                                                                                                  at most -15 dB    -14.90 -14.13 -13.53 -14.83 -13.42 extracted core
-Conversion on the on path, 5.8 GHz, 30 samples                                                                                at most -25 dB    -61.0                              extracted core, mismatch
-Compression at +17 dBm                                                                                                        at most 1 dB      0.075  0.216  0.175  0.121  0.170  extracted core
-Gate stress at +17 dBm, 1.62 and 1.98 V                                                                                       at most 1.98 V    1.593  1.586  1.611  1.616  1.607  extracted core
-Switching time                                                                                                                at most 40 ns     27.7   28.4   28.3   27.4   28.2   extracted core, routed cells
-Mode faults, typical run                                                                                                      0                 0                                  extracted core, routed cells
-Mode faults, every corner                                                                                                     0                 0      0      0      0      0      extracted core, routed cells
-Static current, worst mode                                                                                                    at most 40 uA     8.19                               extracted core, routed cells
-Model against transistors, loss at 5.8 GHz                                                                                    at most 0.3 dB    0.075  0.075  0.072  0.078  0.068  model and extracted core
-P1dB at 2.45 GHz, 1 dB crossing of the model's sweep                                                                          at least 17 dBm   23.64  23.32  23.51  23.07  23.46  model
-Logic testbench, failed checks                                                                                                0                 0                                  model and RTL, Icarus
-Unknown outputs after reset                                                                                                   0                 0                                  RTL and routed netlist, Icarus
-Setup slack, slow and fast corners, 5% derate                                                                                 at least 0 ns     0.303                              routed sequencer
-Hold slack, slow and fast corners, 5% derate                                                                                  at least 0 ns     0.179                              routed sequencer
-Routing and DRC violations                                                                                                    0                 0                                  routed sequencer
-Attenuation ANT to RX, attenuated receive, least (own)                                                                        at least 10.5 dB  12.64  12.34  12.28  11.94  12.31  extracted core
-Attenuation ANT to RX, attenuated receive, most (own)                                                                         at most 13.5 dB   12.67  12.37  12.30  11.97  12.33  extracted core
-Return loss at ANT, attenuated receive (own)                                                                                  at most -10 dB    -14.54 -16.67 -16.07 -17.81 -16.07 extracted core
-Return loss at RX, attenuated receive (own)                                                                                   at most -10 dB    -21.77 -21.18 -17.90 -22.15 -18.05 extracted core
-Isolation TX to RX with the pad drawn (own)                                                                                   at least 17 dB    24.26  23.50  22.97  24.30  22.73  extracted core
-Compression at +15 dBm at ANT, attenuated receive (own)                                                                       at most 1 dB      0.446  0.668  0.717  0.519  0.697  extracted core
-Gate stress at +15 dBm at ANT, attenuated receive, 1.62 and 1.98 V (own)                                                      at most 1.98 V    1.748  1.743  1.778  1.778  1.774  extracted core
-Gate stress, +15 dBm at ANT through receive, attenuated receive and sleep, 1.98 V, first 10 ns of sleep, 1 nF DC blocks (own) at most 1.98 V    1.954  1.957  1.959  1.931  1.948  extracted core
-Gate stress, transmit leg opened at +10 dBm, 1.98 V (own)                                                                     at most 1.98 V    1.544  1.539  1.549  1.558  1.546  extracted core
-Well diode remainder against the kit diode (own)                                                                              at most 2.5%      0.39   1.67   0.64   0.94   0.60   extracted core
-Drawn leg's wiring share (own, trsw_core)                                                                                     at most 33%       24.9   23.7   23.3   25.8   22.4   extracted core
-Timed netlist equals the placed one (own)                                                                                     1                 1      1      1      1      1      routed sequencer
-Driver output edge into its path's gates (own, gate_drv)                                                                      at most 1 ns      0.36   0.54   0.50   0.42   0.34   extracted driver
-TX pin edge to the transmit rail at 90% (own, notrsw_macro)                                                                   at most 30 ns     26.3   27.3   27.1   26.3   26.5   extracted macro
-Macro area (own, notrsw_macro)                                                                                                at most 50000 um2 49950                              drawn macro
-============================================================================================================================= ================= ====== ====== ====== ====== ====== ==============================
+========================================================================================================================== ================= ====== ====== ====== ====== ====== ==============================
+Row                                                                                                                        Limit             tt     ss_m40 ss_85  ff_85  fs_85  Source
+========================================================================================================================== ================= ====== ====== ====== ====== ====== ==============================
+Insertion loss ANT to TX, 2.4 to 5.9 GHz                                                                                   at most 2.2 dB    1.130  1.349  1.638  1.388  1.620  extracted core
+Insertion loss ANT to RX, 2.4 to 5.9 GHz                                                                                   at most 2.2 dB    1.329  1.550  1.867  1.574  1.855  extracted core
+Isolation TX to RX, transmit mode                                                                                          at least 15 dB    24.26  23.50  22.97  24.30  22.73  extracted core
+Return loss at ANT (stretch)                                                                                               at most -15 dB    -14.90 -14.13 -13.53 -14.83 -13.42 extracted core
+Conversion on the on path, 5.8 GHz, 30 samples                                                                             at most -25 dB    -61.0                              extracted core, mismatch
+Compression at +17 dBm                                                                                                     at most 1 dB      0.075  0.216  0.175  0.121  0.170  extracted core
+Gate stress at +17 dBm, 1.62 and 1.98 V                                                                                    at most 1.98 V    1.593  1.586  1.611  1.616  1.607  extracted core
+Switching time                                                                                                             at most 40 ns     27.7   28.4   28.3   27.4   28.2   extracted core, routed cells
+Mode faults, typical run                                                                                                   0                 0                                  extracted core, routed cells
+Mode faults, every corner                                                                                                  0                 0      0      0      0      0      extracted core, routed cells
+Static current, worst mode                                                                                                 at most 40 uA     8.19                               extracted core, routed cells
+Model against transistors, loss at 5.8 GHz                                                                                 at most 0.3 dB    0.075  0.075  0.072  0.078  0.068  model and extracted core
+P1dB at 2.45 GHz, 1 dB crossing of the model's sweep                                                                       at least 17 dBm   23.64  23.32  23.51  23.07  23.46  model
+Logic testbench, failed checks                                                                                             0                 0                                  model and RTL, Icarus
+Unknown outputs after reset                                                                                                0                 0                                  RTL and routed netlist, Icarus
+Setup slack, slow and fast corners, 5% derate                                                                              at least 0 ns     0.303                              routed sequencer
+Hold slack, slow and fast corners, 5% derate                                                                               at least 0 ns     0.179                              routed sequencer
+Routing and DRC violations                                                                                                 0                 0                                  routed sequencer
+Attenuation ANT to RX, attenuated receive, least (own)                                                                     at least 10.5 dB  12.64  12.34  12.28  11.94  12.31  extracted core
+Attenuation ANT to RX, attenuated receive, most (own)                                                                      at most 13.5 dB   12.67  12.37  12.30  11.97  12.33  extracted core
+Return loss at ANT, attenuated receive (own)                                                                               at most -10 dB    -14.54 -16.67 -16.07 -17.81 -16.07 extracted core
+Return loss at RX, attenuated receive (own)                                                                                at most -10 dB    -21.77 -21.18 -17.90 -22.15 -18.05 extracted core
+Isolation TX to RX with the pad drawn (own)                                                                                at least 17 dB    24.26  23.50  22.97  24.30  22.73  extracted core
+Compression at +15 dBm at ANT, attenuated receive (own)                                                                    at most 1 dB      0.446  0.668  0.717  0.519  0.697  extracted core
+Gate stress at +15 dBm at ANT, attenuated receive, 1.62 and 1.98 V (own)                                                   at most 1.98 V    1.748  1.743  1.778  1.778  1.774  extracted core
+Gate stress, +15 dBm at ANT through receive, attenuated receive and the first 10 ns of sleep, 1.98 V, 1 nF DC blocks (own) at most 1.98 V    1.954  1.957  1.959  1.931  1.948  extracted core
+Gate stress, transmit leg opened at +10 dBm, 1.98 V (own)                                                                  at most 1.98 V    1.544  1.539  1.549  1.558  1.546  extracted core
+Well diode remainder against the kit diode (own)                                                                           at most 2.5%      0.39   1.67   0.64   0.94   0.60   extracted core
+Drawn leg's wiring share (own, trsw_core)                                                                                  at most 33%       24.9   23.7   23.3   25.8   22.4   extracted core
+Timed netlist equals the placed one (own)                                                                                  1                 1      1      1      1      1      routed sequencer
+Driver output edge into its path's gates (own, gate_drv)                                                                   at most 1 ns      0.36   0.54   0.50   0.42   0.34   extracted driver
+TX pin edge to the transmit rail at 90% (own, notrsw_macro)                                                                at most 30 ns     26.3   27.3   27.1   26.3   26.5   extracted macro
+Macro area (own, notrsw_macro)                                                                                             at most 50000 um2 49950                              drawn macro
+========================================================================================================================== ================= ====== ====== ====== ====== ====== ==============================
 
 The return-loss row is a stretch row of the specification. With the
 macro's straps in the paths it is missed at every corner, by most at
@@ -371,8 +371,8 @@ fs_85C_1v62  12.327    12.327       0.000   0.297         0.737
 The attenuated_compression and attenuated_gate_stress rows come from their
 own bench (att_power), whose fixture, with 1 nF DC blocks on every RF port,
 differs from the one-copy carrier run's, and give 0.446 to 0.717 dB of
-compression and at most 1.778 V across a gate at +15 dBm over the same
-corners (run S18).
+compression and at most 1.778 V across a gate at 1.62 and 1.98 V, at +15
+dBm over the same corners (run S18).
 
 Sequencer
 ---------

@@ -550,7 +550,7 @@ Findings
      - Run A1 read 10 ns of sleep behind 1 nF; with 10 pF coupling, +15 dBm
        at 1.98 V overstresses off gates (review run, extracted macro).
      - The datasheet rates no all-off power at ANT.
-     - the datasheet only
+     - none; no project run repeats the 10 pF case
 
 One leg
 -------

@@ -37,7 +37,7 @@ ROWS = (
     ("attenuated_gate_stress", "Gate stress at +15 dBm at ANT, attenuated receive, 1.62 and 1.98 V (own)", "at most 1.98 V", 3, "max",
      "extracted core"),
     ("cold_antenna_stress",
-     "Gate stress, +15 dBm at ANT through receive, attenuated receive and sleep, 1.98 V, first 10 ns of sleep, 1 nF DC blocks (own)",
+     "Gate stress, +15 dBm at ANT through receive, attenuated receive and the first 10 ns of sleep, 1.98 V, 1 nF DC blocks (own)",
      "at most 1.98 V", 3, "max", "extracted core"),
     ("cold_switch_stress", "Gate stress, transmit leg opened at +10 dBm, 1.98 V (own)", "at most 1.98 V", 3, "max", "extracted core"),
     ("well_remainder", "Well diode remainder against the kit diode (own)", "at most 2.5%", 2, "max", "extracted core"),

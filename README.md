@@ -92,7 +92,7 @@ remaining ratings.
 | Isolation TX to RX with the pad drawn (own) | at least 17 dB | 24.26 | 23.50 | 22.97 | 24.30 | 22.73 | extracted core |
 | Compression at +15 dBm at ANT, attenuated receive (own) | at most 1 dB | 0.446 | 0.668 | 0.717 | 0.519 | 0.697 | extracted core |
 | Gate stress at +15 dBm at ANT, attenuated receive, 1.62 and 1.98 V (own) | at most 1.98 V | 1.748 | 1.743 | 1.778 | 1.778 | 1.774 | extracted core |
-| Gate stress, +15 dBm at ANT through receive, attenuated receive and sleep, 1.98 V, first 10 ns of sleep, 1 nF DC blocks (own) | at most 1.98 V | 1.954 | 1.957 | 1.959 | 1.931 | 1.948 | extracted core |
+| Gate stress, +15 dBm at ANT through receive, attenuated receive and the first 10 ns of sleep, 1.98 V, 1 nF DC blocks (own) | at most 1.98 V | 1.954 | 1.957 | 1.959 | 1.931 | 1.948 | extracted core |
 | Gate stress, transmit leg opened at +10 dBm, 1.98 V (own) | at most 1.98 V | 1.544 | 1.539 | 1.549 | 1.558 | 1.546 | extracted core |
 | Well diode remainder against the kit diode (own) | at most 2.5% | 0.39 | 1.67 | 0.64 | 0.94 | 0.60 | extracted core |
 | Drawn leg's wiring share (own, trsw_core) | at most 33% | 24.9 | 23.7 | 23.3 | 25.8 | 22.4 | extracted core |
